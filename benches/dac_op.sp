@@ -1,0 +1,49 @@
+* dac_op.sp : DAC half currents at both bit states
+
+* ---------------------------------------------------------------------------
+* Supplies, reference and bias
+* ---------------------------------------------------------------------------
+* The bias cell and its replica core make nbias and pbias as in the loop, so
+* the DAC current is the one the modulator sees at this corner and sample.
+Vavdd  avdd  0 {vdd}
+Vrefp  refp  0 2.55
+Vrefn  refn  0 1.35
+Xbias  refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ntail vcmi vcmo avdd 0 bias
+Xrep   rxp rxn ryp ryn routp routn rvs 0 mult_core
+
+* ---------------------------------------------------------------------------
+* Device under test
+* ---------------------------------------------------------------------------
+* Sources at 2.0 V stand in for the first-integrator virtual grounds. The
+* current each one takes is the current the DAC delivers into that node.
+Voutp  outp  0 2.0
+Voutn  outn  0 2.0
+.param bit=1
+Vq     q     0 {vdd*bit}
+Vqb    qb    0 {vdd*(1-bit)}
+Xdut   q qb outp outn nbias pbias avdd 0 dac
+
+.control
+set num_threads=1
+
+* bit = 1
+op
+let ip1  = i(voutp)*1e6
+let in1  = -i(voutn)*1e6
+let id1  = ip1 + in1
+echo "i_p_into_outp_bit1_ua = $&ip1"
+echo "i_n_from_outn_bit1_ua = $&in1"
+echo "i_dac_bit1_ua = $&id1"
+
+* bit = 0
+alterparam bit = 0
+reset
+op
+let ip0  = i(voutn)*1e6
+let in0  = -i(voutp)*1e6
+let id0  = i(voutp)*1e6 - i(voutn)*1e6
+echo "i_p_into_outn_bit0_ua = $&ip0"
+echo "i_n_from_outp_bit0_ua = $&in0"
+echo "i_dac_bit0_ua = $&id0"
+.endc
+.end

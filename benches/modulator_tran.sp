@@ -1,0 +1,53 @@
+* modulator_tran.sp : whole modulator, product held at two test points
+*
+* Included by benches/modulator.py, which puts the corner header, the cells and
+* the parameters xa ya xb yb (differential inputs of the two phases, V) ahead
+* of this text. The bench supplies clock, reference and inputs; every analog
+* block is transistors.
+
+.include $ROOT/levels/int1.spice
+.include $ROOT/levels/int2.spice
+.include $ROOT/levels/dapwatt.spice
+
+* ---------------------------------------------------------------------------
+* Supplies and reference
+* ---------------------------------------------------------------------------
+Vavdd  avdd  0  {vdd}
+Vdvdd  dvdd  0  {dvdd}
+Vrefp  refp_s 0 2.55
+Vrefn  refn_s 0 1.35
+Rrefp  refp_s refp 100
+Rrefn  refn_s refn 100
+
+* ---------------------------------------------------------------------------
+* Clock, 1 MHz, rising edges at 0.5 us + n*1 us
+* ---------------------------------------------------------------------------
+Vclk   clk_s 0 PULSE(0 {dvdd} 0.5u 5n 5n 495n 1u)
+Rclk   clk_s clk 50
+
+* ---------------------------------------------------------------------------
+* Inputs through 10 kOhm, 5 ns edges, phase change at 220 us
+* ---------------------------------------------------------------------------
+.param tsw=220u tedge=5n
+Vxp xp_s 0 PWL(0 {1.55+xa/2} {tsw} {1.55+xa/2} {tsw+tedge} {1.55+xb/2})
+Vxn xn_s 0 PWL(0 {1.55-xa/2} {tsw} {1.55-xa/2} {tsw+tedge} {1.55-xb/2})
+Vyp yp_s 0 PWL(0 {2.30+ya/2} {tsw} {2.30+ya/2} {tsw+tedge} {2.30+yb/2})
+Vyn yn_s 0 PWL(0 {2.30-ya/2} {tsw} {2.30-ya/2} {tsw+tedge} {2.30-yb/2})
+Rxp xp_s xp 10k
+Rxn xn_s xn 10k
+Ryp yp_s yp 10k
+Ryn yn_s yn 10k
+
+* ---------------------------------------------------------------------------
+* Device under test, bit loaded by a decimator input
+* ---------------------------------------------------------------------------
+Xdut avdd 0 dvdd xp xn yp yn refp refn clk bit dapwatt
+Xload_bit bit 0 cparasitic c=10f
+
+.control
+set num_threads=1
+save v(bit) v(xdut.v1p) v(xdut.v1n) i(Vavdd) i(Vdvdd)
+tran 2n 440.5u 0 10n
+wrdata modulator_tran.dat v(bit) v(xdut.v1p) v(xdut.v1n) i(Vavdd) i(Vdvdd)
+.endc
+.end

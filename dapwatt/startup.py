@@ -1,0 +1,83 @@
+# ============================================================================
+# startup.py : settling figures of the start-up record
+# ============================================================================
+
+import numpy as np
+
+from dapwatt import measure
+
+PERIOD = 1e-6
+FIRST_EDGE = 30.5e-6
+SAMPLE_PHASE = 0.45e-6
+DESIGN_MEAN = 0.35
+LAST_CLOCKS = 50
+FINAL_SAMPLES = 10
+
+SIGNALS = ["avdd", "dvdd", "vgcm", "v1cm", "v2cm", "v1d", "v2d", "vcmi", "vcmo", "iunit", "bit"]
+
+
+def load(path):
+    """Columns of the deck's wrdata, one time column per signal, as a dict."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(SIGNALS):
+        raise measure.MeasureError(f"{path}: {data.shape[1]} columns, not {2 * len(SIGNALS)}")
+    record = {name: data[:, 2 * i + 1] for i, name in enumerate(SIGNALS)}
+    record["time"] = data[:, 0]
+    return record
+
+
+def settled_from(ok):
+    """First index from which every check holds to the end, or None."""
+    ok = np.asarray(ok, dtype=bool)
+    if ok.size == 0:
+        raise measure.MeasureError("no samples to judge")
+    if not ok[-1]:
+        return None
+    bad = np.flatnonzero(~ok)
+    return 0 if bad.size == 0 else int(bad[-1]) + 1
+
+
+def evaluate(record, unit_op):
+    """Settling time after the supply ramp and the figures behind it.
+
+    Each node is sampled once a clock, 50 ns before the rising edge, so that
+    switching ripple inside the clock is not judged. Settled means: the three
+    common modes within 20 mV of their final values, those final values at
+    their targets, both integrator outputs within their bounds, the unit
+    current within 5% of its operating-point value, and the bitstream mean of
+    the last 50 clocks within 0.1 of the design value. A record that never
+    settles gets the whole time after the ramp.
+    """
+    time = record["time"]
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise measure.MeasureError("the record's time must rise")
+    points = np.arange(SAMPLE_PHASE, time[-1], PERIOD)
+    sample = {name: np.interp(points, time, record[name]) for name in SIGNALS}
+    final = {name: sample[name][-FINAL_SAMPLES:].mean() for name in ("vgcm", "v1cm", "v2cm", "vcmi", "vcmo")}
+
+    ok = np.ones(points.size, dtype=bool)
+    for name in ("vgcm", "v1cm", "v2cm"):
+        ok &= np.abs(sample[name] - final[name]) <= 0.02
+    ok &= np.abs(sample["v1d"]) <= 1.2
+    ok &= np.abs(sample["v2d"]) <= 1.0
+    ok &= np.abs(sample["iunit"] - unit_op) <= 0.05 * abs(unit_op)
+
+    edges = np.arange(FIRST_EDGE, time[-1] - PERIOD, PERIOD)[-LAST_CLOCKS:]
+    dvdd = record["dvdd"][-1]
+    mean = measure.window_mean(measure.sample_bits(time, record["bit"], edges, PERIOD / 2, dvdd / 2))
+    targets = (abs(final["vgcm"] - final["vcmi"]) <= 0.1
+               and abs(final["v1cm"] - final["vcmo"]) <= 0.05
+               and abs(final["v2cm"] - final["vcmo"]) <= 0.05
+               and abs(mean - DESIGN_MEAN) <= 0.1
+               and unit_op >= 2e-6)
+
+    avdd = record["avdd"]
+    ramp = np.flatnonzero(avdd >= 0.9 * avdd[-1])
+    if ramp.size == 0:
+        raise measure.MeasureError("the supply never reaches 90% of its final value")
+    t90 = time[ramp[0]]
+    index = settled_from(ok)
+    settled = targets and index is not None
+    end = points[index] if settled else time[-1]
+    return {"settle_us": (end - t90) * 1e6, "settled": int(settled), "bit_mean": mean,
+            "vgcm_end_v": final["vgcm"], "v1cm_end_v": final["v1cm"], "v2cm_end_v": final["v2cm"]}

@@ -1,0 +1,34 @@
+* ============================================================================
+* int1.spice : first integrator, OTA-RC on 20 pF per side
+* ============================================================================
+
+.subckt int1 vgp vgn v1p v1n vcmi vcmo vcmc nbias avdd avss
+Xcore  vgp vgn v1p v1n v1p v1n vcmi vcmo vcmc nbias avdd avss int1_core
+.ends int1
+
+* ----------------------------------------------------------------------------
+* Core with the OTA outputs apart from the integrator outputs
+* ----------------------------------------------------------------------------
+
+* int1 joins outp to v1p and outn to v1n. The loop bench instantiates the
+* core alone to insert its injection sources between them.
+.subckt int1_core vgp vgn outp outn v1p v1n vcmi vcmo vcmc nbias avdd avss
+
+Xota   vgp vgn outp outn vcmo nbias avdd avss ota
+Xcmfb  vgp vgn vcmi vcmc nbias avdd avss icmfb
+
+* C1, four 5 pF plates per side
+XC1p1  vgp   v1n  cap_cmim w=57.7u l=57.7u
+XC1p2  vgp   v1n  cap_cmim w=57.7u l=57.7u
+XC1p3  vgp   v1n  cap_cmim w=57.7u l=57.7u
+XC1p4  vgp   v1n  cap_cmim w=57.7u l=57.7u
+XC1n1  vgn   v1p  cap_cmim w=57.7u l=57.7u
+XC1n2  vgn   v1p  cap_cmim w=57.7u l=57.7u
+XC1n3  vgn   v1p  cap_cmim w=57.7u l=57.7u
+XC1n4  vgn   v1p  cap_cmim w=57.7u l=57.7u
+
+* wire load
+XCw1   vgp   avss cparasitic c=20f
+XCw2   vgn   avss cparasitic c=20f
+
+.ends int1_core

@@ -1,0 +1,93 @@
+# Dapwatt
+
+Dapwatt is power-telemetry IP for a power-management chip. It is a second-order
+continuous-time delta-sigma modulator whose input stage is a four-quadrant
+multiplier of two sensed voltages, the rail voltage x and the load-current
+voltage y, so the mean of its bitstream is the instantaneous power. One channel
+replaces the two converters and the digital multiplier of a conventional
+design, and power at ripple frequencies is kept.
+
+It is built in IHP SG13G2 with sg13_hv MOS on a 3.3 V supply (3.0 to 3.6 V,
+-40 to 125 C). The bitstream leaves on the 1.2 V domain for a sinc3 decimator
+on sg13g2_stdcell. The multiplier is made of four VCCS cells after Suzuki et
+al., "A New CMOS 4Q-Multiplier Using Linear and Saturation Regions
+Complementally" (sections 3 and 4): in each cell one device is saturated while
+its partner is linear, and two followers hold both drains at the control
+voltage less VT, so the square and threshold terms cancel and the output is
+k*x*y. The DAC current is made by a replica of the multiplier, so the gain
+mapping holds over process and temperature.
+
+## 1 Block diagram
+
+```
+ xp,xn ─┐   ┌───────────┐  vgp,vgn  ┌──────┐ v1 ┌──────┐ v2 ┌──────┐ q,qb
+        ├──►│ mult_core ├─────┬────►│ int1 ├───►│ int2 ├───►│ comp ├──┬──► bit (1.2 V)
+ yp,yn ─┘   └─────┬─────┘     │ ┌──►└──┬───┘    └──────┘    └──┬───┘  │
+               vs │ mult_load │ │ dac  │ icmfb (vcmc)          │ clk  │
+                  └───────────┘ └──────┴──────◄────────────────┘◄─────┘
+ refp,refn ──► bias (rppd string, replica mult_core, master mirror) ──► nbias, pbias, ntail, vcmi, vcmo
+```
+
+The multiplier sinks `k*x*y` differentially from the virtual grounds of the
+first integrator, and the 1-bit DAC returns `+-I_DAC`, so the loop holds the
+mean of `d = 2*bit - 1` at `k*x*y/I_DAC`. Full scale (x = y = 0.5 V) maps to
+`d = 0.70`.
+
+## 2 Ports
+
+The top level `dapwatt` (levels/dapwatt.spice) has the ports below. The input
+and reference levels hold at every corner and supply, with a tolerance of
++-50 mV on each input common mode.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| avdd, avss | supply | 3.3 V, 0 V | analog supply and common ground |
+| dvdd | supply | 1.2 V | output domain |
+| xp, xn | input | 1.55 V +- 0.25 V | rail-voltage sense, x = xp - xn |
+| yp, yn | input | 2.30 V +- 0.25 V | load-current sense, y = yp - yn |
+| refp, refn | input | 2.55 V, 1.35 V | reference, 15 uA drawn |
+| clk | input | 1.2 V | 1 MHz clock, rising edge samples |
+| bit | output | 1.2 V | bitstream, 1 when the DAC sources into the positive side |
+
+## 3 Results
+
+RESULTS_TABLE
+
+## 4 Set-up and use
+
+The project needs these tools, which the machine image provides:
+
+- `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS
+  is signed off. SIGNOFF OPEN means that every failing item stands in
+  signoff/pending.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for
+  ngspice).
+- Python 3 with the packages in requirements.txt, which the make targets
+  install.
+
+Two commands do the whole set-up on a fresh machine. The first runs the main
+job, the whole modulator on transistors at the typical corner, and prints the
+bitstream means. The second passes the tests (pytest, then `signoff run` on
+each configuration in signoff/, then the pending list).
+
+```
+make modulator
+make test
+```
+
+`make bench BENCH=mult_dc CORNER=slow` runs one bench at one corner while
+designing. The limits in signoff/dapwatt.limits.toml are a locked copy and are
+never edited.
+
+## 5 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | leaf cells, one hand-written SPICE subcircuit a file |
+| levels/ | int1, int2 and the top level dapwatt |
+| benches/ | ngspice decks and the modulator command bench |
+| dapwatt/ | measurement code of the benches |
+| sizing/ | gm/ID sweep of the hv MOS, its table and plot |
+| signoff/ | configuration, locked limits and the pending list |
+| tests/ | pytest tests, test cases and planted faults |
+| doc/ | design review, run-time record and design-failure notes |
