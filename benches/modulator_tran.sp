@@ -26,9 +26,10 @@ Vclk   clk_s 0 PULSE(0 {dvdd} 0.5u 5n 5n 495n 1u)
 Rclk   clk_s clk 50
 
 * ---------------------------------------------------------------------------
-* Inputs through 10 kOhm, 5 ns edges, phase change at 220 us
+* Inputs through 10 kOhm, 5 ns edges, phase change ending 10 ns before the
+* edge of clock 220, the first of the second phase
 * ---------------------------------------------------------------------------
-.param tsw=220u tedge=5n
+.param tsw=220.485u tedge=5n
 Vxp xp_s 0 PWL(0 {1.55+xa/2} {tsw} {1.55+xa/2} {tsw+tedge} {1.55+xb/2})
 Vxn xn_s 0 PWL(0 {1.55-xa/2} {tsw} {1.55-xa/2} {tsw+tedge} {1.55-xb/2})
 Vyp yp_s 0 PWL(0 {2.30+ya/2} {tsw} {2.30+ya/2} {tsw+tedge} {2.30+yb/2})
@@ -43,6 +44,11 @@ Ryn yn_s yn 10k
 * ---------------------------------------------------------------------------
 Xdut avdd 0 dvdd xp xn yp yn refp refn clk bit dapwatt
 Xload_bit bit 0 cparasitic c=10f
+
+* Both integrators start at their output common mode. They have no DC path,
+* so a plain operating point rails them, and the loop then spends some 28
+* clocks recovering from overload; the startup bench covers that case.
+.ic v(xdut.v1p)=1.5 v(xdut.v1n)=1.5 v(xdut.v2p)=1.5 v(xdut.v2n)=1.5
 
 .control
 set num_threads=1
