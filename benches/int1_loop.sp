@@ -15,16 +15,12 @@
 * Supply and bias
 * ---------------------------------------------------------------------------
 
-* Bias stand-in: ideal unit currents into an nbias unit and the ntail diode
-* of bias, ideal vcmi and vcmo taps. The bias cell itself oscillated near
-* 1 MHz after a supply ramp when this bench was written, so it is left out.
+* bias cell and its replica core, from the reference
 Vavdd  avdd 0 {vdd}
-Ibias  avdd nbias 5u
-XMbias nbias nbias 0 0 sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Itail  avdd ntail 5u
-XMtail ntail ntail 0 0 sg13_hv_nmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-Vcmi   vcmi 0 2.0
-Vcmo   vcmo 0 1.5
+Vrefp  refp 0 2.55
+Vrefn  refn 0 1.35
+Xbias  refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ntail vcmi vcmo avdd 0 bias
+Xrep   rxp rxn ryp ryn routp routn rvs 0 mult_core
 
 * ---------------------------------------------------------------------------
 * Device under test and its breaks

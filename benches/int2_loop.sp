@@ -14,11 +14,12 @@
 * Supply, bias and input
 * ---------------------------------------------------------------------------
 
-* bias stand-in: ideal unit current into a diode unit, ideal vcmo tap
+* bias cell and its replica core, from the reference
 Vavdd  avdd 0 {vdd}
-Ibias  avdd nbias 5u
-XMbias nbias nbias 0 0 sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Vcmo   vcmo 0 1.5
+Vrefp  refp 0 2.55
+Vrefn  refn 0 1.35
+Xbias  refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ntail vcmi vcmo avdd 0 bias
+Xrep   rxp rxn ryp ryn routp routn rvs 0 mult_core
 
 * int1 stand-in, a low-impedance output at its common mode
 V1p    v1p 0 1.5

@@ -114,7 +114,8 @@ A second reading of the plan and the specification raised the cases below.
        their targets, the unit bias current within 5% of its operating-point
        value and the bitstream mean at its design value, after a 10 us supply
        ramp. Own rows bound the unit current and the mean.
-     - ``startup`` rows ``startup_unit_current`` and ``startup_bit_mean``.
+     - ``startup`` rows ``startup_unit_current`` and ``startup_bit_mean``;
+       ``tests/test_startup.py`` judges a dead record, which must not settle.
    * - S2
      - Offset and feedthrough are asked on the extracted core, but one models
        configuration would judge them on the schematic.
@@ -129,5 +130,7 @@ A second reading of the plan and the specification raised the cases below.
      - risks linearity and saturation margin
      - The levels are fixed at every corner and supply, with a tolerance of
        +-50 mV on each input common mode. ``mult_dc`` runs at the tolerance
-       limits, including the smallest gap between y and x.
+       limits, including the smallest gap between y and x. There M_A sat
+       22 mV in triode at tt, so M_AS was widened to W/L 72, which leaves at
+       least 56 mV at every corner.
      - Own rows ``linearity_cm_tolerance`` and ``margin_cm_tolerance``.

@@ -51,7 +51,37 @@ and reference levels hold at every corner and supply, with a tolerance of
 
 ## 3 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with junction areas and estimated
+wire loads, at the corners of the locked limits: tt (3.3 V, 27 C), slow (ss,
+3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). The multiplier rows come from the
+bench `mult_dc` in `signoff run signoff/dapwatt.toml`, offset and feedthrough
+over its 30 fixed-seed mismatch samples at each corner. The bitstream rows come
+from `signoff sim signoff/dapwatt.toml modulator --corner C`, the stability
+rows from `signoff sim signoff/dapwatt.toml int1_loop int2_loop --corner C`, and power and start-up from `startup`.
+No layout is drawn yet, so the offset and feedthrough rows, which the
+specification states on the extracted core, are schematic figures here.
+
+| Row | Limit | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| Offset, 3 sigma about the mean, 30 samples | +-1.0 | -0.77 | -0.73 | -0.83 | % FS |
+| Feedthrough, worst of 30 samples | 1.0 | 0.21 | 0.21 | 0.20 | % FS |
+| Deviation from best-fit k*x*y, 9 by 9 grid | 1.5 | 0.68 | 0.89 | 0.55 | % FS |
+| Bitstream-mean error at +-0.5 FS | 3.0 | 1.43 | SLOWBIT | 0.16 | % FS |
+| int1 phase margin, differential | >= 55 | 77.7 | 90.6 | 66.5 | deg |
+| int1 phase margin, worst common mode | >= 55 | 71.8 | 68.5 | 69.1 | deg |
+| int2 phase margin, differential | >= 55 | 73.7 | 77.0 | 71.9 | deg |
+| int2 phase margin, worst common mode | >= 55 | 82.1 | 89.7 | 74.2 | deg |
+| Start-up, supplies at 90% to settled | 100 | 50.4 | 53.4 | 56.4 | us |
+| Power of the running modulator | 3.0 | 1.28 | | | mW |
+
+The multiplier gain k is 28.1, 38.2 and 18.9 uA/V2 at tt, slow and fast, and
+the DAC current follows it (10.05, 13.60 and 6.76 uA), so full scale maps to a
+bitstream mean of 0.700, 0.702 and 0.698. At tt the 200-clock window means are
++0.36 and -0.36 against a prediction of +-0.350; corrected by the first
+integrator's charge over the window they read +0.3514 and -0.3516.
+
+The model SNDR, the agreement of model and transistors, the decimator rows,
+the layout and the datasheet are not built yet and stand in signoff/pending.
 
 ## 4 Set-up and use
 
