@@ -52,21 +52,21 @@ and reference levels hold at every corner and supply, with a tolerance of
 ## 3 Results
 
 Every figure below comes from the schematic, with junction areas and estimated
-wire loads, at the corners of the locked limits: tt (3.3 V, 27 C), slow (ss,
-3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). The multiplier rows come from the
-bench `mult_dc` in `signoff run signoff/dapwatt.toml`, offset and feedthrough
-over its 30 fixed-seed mismatch samples at each corner. The bitstream rows come
-from `signoff sim signoff/dapwatt.toml modulator --corner C`, the stability
-rows from `signoff sim signoff/dapwatt.toml int1_loop int2_loop --corner C`, and power and start-up from `startup`.
-No layout is drawn yet, so the offset and feedthrough rows, which the
-specification states on the extracted core, are schematic figures here.
+wire loads, in one `signoff run signoff/dapwatt.toml` as `make test` calls it,
+at the corners of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V,
+-40 C) and fast (ff, 3.6 V, 125 C). The multiplier rows come from the bench
+`mult_dc`, offset and feedthrough over its 30 fixed-seed mismatch samples at
+each corner, the bitstream rows from `modulator`, the stability rows from
+`int1_loop` and `int2_loop`, and power and start-up from `startup`. No layout
+is drawn yet, so the offset and feedthrough rows, which the specification
+states on the extracted core, are schematic figures here.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Offset, 3 sigma about the mean, 30 samples | +-1.0 | -0.77 | -0.73 | -0.83 | % FS |
+| Offset, worst of mean +- 3 sigma, 30 samples | +-1.0 | -0.77 | -0.73 | -0.83 | % FS |
 | Feedthrough, worst of 30 samples | 1.0 | 0.21 | 0.21 | 0.20 | % FS |
 | Deviation from best-fit k*x*y, 9 by 9 grid | 1.5 | 0.68 | 0.89 | 0.55 | % FS |
-| Bitstream-mean error at +-0.5 FS | 3.0 | 1.43 | SLOWBIT | 0.16 | % FS |
+| Bitstream-mean error at +-0.5 FS | 3.0 | 1.43 | 0.14 | 0.16 | % FS |
 | int1 phase margin, differential | >= 55 | 77.7 | 90.6 | 66.5 | deg |
 | int1 phase margin, worst common mode | >= 55 | 71.8 | 68.5 | 69.1 | deg |
 | int2 phase margin, differential | >= 55 | 73.7 | 77.0 | 71.9 | deg |
