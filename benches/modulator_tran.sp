@@ -1,9 +1,7 @@
 * modulator_tran.sp : whole modulator, product held at two test points
 *
-* Included by benches/modulator.py, which puts the corner header, the cells and
-* the parameters xa ya xb yb (differential inputs of the two phases, V) ahead
-* of this text. The bench supplies clock, reference and inputs; every analog
-* block is transistors.
+* benches/modulator.py puts the corner header, the cells and the inputs of the
+* two phases (xa ya xb yb, differential volts) ahead of this text.
 
 .include $ROOT/levels/int1.spice
 .include $ROOT/levels/int2.spice

@@ -1,12 +1,8 @@
 * startup.sp : supply ramp, loop settling and running power of the modulator
 *
-* The supplies ramp from 0 to full in 10 us with the reference present, the
-* clock starts 20 us after the ramp, and the record ends at 150 us. The product
-* is held at +0.5 FS (x = 0.5 V, y = 0.25 V) so that a live loop gives a
-* bitstream mean near +0.35 and a dead one does not.
-*
-* The settling figures come from benches/startup.py, which reads the record
-* that this deck writes.
+* The product is held at +0.5 FS, so that a live loop gives a bitstream mean
+* near +0.35 and a dead one does not. benches/startup.py takes the settling
+* figures from the record that this deck writes.
 
 .include $ROOT/levels/int1.spice
 .include $ROOT/levels/int2.spice
