@@ -122,8 +122,9 @@ A second reading of the plan and the specification raised the cases below.
      - blocks offset and feedthrough
      - The drawn core gets an analog configuration of its own with DRC, LVS
        and the extracted offset and feedthrough rows; linearity stays on the
-       schematic. Until then both rows stand in the pending list.
-     - Pending until the core is drawn.
+       schematic. Until then both rows are judged on the schematic, and the
+       drawn core with its configuration stands in the pending list.
+     - Pending list, ``mult_core_layout``.
    * - S3
      - Input and reference levels were given at the typical corner only, so a
        bench could retune them per corner, and no tolerance was stated.
