@@ -6,38 +6,25 @@ import numpy as np
 import pytest
 
 from dapwatt import bitstream, measure
+from ideal_loop import I_DAC, ideal_loop
 
 STEPS = 50
 GAIN = 28e-6
-I_DAC = 10e-6
 DVDD = 1.2
 
 
 def record(inputs):
     """Ideal loop as a transistor record: time, bit level and v1 in volts.
 
-    The clock edges sit at 0.5 us + n us, the bit decided at an edge is
-    valid 3 ns later, and v1 integrates (I_DAC*d - i_m)/C1.
+    The clock edges sit at 0.5 us + n us, and the bit decided at an edge
+    holds until the next one. The inputs change from the first pair to the
+    second at clock 220.
     """
-    dt = bitstream.PERIOD / STEPS
-    time, bits, v1s = [], [], []
-    v1, v2, bit = 0.0, 0.0, 0
-    t = 0.0
-    clock = -1
-    while clock < 2 * bitstream.PHASE_CLOCKS + 1:
-        if t >= bitstream.FIRST_EDGE + (clock + 1) * bitstream.PERIOD:
-            clock += 1
-            bit = 1 if v2 < 0 else 0
-        x, y = inputs[0] if clock < bitstream.PHASE_CLOCKS else inputs[1]
-        current = I_DAC * (2 * bit - 1) - GAIN * x * y
-        slope = current / bitstream.C1_FARAD
-        v2 += (v1 / bitstream.PERIOD) * dt + 1.5 * slope * dt
-        v1 += slope * dt
-        t += dt
-        time.append(t)
-        bits.append(DVDD * bit)
-        v1s.append(v1)
-    return np.array(time), np.array(bits), np.array(v1s)
+    clocks = 2 * bitstream.PHASE_CLOCKS + 2
+    phase = [inputs[0 if clock < bitstream.PHASE_CLOCKS else 1] for clock in range(clocks)]
+    bits, _, v1 = ideal_loop([GAIN * x * y / I_DAC for x, y in phase], STEPS)
+    time = bitstream.FIRST_EDGE + bitstream.PERIOD / STEPS * np.arange(1, v1.size + 1)
+    return time, DVDD * np.repeat(bits, STEPS), v1
 
 
 POINTS = ((0.5, 0.25), (0.5, -0.25))
