@@ -8,7 +8,7 @@
 Vavdd  avdd  0 {vdd}
 Vrefp  refp  0 2.55
 Vrefn  refn  0 1.35
-Xbias  refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ntail vcmi vcmo avdd 0 bias
+Xbias  refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi vcmo avdd 0 bias
 Xrep   rxp rxn ryp ryn routp routn rvs 0 mult_core
 
 * ---------------------------------------------------------------------------
@@ -21,7 +21,7 @@ Voutn  outn  0 2.0
 .param bit=1
 Vq     q     0 {vdd*bit}
 Vqb    qb    0 {vdd*(1-bit)}
-Xdut   q qb outp outn nbias pbias avdd 0 dac
+Xdut   q qb outp outn ndac pdac avdd 0 dac
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@
 Vavdd  avdd 0 {vdd}
 Vrefp  refp 0 2.55
 Vrefn  refn 0 1.35
-Xbias  refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ntail vcmi vcmo avdd 0 bias
+Xbias  refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi vcmo avdd 0 bias
 Xrep   rxp rxn ryp ryn routp routn rvs 0 mult_core
 
 * int1 stand-in, a low-impedance output at its common mode

@@ -13,7 +13,7 @@ Vrefn refn 0 1.35
 * -----------------------------------------------------------------------------
 * Blocks as the loop has them
 * -----------------------------------------------------------------------------
-Xbias refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ntail vcmi vcmo avdd 0 bias
+Xbias refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi vcmo avdd 0 bias
 Xrep  rxp rxn ryp ryn routp routn rvs 0 mult_core
 Xdut  xp xn yp yn outp outn vs 0 mult_core
 Xload vs outp outn vcmc ntail avdd 0 mult_load

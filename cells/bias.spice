@@ -2,7 +2,7 @@
 * bias.spice : reference taps and replica master current
 * =============================================================================
 
-.subckt bias refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ntail vcmi vcmo avdd avss
+.subckt bias refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi vcmo avdd avss
 
 * -----------------------------------------------------------------------------
 * Reference string
@@ -51,6 +51,12 @@ XMN  nbias nbias avss avss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=
 XM6  pbias nbias avss avss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP  pbias pbias avdd avdd sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
+* DAC unit diodes, apart from nbias and pbias so that only the DAC copies them
+XM4D ndac  routp avdd avdd sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMND ndac  ndac  avss avss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM6D pdac  nbias avss avss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPD pdac  pdac  avdd avdd sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
 * tail unit diode, gm/ID near 15 for a VDSAT near 0.1 V
 XM5  ntail routp avdd avdd sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMTD ntail ntail avss avss sg13_hv_nmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
@@ -87,6 +93,8 @@ XCs2 s2    avss cparasitic c=5f
 XCsu su    avss cparasitic c=3f
 XCnb nbias avss cparasitic c=10f
 XCpb pbias avss cparasitic c=10f
+XCnd ndac  avss cparasitic c=5f
+XCpd pdac  avss cparasitic c=5f
 XCnt ntail avss cparasitic c=10f
 XCrp routp avss cparasitic c=5f
 XCrn routn avss cparasitic c=5f

@@ -6,14 +6,14 @@
 .subckt dapwatt avdd avss dvdd xp xn yp yn refp refn clk bit
 
 * bias and replica core
-Xbias refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ntail vcmi vcmo
+Xbias refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi vcmo
 +     avdd avss bias
 Xrep  rxp rxn ryp ryn routp routn rvs avss mult_core
 
 * multiplier into the first integrator's virtual grounds
 Xcore xp xn yp yn vgp vgn vs avss mult_core
 Xload vs vgp vgn vcmc ntail avdd avss mult_load
-Xdac  q qb vgp vgn nbias pbias avdd avss dac
+Xdac  q qb vgp vgn ndac pdac avdd avss dac
 
 * loop filter
 Xint1 vgp vgn v1p v1n vcmi vcmo vcmc nbias avdd avss int1
