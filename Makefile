@@ -7,7 +7,10 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 
-.PHONY: all setup build sizing test pytest signoff pending bench modulator clean
+# ngspice runs outside signoff read the IHP kit's set-up
+export PDK := ihp-sg13g2
+
+.PHONY: all setup build sizing test pytest signoff pending bench modulator idle-mismatch offset-300 crossings clean
 
 all: build
 
@@ -63,6 +66,18 @@ bench:
 
 modulator: setup
 	signoff sim $(CONFIG) modulator --corner $(CORNER)
+
+# Records kept in doc/, outside CI: the loop offset at zero inputs over 10
+# mismatch samples at tt, the multiplier offset over 300 samples at its worst
+# corner, and the shortest bench of each block at the crossing corners.
+idle-mismatch: setup
+	signoff sim benches/idle_mismatch.toml idle --corner tt --samples 10 --out build/idle-mismatch
+
+offset-300: setup
+	signoff sim $(CONFIG) mult_dc --corner fast --samples 300 --out build/offset-300
+
+crossings: setup
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

@@ -16,8 +16,9 @@ Xrep   rxp rxn ryp ryn routp routn rvs 0 mult_core
 * ---------------------------------------------------------------------------
 * Sources at 2.0 V stand in for the first-integrator virtual grounds. The
 * current each one takes is the current the DAC delivers into that node.
-Voutp  outp  0 2.0
-Voutn  outn  0 2.0
+.param vout=2.0
+Voutp  outp  0 {vout}
+Voutn  outn  0 {vout}
 .param bit=1
 Vq     q     0 {vdd*bit}
 Vqb    qb    0 {vdd*(1-bit)}
@@ -34,6 +35,7 @@ let id1  = ip1 + in1
 echo "i_p_into_outp_bit1_ua = $&ip1"
 echo "i_n_from_outn_bit1_ua = $&in1"
 echo "i_dac_bit1_ua = $&id1"
+set id1_text = "$&id1"
 
 * bit = 0
 alterparam bit = 0
@@ -45,5 +47,19 @@ let id0  = i(voutp)*1e6 - i(voutn)*1e6
 echo "i_p_into_outn_bit0_ua = $&ip0"
 echo "i_n_from_outp_bit0_ua = $&in0"
 echo "i_dac_bit0_ua = $&id0"
+
+* differential DAC current, mean of both states
+let idac = ($id1_text - id0)/2
+echo "i_dac_ua = $&idac"
+set id0_text = "$&id0"
+
+* Both outputs 0.3 V high, as srcp is in the gap of the PMOS switches. A
+* source that stays saturated loses well under 1% of its current.
+alterparam vout = 2.3
+reset
+op
+let id0_high = i(voutp)*1e6 - i(voutn)*1e6
+let drop = abs(1 - id0_high/$id0_text)*100
+echo "i_dac_high_drop_pct = $&drop"
 .endc
 .end

@@ -1,24 +1,28 @@
 * int1_loop.sp : loop gains of the first integrator, Middlebrook double injection
 
 * Each loop is broken in place and measured twice, once with a series voltage
-* and once with a shunt current, both at the same point, and the return ratio
-* is T = (Tv*Ti - 1)/(Tv + Ti + 2). The differential loop is broken between the
-* OTA outputs and the C1 plates (antiphase sources), the icmfb loop at vcmc
-* before the compensator gates, and the OTA's own CMFB loop across the series
-* resistor XRst into the sense gate inside the OTA. The last one has no port,
-* so its voltage injection is a floating current across XRst (the Norton form
-* of a series source), scaled by a copy of that resistor.
+* and once with a shunt current, both at the same point. The differential loop
+* is broken between the OTA outputs and the C1 plates (antiphase sources), the
+* icmfb loop at vcmc before the compensator gates, and the OTA's own CMFB loop
+* across the series resistor XRst into the sense gate inside the OTA. The last
+* one has no port, so its voltage injection is a floating current across XRst
+* (the Norton form of a series source), scaled by a copy of that resistor.
+* benches/loop_post.py combines the ratios and prints the margins.
 
 .include $ROOT/levels/int1.spice
+.include $ROOT/levels/int2.spice
 
 * ---------------------------------------------------------------------------
 * Supply and bias
 * ---------------------------------------------------------------------------
 
 * bias cell and its replica core, from the reference
-Vavdd  avdd 0 {vdd}
-Vrefp  refp 0 2.55
-Vrefn  refn 0 1.35
+Vavdd  avdd   0 {vdd}
+Vdvdd  dvdd   0 {dvdd}
+Vrefp  refp_s 0 2.55
+Vrefn  refn_s 0 1.35
+Rrefp  refp_s refp 100
+Rrefn  refn_s refn 100
 Xbias  refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi vcmo avdd 0 bias
 Xrep   rxp rxn ryp ryn routp routn rvs 0 mult_core
 
@@ -47,41 +51,69 @@ Vrst   nrst 0 1
 XRref  nrst 0 0 rppd w=1u l=7.8u
 
 * ---------------------------------------------------------------------------
-* Load as the modulator has it
+* Multiplier and DAC on the virtual grounds
 * ---------------------------------------------------------------------------
 
-* multiplier at zero inputs with its tail and compensators
-Vxp    xp 0 1.55
-Vxn    xn 0 1.55
-Vyp    yp 0 2.30
-Vyn    yn 0 2.30
+* multiplier at zero inputs through 10 kOhm, with its tail and compensators
+Vxp    xp_s 0 1.55
+Vxn    xn_s 0 1.55
+Vyp    yp_s 0 2.30
+Vyn    yn_s 0 2.30
+Rxp    xp_s xp 10k
+Rxn    xn_s xn 10k
+Ryp    yp_s yp 10k
+Ryn    yn_s yn 10k
 Xcore  xp xn yp yn vgp vgn vs 0 mult_core
 Xload  vs vgp vgn vcmc ntail avdd 0 mult_load
 
-* dac stand-in, its drain capacitance only; the cell at a fixed bit would
-* put 10 uA of differential current on C1 with no loop to return it
+* DAC stand-in, its drain capacitance only. The cell at a fixed bit would put
+* 10 uA of differential current on C1, which nothing here returns.
 XCdp   vgp 0 cparasitic c=0.5p
 XCdn   vgn 0 cparasitic c=0.5p
 
-* int2 input resistors into its virtual grounds, taken as AC ground
-XR2p   v1p g2 0 rppd w=1u l=485u
-XR2n   v1n g2 0 rppd w=1u l=485u
-Vg2    g2 0 1.5
+* ---------------------------------------------------------------------------
+* Next stages on v1
+* ---------------------------------------------------------------------------
 
-* The modulator sets the DC state of v1 through the DAC. Here 100 MOhm across
-* each C1 does it, and affects the loop only below about 100 Hz.
+* int2 with its comparator, clock held low
+Xint2  v1p v1n v2p v2n vcmo nbias avdd 0 int2
+Vclk   clk_s 0 0
+Rclk   clk_s clk 50
+Xcomp  v2n v2p clk q qb bit avdd dvdd 0 comp
+XCbit  bit 0 cparasitic c=10f
+
+* With the clock low, the operating point leaves the SR latch at its balance
+* point (q and qb near 2.8 V at tt), since a nodeset is lost in gmin stepping.
+* The latch sits behind the StrongARM reset switches, so v2 does not see it.
+
+* The DAC that q and qb drive has its outputs held at the virtual-ground
+* level by a source, for the reason above. It loads q and qb with its gates.
+Xdac   q qb dacp dacn ndac pdac avdd 0 dac
+Vdacp  dacp 0 2.0
+Vdacn  dacn 0 2.0
+
+* The modulator sets the DC state of v1 and v2 through the DAC. Here 100 MOhm
+* across each C1 and 10 MOhm across each C2 branch do it, and affect the int1
+* loops only below about 100 Hz.
 Rdcp   v1n vgp 100meg
 Rdcn   v1p vgn 100meg
+Rdc2p  v2n xint2.xcore.g2p 10meg
+Rdc2n  v2p xint2.xcore.g2n 10meg
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
 op
 let rstop = 1 / abs(i(Vrst))
 let vgcm = (v(vgp) + v(vgn)) / 2
 let v1cm = (v(v1p) + v(v1n)) / 2
+let v2cm = (v(v2p) + v(v2n)) / 2
 let vcmc_op = v(vcmc)
 let iint1 = -i(Vaint)
-echo "op: virtual grounds $&vgcm V, outputs $&v1cm V, vcmc $&vcmc_op V, int1 supply $&iint1 A"
+let vq = v(q)
+echo "op: virtual grounds $&vgcm V, v1 $&v1cm V, v2 $&v2cm V, vcmc $&vcmc_op V, int1 supply $&iint1 A, q $&vq V"
 
 * ---------------------------------------------------------------------------
 * Six injections
@@ -113,88 +145,23 @@ alter @Iqi[acmag] = 1
 ac dec 40 10 1g
 
 * ---------------------------------------------------------------------------
-* Return ratios
+* Ratios
 * ---------------------------------------------------------------------------
 
-let tv  = -(ac1.v(oap) - ac1.v(oan)) / (ac1.v(v1p) - ac1.v(v1n))
-let ia  = ac2.i(Vzn) - ac2.i(Vzp)
-let ti  = -ia / (ia + 1)
-let tdm = (tv*ti - 1) / (tv + ti + 2)
+let tv = -(ac1.v(oap) - ac1.v(oan)) / (ac1.v(v1p) - ac1.v(v1n))
+let ia = ac2.i(Vzn) - ac2.i(Vzp)
+let ti = -ia / (ia + 1)
+wrdata dm.dat tv ti
 
-let tv   = -ac3.v(vcmc_drv) / ac3.v(vcmc)
-let ia   = -ac4.i(Vzc)
-let ti   = -ia / (ia + 1)
-let ticm = (tv*ti - 1) / (tv + ti + 2)
+let tv = -ac3.v(vcmc_drv) / ac3.v(vcmc)
+let ia = -ac4.i(Vzc)
+let ti = -ia / (ia + 1)
+wrdata cm_icmfb.dat tv ti
 
-let tv   = -(ac5.v(xdut.xota.cmg) - 1) / ac5.v(xdut.xota.cmg)
-let ia   = (ac6.v(xdut.xota.cms) - ac6.v(xdut.xota.cmg)) / op1.rstop
-let ti   = -ia / (ia + 1)
-let tocm = (tv*ti - 1) / (tv + ti + 2)
-let freq = real(ac6.frequency)
-
-* ---------------------------------------------------------------------------
-* Crossings
-* ---------------------------------------------------------------------------
-
-* Every crossing of |T| = 1 counts, and a loop keeps its worst margin. A loop
-* with no crossing leaves its margin at -1000, which is never printed.
-let pmv = vector(3)
-let ugv = vector(3)
-let k = 0
-foreach loop tdm ticm tocm
-  let tm = mag($loop)
-  let tp = cph($loop) * 180 / pi
-  let n = length(tm)
-  let pm = -1000
-  let ug = 0
-  let j = 1
-  while j < n
-    let m0 = tm[j-1]
-    let m1 = tm[j]
-    if ((m0 - 1) * (m1 - 1)) le 0
-      if m0 ne m1
-        let x = ln(m0) / (ln(m0) - ln(m1))
-        let p = tp[j-1] + x * (tp[j] - tp[j-1]) + 180
-        let p = p - 360 * floor((p + 180) / 360)
-        if pm lt -999
-          let pm = p
-        end
-        if p lt pm
-          let pm = p
-        end
-        let ug = exp(ln(freq[j-1]) + x * (ln(freq[j]) - ln(freq[j-1])))
-      end
-    end
-    let j = j + 1
-  end
-  let pmv[k] = pm
-  let ugv[k] = ug
-  let k = k + 1
-end
-
-* dc_gain_db is the differential loop gain at 10 Hz, above the DC path
-let dcg = db(mag(tdm[0]))
-let pm_deg = pmv[0]
-let ugf_mhz = ugv[0] / 1e6
-let cm_icm = pmv[1]
-let cm_ota = pmv[2]
-let ug_icm = ugv[1]
-let ug_ota = ugv[2]
-echo "icmfb loop: margin $&cm_icm deg at $&ug_icm Hz"
-echo "ota cmfb loop: margin $&cm_ota deg at $&ug_ota Hz"
-
-if pm_deg gt -999
-  echo "pm_deg = $&pm_deg"
-  echo "ugf_mhz = $&ugf_mhz"
-end
-if (cm_icm gt -999) and (cm_ota gt -999)
-  let cm_pm_deg = cm_icm
-  if cm_ota lt cm_icm
-    let cm_pm_deg = cm_ota
-  end
-  echo "cm_pm_deg = $&cm_pm_deg"
-end
-echo "dc_gain_db = $&dcg"
+let tv = -(ac5.v(xdut.xota.cmg) - 1) / ac5.v(xdut.xota.cmg)
+let ia = (ac6.v(xdut.xota.cms) - ac6.v(xdut.xota.cmg)) / op1.rstop
+let ti = -ia / (ia + 1)
+wrdata cm_ota.dat tv ti
 .endc
 
 .end

@@ -1,12 +1,14 @@
 * int2_loop.sp : loop gains of the second integrator, Middlebrook double injection
 
 * Each loop is broken in place and measured twice, once with a series voltage
-* and once with a shunt current, both at the same point, and the return ratio
-* is T = (Tv*Ti - 1)/(Tv + Ti + 2). The differential loop is broken between the
-* OTA outputs and the feedback network (antiphase sources), and the OTA's own
-* CMFB loop across the series resistor XRst into the sense gate inside the
-* OTA. That one has no port, so its voltage injection is a floating current
-* across XRst (the Norton form of a series source), scaled by a copy of it.
+* and once with a shunt current, both at the same point. The differential loop
+* is broken between the OTA outputs and the feedback network (antiphase
+* sources), and the OTA's own CMFB loop across the series resistor XRst into
+* the sense gate inside the OTA. That one has no port, so its voltage injection
+* is a floating current across XRst (the Norton form of a series source),
+* scaled by a copy of it. Both loops are measured with the comparator clock
+* held low and held high. benches/loop_post.py combines the ratios and keeps
+* the worse margin of each loop.
 
 .include $ROOT/levels/int2.spice
 
@@ -15,15 +17,22 @@
 * ---------------------------------------------------------------------------
 
 * bias cell and its replica core, from the reference
-Vavdd  avdd 0 {vdd}
-Vrefp  refp 0 2.55
-Vrefn  refn 0 1.35
+Vavdd  avdd   0 {vdd}
+Vdvdd  dvdd   0 {dvdd}
+Vrefp  refp_s 0 2.55
+Vrefn  refn_s 0 1.35
+Rrefp  refp_s refp 100
+Rrefn  refn_s refn 100
 Xbias  refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi vcmo avdd 0 bias
 Xrep   rxp rxn ryp ryn routp routn rvs 0 mult_core
 
-* int1 stand-in, a low-impedance output at its common mode
-V1p    v1p 0 1.5
-V1n    v1n 0 1.5
+* int1 stands as a source at its output common mode. Its closed-loop output
+* impedance is a few kOhm at the int2 crossing, against 125 kOhm of R2, and
+* the real int1 would need the whole modulator to set its DC state. The 5 mV
+* difference puts v2 near 0.4 V, inside its swing in the modulator, so that
+* the comparator has a side to decide.
+V1p    v1p 0 1.5025
+V1n    v1n 0 1.4975
 
 * ---------------------------------------------------------------------------
 * Device under test and its breaks
@@ -47,9 +56,24 @@ XRref  nrst 0 0 rppd w=1u l=7.8u
 * Load
 * ---------------------------------------------------------------------------
 
-* comparator stand-in, 300 fF per side for the StrongARM input pair gates
-Ccmpp  v2p 0 300f
-Ccmpn  v2n 0 300f
+* comparator as the modulator connects it, clock through 50 Ohm
+Vclk   clk_s 0 {dvdd}
+Rclk   clk_s clk 50
+Xcomp  v2n v2p clk q qb bit avdd dvdd 0 comp
+XCbit  bit 0 cparasitic c=10f
+
+* The clock is held high first, then low. Gmin stepping drops a nodeset, so
+* the operating point decides where the StrongARM and the SR latch rest. It
+* found both decided at tt and fast, and both near their balance points at
+* slow. The run log shows the states. The two clock levels moved no margin
+* by more than 0.1 degree at any corner.
+
+* The DAC that q and qb drive has its outputs held at the virtual-ground level
+* by a source. With a fixed bit the cell would put 10 uA of differential
+* current on C1, which nothing here returns. It loads q and qb with its gates.
+Xdac   q qb dacp dacn ndac pdac avdd 0 dac
+Vdacp  dacp 0 2.0
+Vdacn  dacn 0 2.0
 
 * The modulator sets the DC state of v2 through the loop. Here 10 MOhm across
 * each feedback branch does it, and affects the loop only below about 2 kHz.
@@ -58,17 +82,30 @@ Rdcn   v2p xdut.g2n 10meg
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
 op
 let rstop = 1 / abs(i(Vrst))
 let vgcm = (v(xdut.g2p) + v(xdut.g2n)) / 2
 let v2cm = (v(v2p) + v(v2n)) / 2
-let iota = -i(Vavdd) - 5u
-echo "op: virtual grounds $&vgcm V, outputs $&v2cm V, int2 supply $&iota A"
+let v2d = v(v2p) - v(v2n)
+let vsb = v(xcomp.sb)
+let vrb = v(xcomp.rb)
+let vq = v(q)
+echo "op, clock high: virtual grounds $&vgcm V, outputs $&v2cm V, v2 $&v2d V, sb $&vsb V, rb $&vrb V, q $&vq V"
 
 * ---------------------------------------------------------------------------
-* Four injections
+* Four injections, clock high, then clock low
 * ---------------------------------------------------------------------------
 
+let iq = 1 / rstop
+alter @Iqv[acmag] = iq
+ac dec 40 10 1g
+alter @Iqv[acmag] = 0
+alter @Iqi[acmag] = 1
+ac dec 40 10 1g
+alter @Iqi[acmag] = 0
 alter @Vzp[acmag] = 0.5
 alter @Vzn[acmag] = 0.5
 ac dec 40 10 1g
@@ -80,86 +117,51 @@ ac dec 40 10 1g
 alter @Izp[acmag] = 0
 alter @Izn[acmag] = 0
 
-let iq = 1 / op1.rstop
-alter @Iqv[acmag] = iq
+alter @Vclk[dc] = 0
+op
+let vsb = v(xcomp.sb)
+let vrb = v(xcomp.rb)
+let vq = v(q)
+let vqb = v(qb)
+echo "op, clock low: sb $&vsb V, rb $&vrb V, q $&vq V, qb $&vqb V"
+alter @Iqv[acmag] = op1.iq
 ac dec 40 10 1g
 alter @Iqv[acmag] = 0
 alter @Iqi[acmag] = 1
 ac dec 40 10 1g
+alter @Iqi[acmag] = 0
+alter @Vzp[acmag] = 0.5
+alter @Vzn[acmag] = 0.5
+ac dec 40 10 1g
+alter @Vzp[acmag] = 0
+alter @Vzn[acmag] = 0
+alter @Izp[acmag] = 0.5
+alter @Izn[acmag] = 0.5
+ac dec 40 10 1g
 
 * ---------------------------------------------------------------------------
-* Return ratios
+* Ratios
 * ---------------------------------------------------------------------------
 
-let tv  = -(ac1.v(oap) - ac1.v(oan)) / (ac1.v(v2p) - ac1.v(v2n))
-let ia  = ac2.i(Vzn) - ac2.i(Vzp)
-let ti  = -ia / (ia + 1)
-let tdm = (tv*ti - 1) / (tv + ti + 2)
+let tv = -(ac1.v(xdut.xota.cmg) - 1) / ac1.v(xdut.xota.cmg)
+let ia = (ac2.v(xdut.xota.cms) - ac2.v(xdut.xota.cmg)) / op1.rstop
+let ti = -ia / (ia + 1)
+wrdata cm_clock_high.dat tv ti
 
-let tv   = -(ac3.v(xdut.xota.cmg) - 1) / ac3.v(xdut.xota.cmg)
-let ia   = (ac4.v(xdut.xota.cms) - ac4.v(xdut.xota.cmg)) / op1.rstop
-let ti   = -ia / (ia + 1)
-let tocm = (tv*ti - 1) / (tv + ti + 2)
-let freq = real(ac4.frequency)
+let tv = -(ac3.v(oap) - ac3.v(oan)) / (ac3.v(v2p) - ac3.v(v2n))
+let ia = ac4.i(Vzn) - ac4.i(Vzp)
+let ti = -ia / (ia + 1)
+wrdata dm_clock_high.dat tv ti
 
-* ---------------------------------------------------------------------------
-* Crossings
-* ---------------------------------------------------------------------------
+let tv = -(ac5.v(xdut.xota.cmg) - 1) / ac5.v(xdut.xota.cmg)
+let ia = (ac6.v(xdut.xota.cms) - ac6.v(xdut.xota.cmg)) / op1.rstop
+let ti = -ia / (ia + 1)
+wrdata cm_clock_low.dat tv ti
 
-* Every crossing of |T| = 1 counts, and a loop keeps its worst margin. A loop
-* with no crossing leaves its margin at -1000, which is never printed.
-let pmv = vector(2)
-let ugv = vector(2)
-let k = 0
-foreach loop tdm tocm
-  let tm = mag($loop)
-  let tp = cph($loop) * 180 / pi
-  let n = length(tm)
-  let pm = -1000
-  let ug = 0
-  let j = 1
-  while j < n
-    let m0 = tm[j-1]
-    let m1 = tm[j]
-    if ((m0 - 1) * (m1 - 1)) le 0
-      if m0 ne m1
-        let x = ln(m0) / (ln(m0) - ln(m1))
-        let p = tp[j-1] + x * (tp[j] - tp[j-1]) + 180
-        let p = p - 360 * floor((p + 180) / 360)
-        if pm lt -999
-          let pm = p
-        end
-        if p lt pm
-          let pm = p
-        end
-        let ug = exp(ln(freq[j-1]) + x * (ln(freq[j]) - ln(freq[j-1])))
-      end
-    end
-    let j = j + 1
-  end
-  let pmv[k] = pm
-  let ugv[k] = ug
-  let k = k + 1
-end
-
-* dc_gain_db is the differential loop gain at 10 Hz, where the DC path
-* already lowers it
-let dcg = db(mag(tdm[0]))
-let pm_deg = pmv[0]
-let ugf_mhz = ugv[0] / 1e6
-let cm_ota = pmv[1]
-let ug_ota = ugv[1]
-echo "ota cmfb loop: margin $&cm_ota deg at $&ug_ota Hz"
-
-if pm_deg gt -999
-  echo "pm_deg = $&pm_deg"
-  echo "ugf_mhz = $&ugf_mhz"
-end
-if cm_ota gt -999
-  let cm_pm_deg = cm_ota
-  echo "cm_pm_deg = $&cm_pm_deg"
-end
-echo "dc_gain_db = $&dcg"
+let tv = -(ac7.v(oap) - ac7.v(oan)) / (ac7.v(v2p) - ac7.v(v2n))
+let ia = ac8.i(Vzn) - ac8.i(Vzp)
+let ti = -ia / (ia + 1)
+wrdata dm_clock_low.dat tv ti
 .endc
 
 .end

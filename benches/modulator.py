@@ -6,8 +6,6 @@
 import pathlib
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from dapwatt import bitstream, measure, spice  # noqa: E402
@@ -16,9 +14,12 @@ BENCHES = spice.ROOT / "benches"
 
 
 def grid():
-    names = ["k_ua_per_v2"] + [measure.point_name(*p)
-                               for sign in (+1, -1) for p in measure.HALF_SCALE_POINTS[sign]]
-    figures = measure.parse_figures(spice.run(BENCHES / "mult_dc.sp", "grid"), names)
+    from dapwatt import grid as multiplier_grid
+
+    folder = spice.environment("SIGNOFF_DIR")
+    multiplier_grid.clear(folder)
+    spice.run(BENCHES / "mult_dc.sp", "grid")
+    figures = multiplier_grid.figures(folder)
     return figures["k_ua_per_v2"] * 1e-6, figures
 
 
@@ -28,12 +29,41 @@ def dac_current():
     return (figures["i_dac_bit1_ua"] - figures["i_dac_bit0_ua"]) / 2 * 1e-6, figures
 
 
+SIGNALS = ["v(bit)", "v(xdut.v1p)", "v(xdut.v1n)", "i(vavdd)", "i(vdvdd)"]
+
+
+def corner_c1():
+    """C1 per side at this corner, from the kit's cap_cmim."""
+    figures = measure.parse_figures(spice.run(BENCHES / "cap_c1.sp", "c1"), ["c1_pf"])
+    return figures["c1_pf"] * 1e-12
+
+
 def transient(point_a, point_b):
     params = {"xa": point_a[0], "ya": point_a[1], "xb": point_b[0], "yb": point_b[1]}
     spice.run(BENCHES / "modulator_tran.sp", "tran", params)
-    data = np.loadtxt(pathlib.Path(spice.environment("SIGNOFF_DIR")) / "modulator_tran.dat")
-    time = data[:, 0]
-    return time, data[:, 1], data[:, 3] - data[:, 5], data[:, 7], data[:, 9]
+    stop = bitstream.last_read(bitstream.PHASE_CLOCKS + bitstream.SETTLE_CLOCKS,
+                               bitstream.COUNT_CLOCKS)
+    record = spice.load_record(pathlib.Path(spice.environment("SIGNOFF_DIR")) / "modulator_tran.dat",
+                               SIGNALS, stop)
+    v1 = record["v(xdut.v1p)"] - record["v(xdut.v1n)"]
+    return record["time"], record["v(bit)"], v1, record["i(vavdd)"], record["i(vdvdd)"]
+
+
+def summary(figures):
+    """A short table of the two windows and the power, for the reader."""
+    lines = ["", "Modulator summary (schematic, this corner)",
+             f"  full-scale mean {figures['fs_mean']:.4f}, k {figures['k_ua_per_v2']:.2f} uA/V2,"
+             f" I_DAC {figures['i_dac_ua']:.3f} uA, C1 {figures['c1_pf']:.2f} pF",
+             "  phase      x       y      mean   predicted   error   corrected  corrected error"]
+    for phase in "ab":
+        lines.append(f"  {phase:>5}  {figures[f'x_{phase}_v']:+.3f}  {figures[f'y_{phase}_v']:+.3f}"
+                     f"  {figures[f'mean_{phase}']:+.4f}   {figures[f'predicted_{phase}']:+.4f}"
+                     f"   {figures[f'error_{phase}_pct']:+.2f}%   {figures[f'corrected_mean_{phase}']:+.4f}"
+                     f"       {figures[f'corrected_error_{phase}_pct']:+.3f}%")
+    lines.append(f"  largest error {figures['mean_error_pct']:.2f}% FS (limit 3.0),"
+                 f" worst corrected error {figures['corrected_error_pct']:+.3f}% FS")
+    lines.append(f"  supply power over the last 20 clocks {figures['power_last20_mw']:.3f} mW")
+    return "\n".join(lines)
 
 
 def main():
@@ -41,16 +71,18 @@ def main():
     dvdd = float(spice.environment("SIGNOFF_DVDD"))
     gain, grid_figures = grid()
     i_dac, dac_figures = dac_current()
+    c1 = corner_c1()
     point_a, point_b = measure.test_points(grid_figures)
     time, bit, v1, i_avdd, i_dvdd = transient(point_a, point_b)
 
     figures = {"k_ua_per_v2": gain * 1e6, "i_dac_ua": i_dac * 1e6,
                "i_p_into_outp_bit1_ua": dac_figures["i_p_into_outp_bit1_ua"],
                "i_n_from_outn_bit1_ua": dac_figures["i_n_from_outn_bit1_ua"]}
-    figures.update(bitstream.window_figures(time, bit, v1, (point_a, point_b), gain, i_dac, dvdd))
+    figures.update(bitstream.window_figures(time, bit, v1, (point_a, point_b), gain, i_dac, c1, dvdd))
     figures["power_last20_mw"] = bitstream.average_power(time, (i_avdd, i_dvdd), (vdd, dvdd)) * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(summary(figures))
 
 
 if __name__ == "__main__":

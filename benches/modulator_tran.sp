@@ -50,8 +50,10 @@ Xload_bit bit 0 cparasitic c=10f
 
 .control
 set num_threads=1
+set wr_vecnames
 save v(bit) v(xdut.v1p) v(xdut.v1n) i(Vavdd) i(Vdvdd)
-tran 2n 440.5u 0 10n
+* v1 is read up to 0.9 us after edge 440, the end of the second window
+tran 2n 441.5u 0 10n
 wrdata modulator_tran.dat v(bit) v(xdut.v1p) v(xdut.v1n) i(Vavdd) i(Vdvdd)
 .endc
 .end

@@ -37,34 +37,60 @@ XR2A avdd r2a   avss rppd w=16u l=200u
 XR2B r2a  s2    avss rppd w=16u l=200u
 XM2  routp routn s2 avdd sg13_hv_pmos w=160u l=10u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
-* master diode carries i(routp) - i(routn) and holds routp near 2.0 V
-XM3  routp routp avdd avdd sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Master diode, carries i(routp) - i(routn) and holds routp near 2.0 V. It and
+* its four copies are stacks of two 16/8 devices, W/L 1 as a single 8/8 but on
+* 256 um2, because their VT mismatch passes straight into the DAC current.
+XM3A m3   routp avdd avdd sg13_hv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XM3B routp routp m3   avdd sg13_hv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * -----------------------------------------------------------------------------
 * Outputs
 * -----------------------------------------------------------------------------
 * nbias unit diode
-XM4  nbias routp avdd avdd sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM4A m4   routp avdd avdd sg13_hv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XM4B nbias routp m4   avdd sg13_hv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMN  nbias nbias avss avss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pbias unit diode
 XM6  pbias nbias avss avss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP  pbias pbias avdd avdd sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* DAC unit diodes, apart from nbias and pbias so that only the DAC copies them
-XM4D ndac  routp avdd avdd sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMND ndac  ndac  avss avss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM6D pdac  nbias avss avss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPD pdac  pdac  avdd avdd sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* -----------------------------------------------------------------------------
+* DAC unit diodes
+* -----------------------------------------------------------------------------
+* Only the DAC copies ndac and pdac, so both diodes carry rppd degeneration
+* that the DAC repeats device for device. XM4D stays a plain copy of the
+* master diode. pdac is fed from ndac, not nbias, because the nbias diode
+* cannot be degenerated without moving every OTA current.
+
+* plain copy of the master diode
+XM4DA m4d  routp avdd avdd sg13_hv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XM4DB ndac  routp m4d  avdd sg13_hv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* ndac diode, gm/ID 8 at L 10 um, 100 kOhm for gm*R near 4
+XMND ndac  ndac  snd  avss sg13_hv_nmos w=22u l=10u as=7.48p ad=7.48p ps=44.68u pd=44.68u
+XRND1 snd  rnd   avss rppd w=2u l=384u
+XRND2 rnd  avss  avss rppd w=2u l=384u
+
+* pdac feed, a copy of the ndac diode
+XM6D pdac  ndac  s6d  avss sg13_hv_nmos w=22u l=10u as=7.48p ad=7.48p ps=44.68u pd=44.68u
+XR6D1 s6d  r6d   avss rppd w=2u l=384u
+XR6D2 r6d  avss  avss rppd w=2u l=384u
+
+* pdac diode, gm/ID 10 at L 10 um, 40 kOhm keeps 0.2 V for the DAC source
+XMPD pdac  pdac  spd  avdd sg13_hv_pmos w=120u l=10u ng=8 as=27.3p ad=22.8p ps=153.64u pd=123.04u
+XRPD avdd  spd   avss rppd w=2u l=308u
 
 * tail unit diode, gm/ID near 15 for a VDSAT near 0.1 V
-XM5  ntail routp avdd avdd sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM5A m5   routp avdd avdd sg13_hv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XM5B ntail routp m5   avdd sg13_hv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMTD ntail ntail avss avss sg13_hv_nmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 
 * The replica passes a step of its tail current to routp for the time that the
 * subtractor needs to follow, with a loop gain of about 7, and the master loop
-* then oscillates. 31 pF on routp (1.7 us with the master diode) keeps that
-* gain below 0.3 at every frequency. A series filter on ntail did the same but
+* then oscillates. 31 pF on routp (1.7 us with the master diode) keeps the
+* largest |T| of the loop at 0.32 at tt (bench bias_loop, schematic), so it
+* never reaches unity. A series filter on ntail did the same but
 * stopped the operating point from converging at the slow corner.
 XCF1 routp avdd cap_cmim w=72u l=72u
 XCF2 routp avdd cap_cmim w=72u l=72u
@@ -95,6 +121,9 @@ XCnb nbias avss cparasitic c=10f
 XCpb pbias avss cparasitic c=10f
 XCnd ndac  avss cparasitic c=5f
 XCpd pdac  avss cparasitic c=5f
+XCsn snd   avss cparasitic c=3f
+XCs6 s6d   avss cparasitic c=3f
+XCsp spd   avss cparasitic c=3f
 XCnt ntail avss cparasitic c=10f
 XCrp routp avss cparasitic c=5f
 XCrn routn avss cparasitic c=5f

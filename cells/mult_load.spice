@@ -9,27 +9,27 @@
 XMT  vs   ntail avss avss sg13_hv_nmos w=336u l=2u ng=28 as=67.44p ad=63.84p ps=371.2u pd=346.6u
 
 * compensator into outp
-* 0.5 V across 14.3 kOhm on 14080 um2 of rppd gives 0.013% of current mismatch
-XRP1 avdd rp1  avss rppd w=16u l=110u
-XRP2 rp1  rp2  avss rppd w=16u l=110u
-XRP3 rp2  rp3  avss rppd w=16u l=110u
-XRP4 rp3  rp4  avss rppd w=16u l=110u
-XRP5 rp4  rp5  avss rppd w=16u l=110u
-XRP6 rp5  rp6  avss rppd w=16u l=110u
-XRP7 rp6  rp7  avss rppd w=16u l=110u
-XRP8 rp7  sp   avss rppd w=16u l=110u
+* 0.5 V across 14.3 kOhm on 28090 um2 of rppd gives 0.009% of current mismatch
+XRP1 avdd rp1  avss rppd w=22.6u l=155.375u
+XRP2 rp1  rp2  avss rppd w=22.6u l=155.375u
+XRP3 rp2  rp3  avss rppd w=22.6u l=155.375u
+XRP4 rp3  rp4  avss rppd w=22.6u l=155.375u
+XRP5 rp4  rp5  avss rppd w=22.6u l=155.375u
+XRP6 rp5  rp6  avss rppd w=22.6u l=155.375u
+XRP7 rp6  rp7  avss rppd w=22.6u l=155.375u
+XRP8 rp7  sp   avss rppd w=22.6u l=155.375u
 * 6000 um2 keeps its VT share at 0.010%, gm/ID near 13 leaves 0.15 V of VDSAT
 XMCP outp vcmc sp   avdd sg13_hv_pmos w=1200u l=5u ng=24 as=243p ad=228p ps=1310u pd=1209u
 
 * compensator into outn
-XRN1 avdd rn1  avss rppd w=16u l=110u
-XRN2 rn1  rn2  avss rppd w=16u l=110u
-XRN3 rn2  rn3  avss rppd w=16u l=110u
-XRN4 rn3  rn4  avss rppd w=16u l=110u
-XRN5 rn4  rn5  avss rppd w=16u l=110u
-XRN6 rn5  rn6  avss rppd w=16u l=110u
-XRN7 rn6  rn7  avss rppd w=16u l=110u
-XRN8 rn7  sn   avss rppd w=16u l=110u
+XRN1 avdd rn1  avss rppd w=22.6u l=155.375u
+XRN2 rn1  rn2  avss rppd w=22.6u l=155.375u
+XRN3 rn2  rn3  avss rppd w=22.6u l=155.375u
+XRN4 rn3  rn4  avss rppd w=22.6u l=155.375u
+XRN5 rn4  rn5  avss rppd w=22.6u l=155.375u
+XRN6 rn5  rn6  avss rppd w=22.6u l=155.375u
+XRN7 rn6  rn7  avss rppd w=22.6u l=155.375u
+XRN8 rn7  sn   avss rppd w=22.6u l=155.375u
 XMCN outn vcmc sn   avdd sg13_hv_pmos w=1200u l=5u ng=24 as=243p ad=228p ps=1310u pd=1209u
 
 * wire load

@@ -1,12 +1,17 @@
 # ============================================================================
-# spice.py : decks for command benches under signoff
+# spice.py : decks and records of command benches under signoff
 # ============================================================================
 
 import os
 import pathlib
 import subprocess
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# ngspice can stop a transient, print these and still exit 0
+ABORT_MARKS = ("timestep too small", "simulation(s) aborted", "simulation interrupted")
 
 
 class SimulationError(Exception):
@@ -30,10 +35,18 @@ def compose(deck, params=None):
     return f"{lines[0]}\n{header}\n.include {netlist}\n{extra}{body}\n"
 
 
+def check_log(output, name="ngspice"):
+    """Raise on an error line or on a stopped or aborted analysis."""
+    for line in output.splitlines():
+        low = line.strip().lower()
+        if low.startswith(("error", "fatal")) or any(mark in low for mark in ABORT_MARKS):
+            raise SimulationError(f"{name}: {line.strip()}")
+
+
 def run(deck, name, params=None):
     """Run a composed deck in $SIGNOFF_DIR and return ngspice's output.
 
-    Any ngspice error, a non-zero exit or a missing end of run raises.
+    An error line, a stopped or aborted analysis and a non-zero exit raise.
     """
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     path = folder / f"{name}.sp"
@@ -42,9 +55,38 @@ def run(deck, name, params=None):
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
-    bad = [line for line in output.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line]
-    if result.returncode != 0 or bad:
-        reason = bad[0] if bad else f"exit code {result.returncode}"
-        raise SimulationError(f"{name}: {reason}")
+    check_log(output, name)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: exit code {result.returncode}")
     return output
+
+
+# ----------------------------------------------------------------------------
+# wrdata records
+# ----------------------------------------------------------------------------
+
+def load_record(path, names, stop):
+    """Columns of a wrdata file written with wr_vecnames, by name.
+
+    The header must name exactly the expected vectors in order, each with its
+    own time column, and the record must reach the stop time (within 1 ps).
+    Returns {"time": ..., name: ...}.
+    """
+    path = pathlib.Path(path)
+    with path.open() as handle:
+        header = handle.readline().split()
+    expected = [entry for name in names for entry in ("time", name)]
+    if [word.lower() for word in header] != [name.lower() for name in expected]:
+        raise SimulationError(f"{path.name}: columns {header}, expected {expected}")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(expected) or data.shape[0] < 2:
+        raise SimulationError(f"{path.name}: {data.shape[0]} rows of {data.shape[1]} columns")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise SimulationError(f"{path.name}: time does not rise")
+    if time[-1] < stop - 1e-12:
+        raise SimulationError(f"{path.name}: record ends at {time[-1]:.6g} s, before {stop:.6g} s")
+    record = {"time": time}
+    for index, name in enumerate(names):
+        record[name] = data[:, 2 * index + 1]
+    return record

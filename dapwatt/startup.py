@@ -12,6 +12,8 @@ SAMPLE_PHASE = 0.45e-6
 DESIGN_MEAN = 0.35
 LAST_CLOCKS = 50
 FINAL_SAMPLES = 10
+BIT_WINDOW = 20
+BIT_TOLERANCE = 0.2
 
 SIGNALS = ["avdd", "dvdd", "vgcm", "v1cm", "v2cm", "v1d", "v2d", "vcmi", "vcmo", "iunit", "bit"]
 
@@ -37,6 +39,24 @@ def settled_from(ok):
     return 0 if bad.size == 0 else int(bad[-1]) + 1
 
 
+def bit_settled_time(time, bit, dvdd):
+    """Start of the first clock from which every 20-clock mean of d stays near design.
+
+    Each window starting at that clock or later, up to the last whole one,
+    must lie within 0.2 of the design mean, so a dead, stuck or wrong
+    bitstream never settles, and a bit that starts late settles late.
+    Returns None if it never settles.
+    """
+    edges = np.arange(FIRST_EDGE, time[-1] - PERIOD, PERIOD)
+    if edges.size < BIT_WINDOW:
+        raise measure.MeasureError("the record holds fewer clocks than one bit window")
+    bits = measure.sample_bits(time, bit, edges, PERIOD / 2, dvdd / 2)
+    d = 2.0 * bits - 1.0
+    means = np.convolve(d, np.ones(BIT_WINDOW) / BIT_WINDOW, mode="valid")
+    index = settled_from(np.abs(means - DESIGN_MEAN) <= BIT_TOLERANCE)
+    return None if index is None else edges[index]
+
+
 def evaluate(record, unit_op):
     """Settling time after the supply ramp and the figures behind it.
 
@@ -44,9 +64,11 @@ def evaluate(record, unit_op):
     switching ripple inside the clock is not judged. Settled means: the three
     common modes within 20 mV of their final values, those final values at
     their targets, both integrator outputs within their bounds, the unit
-    current within 5% of its operating-point value, and the bitstream mean of
-    the last 50 clocks within 0.1 of the design value. A record that never
-    settles gets the whole time after the ramp.
+    current within 5% of its operating-point value, the bitstream running
+    near its design mean in every 20-clock window, and the mean of the last
+    50 clocks within 0.1 of the design value. The settling time is the later
+    of the analog nodes and the bitstream. A record that never settles gets
+    the whole time after the ramp.
     """
     time = record["time"]
     if time.size < 2 or np.any(np.diff(time) < 0):
@@ -62,9 +84,10 @@ def evaluate(record, unit_op):
     ok &= np.abs(sample["v2d"]) <= 1.0
     ok &= np.abs(sample["iunit"] - unit_op) <= 0.05 * abs(unit_op)
 
-    edges = np.arange(FIRST_EDGE, time[-1] - PERIOD, PERIOD)[-LAST_CLOCKS:]
     dvdd = record["dvdd"][-1]
+    edges = np.arange(FIRST_EDGE, time[-1] - PERIOD, PERIOD)[-LAST_CLOCKS:]
     mean = measure.window_mean(measure.sample_bits(time, record["bit"], edges, PERIOD / 2, dvdd / 2))
+    bit_time = bit_settled_time(time, record["bit"], dvdd)
     targets = (abs(final["vgcm"] - final["vcmi"]) <= 0.1
                and abs(final["v1cm"] - final["vcmo"]) <= 0.05
                and abs(final["v2cm"] - final["vcmo"]) <= 0.05
@@ -77,7 +100,8 @@ def evaluate(record, unit_op):
         raise measure.MeasureError("the supply never reaches 90% of its final value")
     t90 = time[ramp[0]]
     index = settled_from(ok)
-    settled = targets and index is not None
-    end = points[index] if settled else time[-1]
+    settled = targets and index is not None and bit_time is not None
+    end = max(points[index], bit_time) if settled else time[-1]
     return {"settle_us": (end - t90) * 1e6, "settled": int(settled), "bit_mean": mean,
+            "bit_settle_us": (bit_time - t90) * 1e6 if bit_time is not None else (time[-1] - t90) * 1e6,
             "vgcm_end_v": final["vgcm"], "v1cm_end_v": final["v1cm"], "v2cm_end_v": final["v2cm"]}

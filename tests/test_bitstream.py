@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from dapwatt import bitstream, measure
-from ideal_loop import I_DAC, ideal_loop
+from ideal_loop import C1, I_DAC, ideal_loop
 
 STEPS = 50
 GAIN = 28e-6
@@ -32,7 +32,7 @@ POINTS = ((0.5, 0.25), (0.5, -0.25))
 
 def test_ideal_loop_meets_its_prediction():
     time, bit, v1 = record(POINTS)
-    figures = bitstream.window_figures(time, bit, v1, POINTS, GAIN, I_DAC, DVDD)
+    figures = bitstream.window_figures(time, bit, v1, POINTS, GAIN, I_DAC, C1, DVDD)
     assert figures["fs_mean"] == pytest.approx(0.7)
     assert figures["predicted_a"] == pytest.approx(0.35)
     assert figures["predicted_b"] == pytest.approx(-0.35)
@@ -44,9 +44,9 @@ def test_ideal_loop_meets_its_prediction():
 
 def test_halved_dac_and_swapped_sign_are_caught():
     time, bit, v1 = record(POINTS)
-    halved = bitstream.window_figures(time, bit, v1, POINTS, GAIN, I_DAC / 2, DVDD)
+    halved = bitstream.window_figures(time, bit, v1, POINTS, GAIN, I_DAC / 2, C1, DVDD)
     assert halved["mean_error_pct"] > 20
-    swapped = bitstream.window_figures(time, bit, v1, POINTS, -GAIN, I_DAC, DVDD)
+    swapped = bitstream.window_figures(time, bit, v1, POINTS, -GAIN, I_DAC, C1, DVDD)
     assert swapped["mean_error_pct"] > 90
 
 
@@ -54,11 +54,11 @@ def test_worst_window_is_reported_in_both_orders():
     # the second phase asks for a product of 0.3 FS against 0.5 FS delivered
     wrong = ((0.5, 0.25), (0.5, -0.15))
     time, bit, v1 = record(POINTS)
-    figures = bitstream.window_figures(time, bit, v1, wrong, GAIN, I_DAC, DVDD)
+    figures = bitstream.window_figures(time, bit, v1, wrong, GAIN, I_DAC, C1, DVDD)
     assert figures["mean_error_pct"] == pytest.approx(abs(figures["error_b_pct"]))
     assert abs(figures["error_b_pct"]) > 15 > abs(figures["error_a_pct"])
     flipped = ((0.5, 0.15), (0.5, -0.25))
-    figures = bitstream.window_figures(time, bit, v1, flipped, GAIN, I_DAC, DVDD)
+    figures = bitstream.window_figures(time, bit, v1, flipped, GAIN, I_DAC, C1, DVDD)
     assert figures["mean_error_pct"] == pytest.approx(abs(figures["error_a_pct"]))
 
 
@@ -66,12 +66,101 @@ def test_short_record_fails():
     time, bit, v1 = record(POINTS)
     keep = time < 300e-6
     with pytest.raises(measure.MeasureError):
-        bitstream.window_figures(time[keep], bit[keep], v1[keep], POINTS, GAIN, I_DAC, DVDD)
+        bitstream.window_figures(time[keep], bit[keep], v1[keep], POINTS, GAIN, I_DAC, C1, DVDD)
 
+
+def test_swapped_phases_are_caught():
+    time, bit, v1 = record(POINTS)
+    swapped = bitstream.window_figures(time, bit, v1, POINTS[::-1], GAIN, I_DAC, C1, DVDD)
+    assert swapped["mean_error_pct"] > 90
+    assert abs(swapped["corrected_error_pct"]) > 90
+
+
+def test_swapped_v1_flips_the_correction():
+    # With v1 of the wrong sign the correction adds the window residue
+    # instead of removing it, so each corrected error doubles the plain one.
+    time, bit, v1 = record(POINTS)
+    right = bitstream.window_figures(time, bit, v1, POINTS, GAIN, I_DAC, C1, DVDD)
+    wrong = bitstream.window_figures(time, bit, -v1, POINTS, GAIN, I_DAC, C1, DVDD)
+    assert abs(right["corrected_error_pct"]) < 0.1
+    residues = []
+    for phase in "ab":
+        error, corrected = right[f"error_{phase}_pct"], right[f"corrected_error_{phase}_pct"]
+        residues.append(abs(error - corrected))
+        assert wrong[f"corrected_error_{phase}_pct"] == pytest.approx(2 * error - corrected)
+    assert max(residues) > 0.3
+
+
+def test_corrected_error_keeps_the_worst_sign_in_both_orders():
+    inputs = ((0.5, 0.25), (0.5, -0.25))
+    time, bit, v1 = record(inputs)
+    low_b = bitstream.window_figures(time, bit, v1, ((0.5, 0.25), (0.5, -0.2)),
+                                     GAIN, I_DAC, C1, DVDD)
+    assert low_b["corrected_error_pct"] == pytest.approx(low_b["corrected_error_b_pct"])
+    assert low_b["corrected_error_pct"] < -5
+    high_a = bitstream.window_figures(time, bit, v1, ((0.5, 0.2), (0.5, -0.25)),
+                                      GAIN, I_DAC, C1, DVDD)
+    assert high_a["corrected_error_pct"] == pytest.approx(high_a["corrected_error_a_pct"])
+    assert high_a["corrected_error_pct"] > 5
+
+
+# ----------------------------------------------------------------------------
+# Idle offset
+# ----------------------------------------------------------------------------
+
+def idle_record(u):
+    clocks = bitstream.SETTLE_CLOCKS + bitstream.IDLE_CLOCKS + 2
+    bits, _, v1 = ideal_loop([u] * clocks, STEPS)
+    time = bitstream.FIRST_EDGE + bitstream.PERIOD / STEPS * np.arange(1, v1.size + 1)
+    return time, DVDD * np.repeat(bits, STEPS), v1
+
+
+@pytest.mark.parametrize("u", [0.0, 0.0007, -0.0035])
+def test_idle_offset_known_answer(u):
+    # u of 0.0007 is 0.1% FS of the 0.70 mapping
+    time, bit, v1 = idle_record(u)
+    figures = bitstream.idle_figures(time, bit, v1, I_DAC, C1, DVDD)
+    assert figures["offset_pct"] == pytest.approx(u / 0.7 * 100, abs=1e-6)
+    assert figures["clocks"] == 80
+    assert figures["ones"] == pytest.approx(40 + 40 * u, abs=2)
+
+
+def test_idle_offset_needs_the_right_c1():
+    time, bit, v1 = idle_record(0.0)
+    right = bitstream.idle_figures(time, bit, v1, I_DAC, C1, DVDD)
+    double = bitstream.idle_figures(time, bit, v1, I_DAC, 2 * C1, DVDD)
+    assert right["offset_pct"] == pytest.approx(0.0, abs=1e-6)
+    raw = right["raw_offset_pct"]
+    assert double["offset_pct"] == pytest.approx(-raw, abs=1e-6)
+
+
+def test_idle_offset_refuses_short_record():
+    time, bit, v1 = idle_record(0.0)
+    keep = time < bitstream.last_read(20, 80) - 20e-9
+    with pytest.raises(measure.MeasureError):
+        bitstream.idle_figures(time[keep], bit[keep], v1[keep], I_DAC, C1, DVDD)
+
+
+# ----------------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------------
 
 def test_average_power_known_answer():
     time = np.linspace(0, 40e-6, 4001)
     current = -np.full_like(time, 400e-6)
+    small = -np.full_like(time, 10e-6)
     assert bitstream.average_power(time, (current,), (3.3,)) == pytest.approx(1.32e-3)
+    assert bitstream.average_power(time, (current, small), (3.3, 1.2)) == pytest.approx(1.332e-3)
     with pytest.raises(measure.MeasureError):
         bitstream.average_power(time[:1], (current[:1],), (3.3,))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_reversed_supply_current_raises(order):
+    time = np.linspace(0, 40e-6, 4001)
+    currents = [-np.full_like(time, 400e-6), np.full_like(time, 10e-6)]
+    volts = [3.3, 1.2]
+    if order:
+        currents, volts = currents[::-1], volts[::-1]
+    with pytest.raises(measure.MeasureError, match="reversed"):
+        bitstream.average_power(time, currents, volts)

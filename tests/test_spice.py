@@ -4,6 +4,7 @@
 
 import pathlib
 
+import numpy as np
 import pytest
 
 from dapwatt import spice
@@ -44,3 +45,79 @@ def test_run_fails_on_ngspice_error(corner):
     (corner / "cells.spice").write_text("* no cells\n")
     with pytest.raises(spice.SimulationError):
         spice.run(deck, "broken")
+
+
+# ----------------------------------------------------------------------------
+# Stopped analyses and records
+# ----------------------------------------------------------------------------
+
+ABORTED_LOG = """\
+Circuit: * idle_tran.sp : whole modulator at zero inputs
+doAnalyses: TRAN:  Timestep too small; time = 4.40512e-05, timestep = 1.25e-22: trouble with node "xdut.clk"
+tran simulation(s) aborted
+Note: Simulation executed from .control section
+"""
+
+
+def test_aborted_log_raises():
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        spice.check_log(ABORTED_LOG)
+    with pytest.raises(spice.SimulationError, match="aborted"):
+        spice.check_log("tran simulation(s) aborted\n")
+    spice.check_log("Note: Simulation executed from .control section\n")
+
+
+def test_run_raises_on_aborted_transient_with_exit_zero(corner, monkeypatch):
+    class Result:
+        returncode = 0
+        stdout = ABORTED_LOG
+        stderr = ""
+
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: Result())
+    (corner / "cells.spice").write_text("* no cells\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run(CASES / "compose_deck.sp", "aborted")
+
+
+NAMES = ["v(bit)", "v(xdut.v1p)", "v(xdut.v1n)"]
+
+
+def write_record(path, names, stop, step=1e-6):
+    time = np.arange(0, stop + step / 2, step)
+    columns = []
+    for index, _ in enumerate(names):
+        columns += [time, time * 0 + index + 1]
+    header = " ".join(entry for name in names for entry in ("time", name))
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+
+
+def test_record_loads_by_name(tmp_path):
+    path = tmp_path / "run.dat"
+    write_record(path, NAMES, 101e-6)
+    record = spice.load_record(path, NAMES, 100.54e-6)
+    assert record["v(xdut.v1p)"][0] == 2.0
+    assert record["v(xdut.v1n)"][-1] == 3.0
+    assert record["time"][-1] == pytest.approx(101e-6)
+
+
+def test_cut_record_raises(tmp_path):
+    path = tmp_path / "run.dat"
+    write_record(path, NAMES, 100.5e-6, step=0.5e-6)
+    with pytest.raises(spice.SimulationError, match="before"):
+        spice.load_record(path, NAMES, 100.54e-6)
+
+
+def test_swapped_columns_raise(tmp_path):
+    path = tmp_path / "run.dat"
+    write_record(path, ["v(bit)", "v(xdut.v1n)", "v(xdut.v1p)"], 101e-6)
+    with pytest.raises(spice.SimulationError, match="columns"):
+        spice.load_record(path, NAMES, 100.54e-6)
+
+
+def test_headerless_or_garbled_record_raises(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("0 1 0 2 0 3\n1e-6 1 1e-6 2 1e-6 3\n")
+    with pytest.raises(spice.SimulationError):
+        spice.load_record(path, NAMES, 1e-6)
+    with pytest.raises(OSError):
+        spice.load_record(tmp_path / "missing.dat", NAMES, 1e-6)

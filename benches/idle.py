@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+# ============================================================================
+# idle.py : loop offset of the whole modulator at zero inputs
+# ============================================================================
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from dapwatt import bitstream, measure, spice  # noqa: E402
+
+BENCHES = spice.ROOT / "benches"
+SIGNALS = ["v(bit)", "v(xdut.v1p)", "v(xdut.v1n)"]
+
+
+def corner_c1():
+    """C1 per side at this corner, from the kit's cap_cmim."""
+    figures = measure.parse_figures(spice.run(BENCHES / "cap_c1.sp", "c1"), ["c1_pf"])
+    return figures["c1_pf"] * 1e-12
+
+
+def dac_current():
+    figures = measure.parse_figures(spice.run(BENCHES / "dac_op.sp", "dac"), ["i_dac_ua"])
+    return figures["i_dac_ua"] * 1e-6
+
+
+def main():
+    dvdd = float(spice.environment("SIGNOFF_DVDD"))
+    c1 = corner_c1()
+    i_dac = dac_current()
+
+    spice.run(BENCHES / "idle_tran.sp", "idle")
+    stop = bitstream.last_read(bitstream.SETTLE_CLOCKS, bitstream.IDLE_CLOCKS)
+    record = spice.load_record(pathlib.Path(spice.environment("SIGNOFF_DIR")) / "idle_tran.dat",
+                               SIGNALS, stop)
+    v1 = record["v(xdut.v1p)"] - record["v(xdut.v1n)"]
+    figures = bitstream.idle_figures(record["time"], record["v(bit)"], v1, i_dac, c1, dvdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spice.SimulationError, OSError, ValueError) as error:
+        print(f"idle: {error}", file=sys.stderr)
+        sys.exit(1)

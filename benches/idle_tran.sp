@@ -1,0 +1,54 @@
+* idle_tran.sp : whole modulator at zero inputs
+*
+* benches/idle.py puts the corner header and the cells ahead of this text.
+
+.include $ROOT/levels/int1.spice
+.include $ROOT/levels/int2.spice
+.include $ROOT/levels/dapwatt.spice
+
+* ---------------------------------------------------------------------------
+* Supplies and reference
+* ---------------------------------------------------------------------------
+Vavdd  avdd  0  {vdd}
+Vdvdd  dvdd  0  {dvdd}
+Vrefp  refp_s 0 2.55
+Vrefn  refn_s 0 1.35
+Rrefp  refp_s refp 100
+Rrefn  refn_s refn 100
+
+* ---------------------------------------------------------------------------
+* Clock, 1 MHz, rising edges at 0.5 us + n*1 us
+* ---------------------------------------------------------------------------
+Vclk   clk_s 0 PULSE(0 {dvdd} 0.5u 5n 5n 495n 1u)
+Rclk   clk_s clk 50
+
+* ---------------------------------------------------------------------------
+* Inputs at their common modes through 10 kOhm
+* ---------------------------------------------------------------------------
+Vxp xp_s 0 1.55
+Vxn xn_s 0 1.55
+Vyp yp_s 0 2.30
+Vyn yn_s 0 2.30
+Rxp xp_s xp 10k
+Rxn xn_s xn 10k
+Ryp yp_s yp 10k
+Ryn yn_s yn 10k
+
+* ---------------------------------------------------------------------------
+* Device under test, bit loaded by a decimator input
+* ---------------------------------------------------------------------------
+Xdut avdd 0 dvdd xp xn yp yn refp refn clk bit dapwatt
+Xload_bit bit 0 cparasitic c=10f
+
+* same start as the modulator bench
+.ic v(xdut.v1p)=1.5 v(xdut.v1n)=1.5 v(xdut.v2p)=1.5 v(xdut.v2n)=1.5
+
+.control
+set num_threads=1
+set wr_vecnames
+save v(bit) v(xdut.v1p) v(xdut.v1n)
+* 20 settling and 80 counted clocks; v1 is read up to 0.9 us after edge 100
+tran 2n 101.5u 0 10n
+wrdata idle_tran.dat v(bit) v(xdut.v1p) v(xdut.v1n)
+.endc
+.end

@@ -1,0 +1,172 @@
+# ============================================================================
+# grid.py : multiplier figures from the mult_dc sweeps
+# ============================================================================
+
+import math
+import pathlib
+
+import numpy as np
+
+from dapwatt import measure
+from dapwatt.measure import MeasureError
+
+GRID_VALUES = np.arange(-4, 5) * 0.125
+FEEDTHROUGH_POINTS = [(-0.5, 0.0), (0.5, 0.0), (0.0, -0.5), (0.0, 0.5)]
+TOLERANCE_V = 1e-9
+
+SWEEP_COLUMNS = ["xin", "yin", "idiff"]
+DAC_COLUMNS = ["bitin", "ioutp", "ioutn"]
+FILES = {
+    "grid":  ("mult_dc_grid.dat", SWEEP_COLUMNS, 81),
+    "xline": ("mult_dc_xline.dat", SWEEP_COLUMNS, 3),
+    "yline": ("mult_dc_yline.dat", SWEEP_COLUMNS, 3),
+    "dac":   ("mult_dc_dac.dat", DAC_COLUMNS, 2),
+}
+
+HALF_SCALE_NAMES = [measure.point_name(*point)
+                    for sign in (+1, -1) for point in measure.HALF_SCALE_POINTS[sign]]
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def load_sweep(path, columns, rows):
+    """Named columns of a wrdata file with a header line, exactly rows long."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header, body = lines[0], lines[1:]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column " + ", ".join(missing))
+    if len(body) != rows:
+        raise MeasureError(f"{path}: {len(body)} rows, not {rows}")
+    if any(len(line) != len(header) for line in body):
+        raise MeasureError(f"{path}: a row does not match the header")
+    try:
+        values = np.array(body, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: values[:, header.index(name)] for name in columns}
+
+
+def point_current(sweep, x, y):
+    """Current of the one sweep point at (x, y)."""
+    hits = np.flatnonzero((np.abs(sweep["xin"] - x) < TOLERANCE_V)
+                          & (np.abs(sweep["yin"] - y) < TOLERANCE_V))
+    if hits.size != 1:
+        raise MeasureError(f"the sweep holds ({x}, {y}) {hits.size} times, not once")
+    return float(sweep["idiff"][hits[0]])
+
+
+def snap_grid(sweep):
+    """The grid with x and y on their exact values.
+
+    A grid that does not hold each 9 by 9 point exactly once raises.
+    """
+    for y in GRID_VALUES:
+        for x in GRID_VALUES:
+            point_current(sweep, x, y)
+    step = GRID_VALUES[1] - GRID_VALUES[0]
+    return {"xin": np.round(sweep["xin"] / step) * step,
+            "yin": np.round(sweep["yin"] / step) * step,
+            "idiff": sweep["idiff"]}
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def full_scale(gain):
+    if not gain > 0:
+        raise MeasureError(f"gain {gain} is not positive")
+    return gain * measure.FULL_SCALE_V2
+
+
+def offset_pct(zero_current, gain):
+    """Current at zero inputs in % FS, sign kept."""
+    return zero_current / full_scale(gain) * 100.0
+
+
+def feedthrough_pct(lines, gain):
+    """Largest |i(point) - i(0, 0)| of the four feedthrough points, in % FS.
+
+    Each point is taken from the line that holds it, against the zero point
+    of that same line.
+    """
+    values = []
+    for x, y in FEEDTHROUGH_POINTS:
+        holders = [line for line in lines if _holds(line, x, y)]
+        if len(holders) != 1:
+            raise MeasureError(f"({x}, {y}) lies on {len(holders)} lines, not one")
+        line = holders[0]
+        values.append(point_current(line, x, y) - point_current(line, 0.0, 0.0))
+    return abs(measure.worst(values)) / full_scale(gain) * 100.0
+
+
+def _holds(sweep, x, y):
+    return bool(np.any((np.abs(sweep["xin"] - x) < TOLERANCE_V)
+                       & (np.abs(sweep["yin"] - y) < TOLERANCE_V)))
+
+
+def half_scale_deviations(sweep, gain):
+    """Signed deviation from gain*x*y at the eight half-scale points, % FS."""
+    zero = point_current(sweep, 0.0, 0.0)
+    deviation = {}
+    for sign in (+1, -1):
+        for x, y in measure.HALF_SCALE_POINTS[sign]:
+            excess = point_current(sweep, x, y) - zero
+            deviation[measure.point_name(x, y)] = (excess - gain * x * y) / full_scale(gain) * 100.0
+    return deviation
+
+
+def dac_current(sweep):
+    """I_DAC: half the change of ioutp - ioutn from bit 0 to bit 1."""
+    levels = {}
+    for level in (0.0, 1.0):
+        hits = np.flatnonzero(np.abs(sweep["bitin"] - level) < TOLERANCE_V)
+        if hits.size != 1:
+            raise MeasureError(f"the DAC sweep holds bit {level:g} {hits.size} times, not once")
+        levels[level] = sweep["ioutp"][hits[0]] - sweep["ioutn"][hits[0]]
+    current = float(levels[1.0] - levels[0.0]) / 2
+    if not current > 0:
+        raise MeasureError(f"I_DAC {current} is not positive")
+    return current
+
+
+def figures(folder):
+    """Every grid figure of one mult_dc run from the files in folder."""
+    folder = pathlib.Path(folder)
+    data = {key: load_sweep(folder / name, columns, rows)
+            for key, (name, columns, rows) in FILES.items()}
+    grid = snap_grid(data["grid"])
+
+    gain, deviation = measure.fit_gain(grid["xin"], grid["yin"], grid["idiff"])
+    i_dac = dac_current(data["dac"])
+    result = {
+        "k_ua_per_v2":     gain * 1e6,
+        "offset_pct":      offset_pct(point_current(data["xline"], 0.0, 0.0), gain),
+        "feedthrough_pct": feedthrough_pct([data["xline"], data["yline"]], gain),
+        "deviation_pct":   deviation,
+        "i_dac_ua":        i_dac * 1e6,
+        "dac_mapping":     full_scale(gain) / i_dac,
+    }
+    result.update(half_scale_deviations(grid, gain))
+    for name, value in result.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    return result
+
+
+def clear(folder):
+    """Remove the sweep files of an earlier run, so none is read again."""
+    for name, _, _ in FILES.values():
+        (pathlib.Path(folder) / name).unlink(missing_ok=True)

@@ -49,6 +49,31 @@ and reference levels hold at every corner and supply, with a tolerance of
 | clk | input | 1.2 V | 1 MHz clock, rising edge samples |
 | bit | output | 1.2 V | bitstream, 1 when the DAC sources into the positive side |
 
+### Transfer function and use
+
+With x = xp - xn and y = yp - yn in volts and d = 2*bit - 1 for each clock,
+
+```
+mean(d) = 0.70 * x * y / (0.25 V^2)
+```
+
+so full scale, x = y = 0.5 V, gives a mean of 0.70 and the mean follows the
+sign of the product. The bit is 1 when the DAC sources its current into the
+positive side of the first integrator.
+
+The benches drive the block as an integrator would see it: each input through
+10 kOhm with 5 ns edges, refp and refn through 100 Ohm, a 1 MHz clock at the
+dvdd level through 50 Ohm with 5 ns edges, and the bit loaded with 10 fF, the
+input of the decimator. The block is used as below (a netlist that includes
+the cells of cells/ and the kit's models):
+
+```
+.include levels/int1.spice
+.include levels/int2.spice
+.include levels/dapwatt.spice
+Xpm avdd avss dvdd xp xn yp yn refp refn clk bit dapwatt
+```
+
 ## 3 Results
 
 Every figure below comes from the schematic, with junction areas and estimated
@@ -96,8 +121,11 @@ The project needs these tools, which the machine image provides:
   install.
 
 Two commands do the whole set-up on a fresh machine. The first runs the main
-job, the whole modulator on transistors at the typical corner, and prints the
-bitstream means. The second passes the tests (pytest, then `signoff run` on
+job, the whole modulator on transistors at the typical corner, and ends with a
+short summary of the window means, their predictions and errors and the supply
+power. Until the behavioural model is built, the bench prints no
+`agreement_pct`, so it reports the row model_agreement as not measured and
+make ends with an error after the summary; the row stands in signoff/pending. The second passes the tests (pytest, then `signoff run` on
 each configuration in signoff/, then the pending list).
 
 ```
@@ -106,7 +134,10 @@ make test
 ```
 
 `make bench BENCH=mult_dc CORNER=slow` runs one bench at one corner while
-designing. The limits in signoff/dapwatt.limits.toml are a locked copy and are
+designing. `make idle-mismatch`, `make offset-300` and `make crossings`
+make the records kept in doc/: the loop offset at zero inputs over 10
+mismatch samples at tt, the multiplier offset over 300 samples at the fast
+corner, and the shortest bench of each block at the crossings of the ranges. The limits in signoff/dapwatt.limits.toml are a locked copy and are
 never edited.
 
 ## 5 Layout of the repository
