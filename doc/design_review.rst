@@ -135,3 +135,92 @@ A second reading of the plan and the specification raised the cases below.
        22 mV in triode at tt, so M_AS was widened to W/L 72, which leaves at
        least 56 mV at every corner.
      - Own rows ``linearity_cm_tolerance`` and ``margin_cm_tolerance``.
+
+3 Review of the first cut
+=========================
+
+The first cut, every block on transistors as a schematic at three corners,
+was reviewed after it landed by reading its cells, benches, measurement code,
+tests and pending list and by running it as a new user would. The table gives
+each finding, the change that answers it and the run that covers it. The
+figures named here come from the schematic, in single-bench runs at tt
+(``signoff sim signoff/dapwatt.toml BENCH --corner tt``) of the commit that
+adds this section; the other corners are judged by the whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Finding
+     - Change
+     - Covered by
+   * - F1
+     - The multiplier rows were measured with an ideal buffer and a
+       behavioural common-mode servo, and the loop's own offset was never run.
+     - ``mult_dc`` loads the multiplier with the real int1 (OTA, icmfb, C1),
+       closed at DC by an rppd pair across C1. A bench ``idle`` runs the whole
+       modulator at zero inputs and prints the charge-corrected mean.
+     - ``mult_dc``: offset 0.57% FS at tt over 30 samples. ``idle``:
+       -0.208% FS at tt against +-0.1%, unmet and pending. Own row
+       ``modulator_corrected_error``: -0.28% FS at tt.
+   * - F2
+     - Resistance in the shared source net is invisible to the extracted
+       offset.
+     - Waits for the drawn core, whose script prints the branch resistances.
+     - Pending, ``mult_core_layout``.
+   * - F3
+     - The offset margin was thin.
+     - Core devices from 764 to 1560 um2 each, compensator rppd from 14080 to
+       28090 um2 a side.
+     - ``mult_dc`` 30 samples at each corner in the sign-off run; the
+       300-sample record (``make offset-300``) is pending.
+   * - F4
+     - Offset, feedthrough, deviation and the phase margins came from
+       untested ``.control`` code.
+     - The decks write their sweeps; ``dapwatt/grid.py`` and
+       ``dapwatt/loop.py`` compute the figures as the benches' ``post``.
+     - ``tests/test_grid.py`` and ``tests/test_loop.py``: known offset,
+       square term and feedthrough; analytic loops with known margins and two
+       crossings in both orders; garbled and short sweeps fail.
+   * - F5
+     - Start-up and the small benches printed figures that nothing judged.
+     - Rows ``startup_settled``, ``comp_decisions``, ``comp_clock_to_q`` and
+       ``dac_mapping_corner``; settle_us times the bitstream too.
+     - ``startup`` at tt: settled, 49.4 us. ``comp_delay`` at tt: decisions
+       right, 2.89 ns. ``tests/test_startup.py`` fails each condition alone.
+   * - F6
+     - An aborted or short transient could pass the modulator bench.
+     - ``spice.run`` raises on abort lines; records are read by column name
+       and must reach their last read point; the transients run past it.
+     - ``tests/test_spice.py`` and ``tests/test_bitstream.py``, also for a
+       reversed supply and swapped phases.
+   * - F7
+     - The loop benches did not load each block with its next stage.
+     - int1 loaded by the real int2, inputs through 10 kOhm; int2 loaded by
+       the real comparator with its clock low and high, the worse kept. The
+       stand-ins that stay are stated in the decks.
+     - ``int1_loop`` at tt: 77.6 and 72.0 deg; ``int2_loop`` at tt: 75.0 and
+       82.8 deg.
+   * - F8
+     - The main command ended in an error with no summary, and the README
+       lacked what an integrator needs.
+     - The modulator bench ends with a summary; the README gives the
+       transfer function, sign, bench conditions, an instantiation example and
+       why model_agreement is unmeasured.
+     - ``make modulator``.
+   * - F9
+     - The pending list missed items; the DAC was not on rppd.
+     - DAC sources and their bias diodes degenerated with rppd; pending rows
+       for the rule script and the crossings.
+     - ``dac_op`` at tt: sigma/mean 0.45% over 30 samples (row
+       ``dac_current_scatter``); ``mult_dc``: mapping 0.694 to 0.711 over
+       30 samples (row ``dac_mapping``).
+   * - F10
+     - CI missed its 30-minute aim through the cold modulator transient.
+     - ``pivtol=1e-20``; see the run-time record.
+     - Run-time record.
+   * - F11
+     - The bias master loop was a feedback loop that no bench showed.
+     - ``bias_loop`` breaks it at rvs with double injection.
+     - ``bias_loop`` at tt: largest |T| 0.316, row ``bias_master_gain``.

@@ -39,10 +39,71 @@ Looser tolerances were tried on the same excerpt. ``reltol=1e-3`` cut the time
 by a factor of five but stopped with "timestep too small" at tt and at slow, so
 the configuration keeps ``reltol=1e-4``.
 
+What makes a cold time point expensive was read with ngspice's ``rusage all``
+on the same 20 us excerpt: the same number of time points and iterations at
+both temperatures, but 58 s of matrix factorisation at -40 C against 3.2 s at
+tt, with 14,998 fill-ins against 1,996. In the cold one pivot falls below the
+default absolute pivot tolerance of 1e-13, and Sparse reorders the matrix once
+into an order with seven times the fill-in, which it keeps for the rest of the
+run. Device count and the device models are the same at both temperatures.
+Each attempt below ran alone on one ngspice thread on the 8-core development
+machine; CPU time is ngspice's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt on the 20 us excerpt
+     - Corner
+     - CPU time
+     - Result
+   * - default options (``method=gear reltol=1e-4``)
+     - slow, -40 C
+     - 101.6 s
+     - reference, 14,998 fill-ins
+   * - default options
+     - tt, -40 C
+     - 130 s
+     - the cold alone causes it
+   * - ``reltol=1e-3``
+     - slow and tt
+     - (stopped)
+     - "timestep too small"; rejected
+   * - ``pivrel=1e-5``
+     - slow
+     - 114.7 s
+     - fill-in unchanged; rejected
+   * - ``gmin=1e-11``
+     - slow
+     - 119.6 s
+     - fill-in unchanged; rejected
+   * - KLU solver
+     - slow
+     - 43 s
+     - rejected: a global option, and it breaks the ``.noise`` analysis that
+       the model bench needs
+   * - ``pivtol=1e-20``
+     - slow
+     - 33.0 s
+     - 1,988 fill-ins, same bits, v1 within 13 uV; kept
+   * - ``pivtol=1e-20``
+     - tt
+     - 33.7 s (34.7 s before)
+     - same bits, v1 within 1.5 uV
+
+The configuration's spice options carry ``pivtol=1e-20`` from the commit that
+adds this record.
+
 2 Whole sign-off
 ================
 
-One ``signoff run signoff/dapwatt.toml``, as ``.ci/run`` calls it on a fresh
-clone, took 38 min of wall time and 99 min of CPU time on the 8-core
-development machine, with one more simulation running beside it. The
-slow-corner modulator transient is its longest item.
+One ``.ci/run`` on a fresh clone of commit 396832e (with ``pivtol=1e-20``),
+packages, gm/ID sweep, pytest and ``signoff run signoff/dapwatt.toml`` with
+its planted fault, took 28.8 min of wall time on the 8-core development
+machine, with one single-thread simulation running beside it. The
+``signoff run`` process and its children used 125 min of CPU time, read
+from /proc while it ran.
+
+The run before the change took 38 min of wall time and 99 min of CPU time on
+the first cut, which had a smaller multiplier core, no idle or bias-loop bench
+and a single-sample DAC bench. On a machine with 2 cores the same CPU time
+needs at least 63 min, within the 120 minutes at which CI stops.

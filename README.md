@@ -77,33 +77,39 @@ Xpm avdd avss dvdd xp xn yp yn refp refn clk bit dapwatt
 ## 3 Results
 
 Every figure below comes from the schematic, with junction areas and estimated
-wire loads, in one `signoff run signoff/dapwatt.toml` as `make test` calls it,
-at the corners of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V,
--40 C) and fast (ff, 3.6 V, 125 C). The multiplier rows come from the bench
-`mult_dc`, offset and feedthrough over its 30 fixed-seed mismatch samples at
-each corner, the bitstream rows from `modulator`, the stability rows from
-`int1_loop` and `int2_loop`, and power and start-up from `startup`. No layout
-is drawn yet, so the offset and feedthrough rows, which the specification
-states on the extracted core, are schematic figures here.
+wire loads, in one `signoff run signoff/dapwatt.toml` as `make test` calls it
+in `.ci/run` on a fresh clone of commit 396832e, at the corners of the locked
+limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V,
+125 C). The multiplier rows come from the bench `mult_dc`, which loads the
+multiplier with the real first integrator, offset and feedthrough over its 30
+fixed-seed mismatch samples at each corner; the bitstream rows from
+`modulator`, the loop offset from `idle`, the stability rows from
+`int1_loop`, `int2_loop` and `bias_loop`, and power and start-up from
+`startup` and `modulator`. No layout is drawn yet, so the offset and
+feedthrough rows, which the specification states on the extracted core, are
+schematic figures here. The loop-offset row is missed at tt and fast and
+stands in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Offset, worst of mean +- 3 sigma, 30 samples | +-1.0 | -0.77 | -0.73 | -0.83 | % FS |
-| Feedthrough, worst of 30 samples | 1.0 | 0.21 | 0.21 | 0.20 | % FS |
-| Deviation from best-fit k*x*y, 9 by 9 grid | 1.5 | 0.68 | 0.89 | 0.55 | % FS |
-| Bitstream-mean error at +-0.5 FS | 3.0 | 1.43 | 0.14 | 0.16 | % FS |
-| int1 phase margin, differential | >= 55 | 77.7 | 90.6 | 66.5 | deg |
-| int1 phase margin, worst common mode | >= 55 | 71.8 | 68.5 | 69.1 | deg |
-| int2 phase margin, differential | >= 55 | 73.7 | 77.0 | 71.9 | deg |
-| int2 phase margin, worst common mode | >= 55 | 82.1 | 89.7 | 74.2 | deg |
-| Start-up, supplies at 90% to settled | 100 | 50.4 | 53.4 | 56.4 | us |
-| Power of the running modulator | 3.0 | 1.28 | | | mW |
+| Offset, worst of mean +- 3 sigma, 30 samples | +-1.0 | 0.57 | 0.54 | 0.61 | % FS |
+| Feedthrough, worst of 30 samples | 1.0 | 0.18 | 0.17 | 0.18 | % FS |
+| Deviation from best-fit k*x*y, 9 by 9 grid | 1.5 | 0.70 | 0.91 | 0.56 | % FS |
+| Bitstream-mean error at +-0.5 FS | 3.0 | 1.25 | 1.19 | 0.07 | % FS |
+| Same, corrected by the first integrator's charge | +-1.0 | -0.28 | +0.30 | +0.25 | % FS |
+| Loop offset at zero inputs, corrected (bench idle) | +-0.1 | -0.21 | +0.00 | -0.15 | % FS |
+| int1 phase margin, differential | >= 55 | 77.6 | 90.5 | 66.3 | deg |
+| int1 phase margin, worst common mode | >= 55 | 72.0 | 68.6 | 68.8 | deg |
+| int2 phase margin, differential | >= 55 | 75.0 | 78.2 | 73.3 | deg |
+| int2 phase margin, worst common mode | >= 55 | 82.8 | 90.3 | 74.9 | deg |
+| Bias master loop, largest loop gain | 0.5 | 0.32 | 0.37 | 0.32 | |
+| Start-up, supplies at 90% to settled | 100 | 49.4 | 52.4 | 52.4 | us |
+| Power of the running modulator | 3.0 | 1.32 | | | mW |
 
-The multiplier gain k is 28.1, 38.2 and 18.9 uA/V2 at tt, slow and fast, and
-the DAC current follows it (10.05, 13.60 and 6.76 uA), so full scale maps to a
-bitstream mean of 0.700, 0.702 and 0.698. At tt the 200-clock window means are
-+0.36 and -0.36 against a prediction of +-0.350; corrected by the first
-integrator's charge over the window they read +0.3514 and -0.3516.
+The full-scale mapping of the modulator bench is 0.702, 0.703 and 0.701 at tt,
+slow and fast, against the design value 0.70. Other corners, the crossings of
+the ranges, are recorded in doc/crossings.rst, and the mismatch records in
+doc/records.rst.
 
 The model SNDR, the agreement of model and transistors, the decimator rows,
 the layout and the datasheet are not built yet and stand in signoff/pending.
