@@ -43,8 +43,8 @@ corners alone and runs ``signoff sim`` on it with ``--samples 0``:
      - 125 C
      - wcs
 
-Every figure comes from the schematic, nominal devices (no mismatch), in the
-run of the commit that adds this record. The limits in the last column are
+Every figure comes from the schematic, nominal devices (no mismatch), on the
+circuits of commit 396832e. The limits in the last column are
 those of the sign-off rows of the same figures.
 
 .. list-table::
@@ -159,8 +159,10 @@ those of the sign-off rows of the same figures.
 The bench ``idle``, the whole loop at zero inputs, read +0.212% FS at
 slow_hot, +0.103% at fast_hot_low, -0.000% at ss_bcs and -0.127% at ff_wcs
 against the +-0.1% FS of its row, which is missed at the locked corners too
-and stands in the pending list with its cause; its run at fast_cold had not
-ended when this record was written. Apart from that row, no block stopped
+and stands in the pending list with its cause; its run at fast_cold stopped at
+4.50 us with "Timestep too small ... trouble with node refp" and "tran
+simulation(s) aborted", so the bench raised and gave no figure. The cause is
+not found; the pending list holds the case. Apart from these, no block stopped
 working and no row was missed at a crossing, so no case was added as an own
 row. The offset and feedthrough rows need mismatch samples and
 were not run at the crossings; their nominal figures are zero by symmetry. The

@@ -144,8 +144,8 @@ was reviewed after it landed by reading its cells, benches, measurement code,
 tests and pending list and by running it as a new user would. The table gives
 each finding, the change that answers it and the run that covers it. The
 figures named here come from the schematic, in single-bench runs at tt
-(``signoff sim signoff/dapwatt.toml BENCH --corner tt``) of the commit that
-adds this section; the other corners are judged by the whole sign-off run.
+(``signoff sim signoff/dapwatt.toml BENCH --corner tt``) on the circuits of
+commit 396832e; the other corners are judged by the whole sign-off run.
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,7 @@ The bench ``idle`` runs the whole modulator at x = y = 0 with inputs through
 ``offset_pct``. It ran on 10 fixed-seed mismatch samples at tt with the row
 that benches/idle_mismatch.toml now holds, as
 ``signoff sim ... idle --corner tt --samples 10`` (``make idle-mismatch``
-runs the same row), on the commit that adds this record.
+runs the same row), on the circuits of commit 396832e.
 
 .. list-table::
    :header-rows: 1
@@ -40,9 +40,9 @@ runs the same row), on the commit that adds this record.
 The loop figure exceeds the multiplier figure, and its nominal value
 (-0.208% FS) misses the +-0.1% FS row: the window from clock 20 takes in the
 last excursion of the loop's start (see the design-failure note on the idle
-start excursion), which adds a scatter of its own to each sample. The
-multiplier's mean and sigma are in the report of its run and are not copied
-here.
+start excursion), which may add a scatter of its own to each sample; the two
+were not separated. The multiplier's figures come from ``signoff sim
+signoff/dapwatt.toml mult_dc --corner tt`` on the same circuits.
 
 2 Multiplier offset, 300 samples at the worst corner
 ====================================================
