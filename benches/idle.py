@@ -14,12 +14,6 @@ BENCHES = spice.ROOT / "benches"
 SIGNALS = ["v(bit)", "v(xdut.v1p)", "v(xdut.v1n)"]
 
 
-def corner_c1():
-    """C1 per side at this corner, from the kit's cap_cmim."""
-    figures = measure.parse_figures(spice.run(BENCHES / "cap_c1.sp", "c1"), ["c1_pf"])
-    return figures["c1_pf"] * 1e-12
-
-
 def dac_current():
     figures = measure.parse_figures(spice.run(BENCHES / "dac_op.sp", "dac"), ["i_dac_ua"])
     return figures["i_dac_ua"] * 1e-6
@@ -27,7 +21,7 @@ def dac_current():
 
 def main():
     dvdd = float(spice.environment("SIGNOFF_DVDD"))
-    c1 = corner_c1()
+    c1 = spice.corner_c1()
     i_dac = dac_current()
 
     spice.run(BENCHES / "idle_tran.sp", "idle")

@@ -9,13 +9,12 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from dapwatt import bitstream, measure, spice  # noqa: E402
+from dapwatt import grid as multiplier_grid  # noqa: E402
 
 BENCHES = spice.ROOT / "benches"
 
 
 def grid():
-    from dapwatt import grid as multiplier_grid
-
     folder = spice.environment("SIGNOFF_DIR")
     multiplier_grid.clear(folder)
     spice.run(BENCHES / "mult_dc.sp", "grid")
@@ -30,12 +29,6 @@ def dac_current():
 
 
 SIGNALS = ["v(bit)", "v(xdut.v1p)", "v(xdut.v1n)", "i(vavdd)", "i(vdvdd)"]
-
-
-def corner_c1():
-    """C1 per side at this corner, from the kit's cap_cmim."""
-    figures = measure.parse_figures(spice.run(BENCHES / "cap_c1.sp", "c1"), ["c1_pf"])
-    return figures["c1_pf"] * 1e-12
 
 
 def transient(point_a, point_b):
@@ -71,7 +64,7 @@ def main():
     dvdd = float(spice.environment("SIGNOFF_DVDD"))
     gain, grid_figures = grid()
     i_dac, dac_figures = dac_current()
-    c1 = corner_c1()
+    c1 = spice.corner_c1()
     point_a, point_b = measure.test_points(grid_figures)
     time, bit, v1, i_avdd, i_dvdd = transient(point_a, point_b)
 

@@ -8,6 +8,8 @@ import subprocess
 
 import numpy as np
 
+from dapwatt import measure
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # ngspice can stop a transient, print these and still exit 0
@@ -59,6 +61,12 @@ def run(deck, name, params=None):
     if result.returncode != 0:
         raise SimulationError(f"{name}: exit code {result.returncode}")
     return output
+
+
+def corner_c1():
+    """C1 of the first integrator per side at this corner, from benches/cap_c1.sp."""
+    figures = measure.parse_figures(run(ROOT / "benches" / "cap_c1.sp", "c1"), ["c1_pf"])
+    return figures["c1_pf"] * 1e-12
 
 
 # ----------------------------------------------------------------------------
