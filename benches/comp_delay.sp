@@ -50,88 +50,14 @@ Xdac   q qb outp outn nbias pbias avdd_dac 0 dac
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save clk q qb bit avdd dvdd vavdd#branch vdvdd#branch
 tran 0.1n 7.5u 0 0.5n
 
-let vddv  = mean(v(avdd))
-let dvddv = mean(v(dvdd))
-let half  = vddv/2
-let dhalf = dvddv/2
-
-* delay per edge, q and qb, edges 2 to 7
-* A failed meas keeps its old value, so each starts from -1.
-let dmax = 0
-let dmiss = 0
-let k = 1
-while k <= 6
-  let tfrom = (k + 0.4)*1e-6
-  let dq = -1
-  let dqb = -1
-  meas tran dq  TRIG v(clk) VAL=$&dhalf RISE=1 TD=$&tfrom TARG v(q)  VAL=$&half CROSS=1 TD=$&tfrom
-  meas tran dqb TRIG v(clk) VAL=$&dhalf RISE=1 TD=$&tfrom TARG v(qb) VAL=$&half CROSS=1 TD=$&tfrom
-  if dq < 0
-    let dmiss = 1
-  end
-  if dqb < 0
-    let dmiss = 1
-  end
-  if dq > dmax
-    let dmax = dq
-  end
-  if dqb > dmax
-    let dmax = dqb
-  end
-  let k = k + 1
-end
-
-* decision held from 50 ns after each edge to the next edge
-let ok = 1 - dmiss
-let k = 0
-while k <= 6
-  let tstart = (k + 0.5)*1e-6 + 50e-9
-  let tstop  = (k + 1.5)*1e-6
-  if k = 6
-    let tstop = 7.49e-6
-  end
-  let want = 1 - (k - 2*floor(k/2))
-  meas tran qmin  MIN v(q)   FROM=$&tstart TO=$&tstop
-  meas tran qmax  MAX v(q)   FROM=$&tstart TO=$&tstop
-  meas tran qbmin MIN v(qb)  FROM=$&tstart TO=$&tstop
-  meas tran qbmax MAX v(qb)  FROM=$&tstart TO=$&tstop
-  meas tran bmin  MIN v(bit) FROM=$&tstart TO=$&tstop
-  meas tran bmax  MAX v(bit) FROM=$&tstart TO=$&tstop
-  if want = 1
-    if qmin < 0.9*vddv
-      let ok = 0
-    end
-    if qbmax > 0.1*vddv
-      let ok = 0
-    end
-    if bmin < 0.9*dvddv
-      let ok = 0
-    end
-  else
-    if qmax > 0.1*vddv
-      let ok = 0
-    end
-    if qbmin < 0.9*vddv
-      let ok = 0
-    end
-    if bmax > 0.1*dvddv
-      let ok = 0
-    end
-  end
-  let k = k + 1
-end
-
-* supply current over seven whole clocks
-meas tran iavdd AVG i(vavdd) FROM=0.4u TO=7.4u
-meas tran idvdd AVG i(vdvdd) FROM=0.4u TO=7.4u
-
-let delay_ns = dmax*1e9
-let i_avg_ua = -(iavdd + idvdd)*1e6
-echo "delay_ns = $&delay_ns"
-echo "decisions_ok = $&ok"
-echo "i_avg_ua = $&i_avg_ua"
+* The delay, decision and current figures come from benches/comp_post.py.
+let i_avdd = i(vavdd)
+let i_dvdd = i(vdvdd)
+wrdata comp_delay.dat clk q qb bit avdd dvdd i_avdd i_dvdd
 .endc
 .end

@@ -26,40 +26,61 @@ Xdut   q qb outp outn ndac pdac avdd 0 dac
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* ---------------------------------------------------------------------------
+* Analysis check
+* ---------------------------------------------------------------------------
+* A failed operating point leaves the previous plot current, and its currents
+* would be written again as the new state's. Each op is followed by a
+* comparison of the plot name, and one whose plot did not change stops.
+set plotname = "$curplot"
+
+* ---------------------------------------------------------------------------
+* Output currents per state
+* ---------------------------------------------------------------------------
+* The figures come from benches/dac_post.py.
 
 * bit = 1
 op
-let ip1  = i(voutp)*1e6
-let in1  = -i(voutn)*1e6
-let id1  = ip1 + in1
-echo "i_p_into_outp_bit1_ua = $&ip1"
-echo "i_n_from_outn_bit1_ua = $&in1"
-echo "i_dac_bit1_ua = $&id1"
-set id1_text = "$&id1"
+strcmp stale "$curplot" "$plotname"
+if $stale = 0
+  echo "dac_op: operating point at bit 1 failed"
+  quit 1
+end
+set plotname = "$curplot"
+let ioutp = i(voutp)
+let ioutn = i(voutn)
+wrdata dac_op_bit1.dat ioutp ioutn
 
 * bit = 0
 alterparam bit = 0
 reset
 op
-let ip0  = i(voutn)*1e6
-let in0  = -i(voutp)*1e6
-let id0  = i(voutp)*1e6 - i(voutn)*1e6
-echo "i_p_into_outn_bit0_ua = $&ip0"
-echo "i_n_from_outp_bit0_ua = $&in0"
-echo "i_dac_bit0_ua = $&id0"
-
-* differential DAC current, mean of both states
-let idac = ($id1_text - id0)/2
-echo "i_dac_ua = $&idac"
-set id0_text = "$&id0"
+strcmp stale "$curplot" "$plotname"
+if $stale = 0
+  echo "dac_op: operating point at bit 0 failed"
+  quit 1
+end
+set plotname = "$curplot"
+let ioutp = i(voutp)
+let ioutn = i(voutn)
+wrdata dac_op_bit0.dat ioutp ioutn
 
 * Both outputs 0.3 V high, as srcp is in the gap of the PMOS switches. A
 * source that stays saturated loses well under 1% of its current.
 alterparam vout = 2.3
 reset
 op
-let id0_high = i(voutp)*1e6 - i(voutn)*1e6
-let drop = abs(1 - id0_high/$id0_text)*100
-echo "i_dac_high_drop_pct = $&drop"
+strcmp stale "$curplot" "$plotname"
+if $stale = 0
+  echo "dac_op: operating point with the outputs high failed"
+  quit 1
+end
+set plotname = "$curplot"
+let ioutp = i(voutp)
+let ioutn = i(voutn)
+wrdata dac_op_high.dat ioutp ioutn
 .endc
 .end

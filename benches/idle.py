@@ -11,25 +11,20 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from dapwatt import bitstream, measure, spice  # noqa: E402
 
 BENCHES = spice.ROOT / "benches"
-SIGNALS = ["v(bit)", "v(xdut.v1p)", "v(xdut.v1n)"]
-
-
-def dac_current():
-    figures = measure.parse_figures(spice.run(BENCHES / "dac_op.sp", "dac"), ["i_dac_ua"])
-    return figures["i_dac_ua"] * 1e-6
+SIGNALS = ["v(bit)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.vgp)", "v(xdut.vgn)"]
 
 
 def main():
     dvdd = float(spice.environment("SIGNOFF_DVDD"))
     c1 = spice.corner_c1()
-    i_dac = dac_current()
+    i_dac, _ = spice.dac_current()
 
     spice.run(BENCHES / "idle_tran.sp", "idle")
     stop = bitstream.last_read(bitstream.SETTLE_CLOCKS, bitstream.IDLE_CLOCKS)
     record = spice.load_record(pathlib.Path(spice.environment("SIGNOFF_DIR")) / "idle_tran.dat",
                                SIGNALS, stop)
-    v1 = record["v(xdut.v1p)"] - record["v(xdut.v1n)"]
-    figures = bitstream.idle_figures(record["time"], record["v(bit)"], v1, i_dac, c1, dvdd)
+    figures = bitstream.idle_figures(record["time"], record["v(bit)"], spice.c1_voltage(record),
+                                     i_dac, c1, dvdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -46,9 +46,9 @@ Xload_bit bit 0 cparasitic c=10f
 .control
 set num_threads=1
 set wr_vecnames
-save v(bit) v(xdut.v1p) v(xdut.v1n)
-* 20 settling and 80 counted clocks; v1 is read up to 0.9 us after edge 100
+save v(bit) v(xdut.v1p) v(xdut.v1n) v(xdut.vgp) v(xdut.vgn)
+* 20 settling and 80 counted clocks; C1 is read up to 0.9 us after edge 100
 tran 2n 101.5u 0 10n
-wrdata idle_tran.dat v(bit) v(xdut.v1p) v(xdut.v1n)
+wrdata idle_tran.dat v(bit) v(xdut.v1p) v(xdut.v1n) v(xdut.vgp) v(xdut.vgn)
 .endc
 .end

@@ -22,13 +22,8 @@ def grid():
     return figures["k_ua_per_v2"] * 1e-6, figures
 
 
-def dac_current():
-    names = ["i_dac_bit1_ua", "i_dac_bit0_ua", "i_p_into_outp_bit1_ua", "i_n_from_outn_bit1_ua"]
-    figures = measure.parse_figures(spice.run(BENCHES / "dac_op.sp", "dac"), names)
-    return (figures["i_dac_bit1_ua"] - figures["i_dac_bit0_ua"]) / 2 * 1e-6, figures
-
-
-SIGNALS = ["v(bit)", "v(xdut.v1p)", "v(xdut.v1n)", "i(vavdd)", "i(vdvdd)"]
+SIGNALS = ["v(bit)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.vgp)", "v(xdut.vgn)",
+           "i(vavdd)", "i(vdvdd)"]
 
 
 def transient(point_a, point_b):
@@ -38,8 +33,8 @@ def transient(point_a, point_b):
                                bitstream.COUNT_CLOCKS)
     record = spice.load_record(pathlib.Path(spice.environment("SIGNOFF_DIR")) / "modulator_tran.dat",
                                SIGNALS, stop)
-    v1 = record["v(xdut.v1p)"] - record["v(xdut.v1n)"]
-    return record["time"], record["v(bit)"], v1, record["i(vavdd)"], record["i(vdvdd)"]
+    return (record["time"], record["v(bit)"], spice.c1_voltage(record),
+            record["i(vavdd)"], record["i(vdvdd)"])
 
 
 def summary(figures):
@@ -63,15 +58,15 @@ def main():
     vdd = float(spice.environment("SIGNOFF_VDD"))
     dvdd = float(spice.environment("SIGNOFF_DVDD"))
     gain, grid_figures = grid()
-    i_dac, dac_figures = dac_current()
+    i_dac, dac_figures = spice.dac_current()
     c1 = spice.corner_c1()
     point_a, point_b = measure.test_points(grid_figures)
-    time, bit, v1, i_avdd, i_dvdd = transient(point_a, point_b)
+    time, bit, vc, i_avdd, i_dvdd = transient(point_a, point_b)
 
     figures = {"k_ua_per_v2": gain * 1e6, "i_dac_ua": i_dac * 1e6,
                "i_p_into_outp_bit1_ua": dac_figures["i_p_into_outp_bit1_ua"],
                "i_n_from_outn_bit1_ua": dac_figures["i_n_from_outn_bit1_ua"]}
-    figures.update(bitstream.window_figures(time, bit, v1, (point_a, point_b), gain, i_dac, c1, dvdd))
+    figures.update(bitstream.window_figures(time, bit, vc, (point_a, point_b), gain, i_dac, c1, dvdd))
     figures["power_last20_mw"] = bitstream.average_power(time, (i_avdd, i_dvdd), (vdd, dvdd)) * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -51,9 +51,9 @@ Xload_bit bit 0 cparasitic c=10f
 .control
 set num_threads=1
 set wr_vecnames
-save v(bit) v(xdut.v1p) v(xdut.v1n) i(Vavdd) i(Vdvdd)
-* v1 is read up to 0.9 us after edge 440, the end of the second window
+save v(bit) v(xdut.v1p) v(xdut.v1n) v(xdut.vgp) v(xdut.vgn) i(Vavdd) i(Vdvdd)
+* C1 is read up to 0.9 us after edge 440, the end of the second window
 tran 2n 441.5u 0 10n
-wrdata modulator_tran.dat v(bit) v(xdut.v1p) v(xdut.v1n) i(Vavdd) i(Vdvdd)
+wrdata modulator_tran.dat v(bit) v(xdut.v1p) v(xdut.v1n) v(xdut.vgp) v(xdut.vgn) i(Vavdd) i(Vdvdd)
 .endc
 .end

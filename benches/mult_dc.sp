@@ -71,6 +71,12 @@ Xdac q qb dacp dacn ndac pdac avdd 0 dac
 
 .control
 set num_threads=1
+
+* A multiplier with a large square term drives int1 to a rail, and the
+* kit's MOS then need a longer transient operating point than the default
+* 10 us of 100 ns steps to reach the grid's points.
+optran 1 1 1 1u 500u 0
+
 set wr_singlescale
 set wr_vecnames
 

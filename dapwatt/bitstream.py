@@ -13,47 +13,89 @@ SETTLE_CLOCKS = 20
 COUNT_CLOCKS = 200
 IDLE_CLOCKS = 80
 BIT_DELAY = 0.5e-6
-V1_DELAY = 40e-9
+# Points of the two ramps beside an edge, in clocks: the ramp of the old bit
+# before the edge and of the new bit after it, clear of the switching.
+OLD_RAMP = (-0.6, -0.1)
+NEW_RAMP = (0.15, 0.9)
+# The DAC must switch within this part of a clock for the ramps to hold.
+MAX_SWITCH_DELAY = 0.1
 DESIGN_FS_MEAN = 0.70
 
 
 def last_read(first, count):
     """Time of the last point that a window of count clocks from clock first reads."""
-    return FIRST_EDGE + PERIOD * (first + count + 0.9)
+    return FIRST_EDGE + PERIOD * (first + count + NEW_RAMP[1])
 
 
-def v1_at_edge(time, v1, edge):
-    """v1 at a clock edge, extrapolated back along the ramp of the new bit.
+def ramps(time, vc, edge):
+    """The two straight ramps of the C1 voltage beside a clock edge.
 
-    v1 is read 40 ns after the edge, once the DAC has switched and the
-    integrator has recovered, and the ramp from there to 0.9 clocks is taken
-    back to the edge. Read plainly at 40 ns, the window would lose 40 ns of its
-    first bit and gain 40 ns of the next one, up to 0.14% FS on 80 clocks.
+    Returns the ramp of the old bit and the ramp of the new bit, each as
+    (value at the edge, slope).
     """
-    early, late = edge + V1_DELAY, edge + 0.9 * PERIOD
-    if late > time[-1]:
-        raise measure.MeasureError("the record ends before the last v1 read point")
-    v_early, v_late = np.interp([early, late], time, v1)
-    return v_early - (v_late - v_early) * V1_DELAY / (late - early)
+    reads = edge + PERIOD * np.array(OLD_RAMP + NEW_RAMP)
+    if reads[0] < time[0] or reads[-1] > time[-1]:
+        raise measure.MeasureError("the record does not hold both ramps of a window edge")
+    a, b, c, d = np.interp(reads, time, vc)
+    old_slope = (b - a) / (reads[1] - reads[0])
+    new_slope = (d - c) / (reads[3] - reads[2])
+    return (b + old_slope * (edge - reads[1]), old_slope), (c + new_slope * (edge - reads[2]), new_slope)
 
 
-def window(time, bit, v1, first, count, c1, i_dac, dvdd):
+def switch_delay(time, vc, edges, bits):
+    """Median time from a clock edge to the DAC's switching, read off the ramps.
+
+    At an edge where the bit changes, the ramp of the old bit and the ramp of
+    the new one meet at the moment the DAC current reverses.
+    """
+    delays = []
+    for index in range(1, len(edges)):
+        if bits[index] == bits[index - 1]:
+            continue
+        (old, old_slope), (new, new_slope) = ramps(time, vc, edges[index])
+        delays.append((new - old) / (old_slope - new_slope))
+    if not delays:
+        raise measure.MeasureError("the window has no edge where the bit changes")
+    delay = float(np.median(delays))
+    if not -0.01 * PERIOD <= delay <= MAX_SWITCH_DELAY * PERIOD:
+        raise measure.MeasureError(f"the DAC switches {delay * 1e9:.3g} ns after the edge, "
+                                   "outside the ramps that the reads assume")
+    return delay
+
+
+def c1_state(time, vc, edge, delay):
+    """C1 voltage at the DAC's switching after an edge, from the two ramps.
+
+    vc is the differential voltage across C1, (v1p - vgn) - (v1n - vgp),
+    which holds the integrator's charge. The output v1 alone is not used: it
+    steps with the virtual ground each time the DAC reverses. The bit decided
+    at an edge sets the DAC from the edge plus the switching delay to the next
+    such moment, so the state is taken there, where both ramps meet.
+    """
+    (old, old_slope), (new, new_slope) = ramps(time, vc, edge)
+    return 0.5 * ((old + old_slope * delay) + (new + new_slope * delay))
+
+
+def window(time, bit, vc, first, count, c1, i_dac, dvdd):
     """Plain and charge-corrected mean of d over clocks first to first + count - 1.
 
-    The bit decided at an edge is read half a clock later, and v1 (v1p - v1n)
-    is taken at the edges that bound the window. c1 is the first-integrator
-    capacitance per side.
+    The bit decided at an edge is read half a clock later, and the C1
+    voltage vc is taken where the DAC switches after the edges that bound
+    the window. c1 is the first-integrator capacitance per side.
     """
+    time, vc = np.asarray(time, float), np.asarray(vc, float)
     edges = FIRST_EDGE + PERIOD * np.arange(first, first + count)
     bits = measure.sample_bits(time, bit, edges, BIT_DELAY, dvdd / 2)
     mean = measure.window_mean(bits)
-    v1_ends = np.array([v1_at_edge(time, v1, edges[0]), v1_at_edge(time, v1, edges[-1] + PERIOD)])
-    corrected = measure.corrected_mean(mean, v1_ends[1] - v1_ends[0], c1, i_dac, count, PERIOD)
+    delay = switch_delay(time, vc, edges, bits)
+    ends = np.array([c1_state(time, vc, edges[0], delay),
+                     c1_state(time, vc, edges[-1] + PERIOD, delay)])
+    corrected = measure.corrected_mean(mean, ends[1] - ends[0], c1, i_dac, count, PERIOD)
     return {"ones": int(bits.sum()), "mean": mean, "corrected_mean": corrected,
-            "v1_start_v": v1_ends[0], "v1_end_v": v1_ends[1]}
+            "c1_start_v": ends[0], "c1_end_v": ends[1], "switch_delay_ns": delay * 1e9}
 
 
-def window_figures(time, bit, v1, points, gain, i_dac, c1, dvdd):
+def window_figures(time, bit, vc, points, gain, i_dac, c1, dvdd):
     """Means, predictions and errors of the two 200-clock windows.
 
     points holds the (x, y) inputs of the two phases. Phase a runs from
@@ -67,7 +109,7 @@ def window_figures(time, bit, v1, points, gain, i_dac, c1, dvdd):
     errors, corrected_errors = [], []
     for index, (phase, (x, y)) in enumerate(zip("ab", points)):
         first = index * PHASE_CLOCKS + SETTLE_CLOCKS
-        result = window(time, bit, v1, first, COUNT_CLOCKS, c1, i_dac, dvdd)
+        result = window(time, bit, vc, first, COUNT_CLOCKS, c1, i_dac, dvdd)
         predicted = gain * x * y / i_dac
         error = measure.error_pct(result["mean"], predicted, fs_mean)
         corrected_error = measure.error_pct(result["corrected_mean"], predicted, fs_mean)
@@ -78,23 +120,25 @@ def window_figures(time, bit, v1, points, gain, i_dac, c1, dvdd):
             f"mean_{phase}": result["mean"], f"predicted_{phase}": predicted,
             f"error_{phase}_pct": error, f"corrected_mean_{phase}": result["corrected_mean"],
             f"corrected_error_{phase}_pct": corrected_error,
-            f"v1_start_{phase}_v": result["v1_start_v"], f"v1_end_{phase}_v": result["v1_end_v"],
+            f"c1_start_{phase}_v": result["c1_start_v"], f"c1_end_{phase}_v": result["c1_end_v"],
+            f"switch_delay_{phase}_ns": result["switch_delay_ns"],
         })
     figures["mean_error_pct"] = abs(measure.worst(errors))
     figures["corrected_error_pct"] = measure.worst(corrected_errors)
     return figures
 
 
-def idle_figures(time, bit, v1, i_dac, c1, dvdd, fs_mean=DESIGN_FS_MEAN):
+def idle_figures(time, bit, vc, i_dac, c1, dvdd, fs_mean=DESIGN_FS_MEAN):
     """Loop offset at zero inputs over clocks 20 to 99, in % FS."""
     if fs_mean <= 0:
         raise measure.MeasureError("full scale in units of d must be positive")
-    result = window(time, bit, v1, SETTLE_CLOCKS, IDLE_CLOCKS, c1, i_dac, dvdd)
+    result = window(time, bit, vc, SETTLE_CLOCKS, IDLE_CLOCKS, c1, i_dac, dvdd)
     return {"offset_pct": result["corrected_mean"] / fs_mean * 100.0,
             "raw_offset_pct": result["mean"] / fs_mean * 100.0,
             "mean": result["mean"], "corrected_mean": result["corrected_mean"],
             "ones": result["ones"], "clocks": IDLE_CLOCKS,
-            "v1_start_v": result["v1_start_v"], "v1_end_v": result["v1_end_v"],
+            "c1_start_v": result["c1_start_v"], "c1_end_v": result["c1_end_v"],
+            "switch_delay_ns": result["switch_delay_ns"],
             "c1_pf": c1 * 1e12, "i_dac_ua": i_dac * 1e6}
 
 

@@ -31,8 +31,8 @@ HALF_SCALE_NAMES = [measure.point_name(*point)
 # Reading
 # ----------------------------------------------------------------------------
 
-def load_sweep(path, columns, rows):
-    """Named columns of a wrdata file with a header line, exactly rows long."""
+def load_sweep(path, columns, rows=None):
+    """Named columns of a wrdata file with a header line, exactly rows long if given."""
     path = pathlib.Path(path)
     try:
         text = path.read_text()
@@ -45,7 +45,9 @@ def load_sweep(path, columns, rows):
     missing = [name for name in columns if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column " + ", ".join(missing))
-    if len(body) != rows:
+    if not body:
+        raise MeasureError(f"{path}: no rows")
+    if rows is not None and len(body) != rows:
         raise MeasureError(f"{path}: {len(body)} rows, not {rows}")
     if any(len(line) != len(header) for line in body):
         raise MeasureError(f"{path}: a row does not match the header")

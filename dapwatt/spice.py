@@ -8,7 +8,7 @@ import subprocess
 
 import numpy as np
 
-from dapwatt import measure
+from dapwatt import dac, measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -69,6 +69,19 @@ def corner_c1():
     return figures["c1_pf"] * 1e-12
 
 
+def dac_current():
+    """I_DAC of the real DAC at this corner, from benches/dac_op.sp, and its figures.
+
+    I_DAC is half the difference of the differential output current between
+    bit 1 and bit 0, the current that one bit puts on each side.
+    """
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    dac.clear(folder)
+    run(ROOT / "benches" / "dac_op.sp", "dac")
+    figures = dac.figures(folder)
+    return figures["i_dac_ua"] * 1e-6, figures
+
+
 # ----------------------------------------------------------------------------
 # wrdata records
 # ----------------------------------------------------------------------------
@@ -98,3 +111,13 @@ def load_record(path, names, stop):
     for index, name in enumerate(names):
         record[name] = data[:, 2 * index + 1]
     return record
+
+
+def c1_voltage(record):
+    """Differential voltage across C1 from a record of the dapwatt level.
+
+    C1 runs from vgp to v1n and from vgn to v1p, so the voltage that holds
+    its charge is (v1p - vgn) - (v1n - vgp) = v1 + (vgp - vgn).
+    """
+    return (record["v(xdut.v1p)"] - record["v(xdut.v1n)"]
+            + record["v(xdut.vgp)"] - record["v(xdut.vgn)"])

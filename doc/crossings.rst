@@ -156,14 +156,20 @@ those of the sign-off rows of the same figures.
      - 1
      - 1
 
-The bench ``idle``, the whole loop at zero inputs, read +0.212% FS at
-slow_hot, +0.103% at fast_hot_low, -0.000% at ss_bcs and -0.127% at ff_wcs
-against the +-0.1% FS of its row, which is missed at the locked corners too
-and stands in the pending list with its cause; its run at fast_cold stopped at
-4.50 us with "Timestep too small ... trouble with node refp" and "tran
-simulation(s) aborted", so the bench raised and gave no figure. The cause is
-not found; the pending list holds the case. Apart from these, no block stopped
-working and no row was missed at a crossing, so no case was added as an own
+The bench ``idle``, the whole loop at zero inputs, was run again at the
+crossings once its window read the voltage across C1 where the DAC switches
+(``python3 benches/crossings.py idle``, on the same circuits). It read
++0.0000% FS at slow_hot, -0.0199% at fast_hot_low, -0.0005% at ss_bcs and
++0.0011% at ff_wcs, within the +-0.1% FS of its row. Its run at fast_cold
+stops at 4.50 us, a clock edge, with "Timestep too small ... trouble with node
+refp" and "tran simulation(s) aborted", so the bench raises and gives no
+figure. Six changes of the simulator options were tried and none ran the
+bench through (see the design-failure note on the stop at fast and cold); the
+cause is not found and the pending list holds the case. The benches
+``dac_op`` and ``comp_delay`` were run again at every crossing after their
+figures moved from the decks into tested Python, and gave the figures of the
+table to the digits shown. Apart from these, no block stopped working and no
+row was missed at a crossing, so no case was added as an own
 row. The offset and feedthrough rows need mismatch samples and
 were not run at the crossings; their nominal figures are zero by symmetry. The
 replica outputs routp and routn move from 1.58 V (ss_bcs) to 2.53 V (ff_wcs)

@@ -145,7 +145,8 @@ tests and pending list and by running it as a new user would. The table gives
 each finding, the change that answers it and the run that covers it. The
 figures named here come from the schematic, in single-bench runs at tt
 (``signoff sim signoff/dapwatt.toml BENCH --corner tt``) on the circuits of
-commit 396832e; the other corners are judged by the whole sign-off run.
+commit 396832e, with the window read of the C1 voltage for ``idle`` and
+``modulator``; the other corners are judged by the whole sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -162,8 +163,10 @@ commit 396832e; the other corners are judged by the whole sign-off run.
        closed at DC by an rppd pair across C1. A bench ``idle`` runs the whole
        modulator at zero inputs and prints the charge-corrected mean.
      - ``mult_dc``: offset 0.57% FS at tt over 30 samples. ``idle``:
-       -0.208% FS at tt against +-0.1%, unmet and pending. Own row
-       ``modulator_corrected_error``: -0.28% FS at tt.
+       +0.017% FS at tt (row ``idle_offset``, +-0.1%), read from the voltage
+       across C1 at the DAC's switching (see the design-failure note on the
+       idle offset read). Own row ``modulator_corrected_error``: +0.24% FS at
+       tt.
    * - F2
      - Resistance in the shared source net is invisible to the extracted
        offset.
@@ -173,16 +176,21 @@ commit 396832e; the other corners are judged by the whole sign-off run.
      - The offset margin was thin.
      - Core devices from 764 to 1560 um2 each, compensator rppd from 14080 to
        28090 um2 a side.
-     - ``mult_dc`` 30 samples at each corner in the sign-off run; the
-       300-sample record (``make offset-300``) is pending.
+     - ``mult_dc`` 30 samples at each corner in the sign-off run, and 300
+       samples at fast (``make offset-300``): 0.603% FS, in the mismatch
+       record.
    * - F4
      - Offset, feedthrough, deviation and the phase margins came from
        untested ``.control`` code.
-     - The decks write their sweeps; ``dapwatt/grid.py`` and
-       ``dapwatt/loop.py`` compute the figures as the benches' ``post``.
+     - The decks write their sweeps; ``dapwatt/grid.py``,
+       ``dapwatt/loop.py``, ``dapwatt/comparator.py`` and ``dapwatt/dac.py``
+       compute the figures as the benches' ``post``.
      - ``tests/test_grid.py`` and ``tests/test_loop.py``: known offset,
        square term and feedthrough; analytic loops with known margins and two
        crossings in both orders; garbled and short sweeps fail.
+       ``tests/test_comparator.py`` and ``tests/test_dac.py``: known delays
+       and currents; a missing edge, a flipped decision, swapped outputs and
+       short records fail.
    * - F5
      - Start-up and the small benches printed figures that nothing judged.
      - Rows ``startup_settled``, ``comp_decisions``, ``comp_clock_to_q`` and
@@ -224,3 +232,20 @@ commit 396832e; the other corners are judged by the whole sign-off run.
      - The bias master loop was a feedback loop that no bench showed.
      - ``bias_loop`` breaks it at rvs with double injection.
      - ``bias_loop`` at tt: largest |T| 0.316, row ``bias_master_gain``.
+   * - F12
+     - The window read of the loop benches took v1, the OTA output, at the
+       clock edge. v1 steps with the virtual ground at every DAC reversal,
+       and the DAC switches about 10 ns after the edge, so ``idle`` read
+       -0.208% FS at tt.
+     - The benches read the voltage across C1 where the ramps of the old
+       and the new bit meet.
+     - ``idle`` at tt, slow and fast: +0.017, +0.002 and -0.001% FS.
+       ``tests/test_bitstream.py``: a DAC 10 ns late, and a read at the edge
+       that misses it.
+   * - F13
+     - With the real int1 in ``mult_dc``, the planted sum-of-squares fault
+       stopped the grid's operating point at tt and slow, so the fault gave
+       no figure and was not caught.
+     - ``mult_dc`` allows a transient operating point of 500 us.
+     - The fault check of the sign-off run. Single runs of the faulted copy:
+       linearity 7.43, 12.49 and 13.27% FS at tt, slow and fast.

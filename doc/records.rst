@@ -9,11 +9,15 @@ sign-off rows. Every figure comes from the schematic.
 ==============================================
 
 The bench ``idle`` runs the whole modulator at x = y = 0 with inputs through
-10 kOhm and prints the charge-corrected mean of clocks 20 to 99 as
-``offset_pct``. It ran on 10 fixed-seed mismatch samples at tt with the row
-that benches/idle_mismatch.toml now holds, as
-``signoff sim ... idle --corner tt --samples 10`` (``make idle-mismatch``
-runs the same row), on the circuits of commit 396832e.
+10 kOhm and prints the mean of clocks 20 to 99, corrected by the charge of C1,
+as ``offset_pct``. The charge is read from the voltage across C1 where the
+DAC switches after each window edge. ``make idle-mismatch`` runs it on 10
+fixed-seed mismatch samples at tt with the row that benches/idle_mismatch.toml
+holds (``signoff sim benches/idle_mismatch.toml idle --corner tt --samples
+10``). It ran on the circuits of commit 396832e with the window read above,
+before the 1 TOhm node shunt joined the spice options, which moves the
+nominal figure at tt by 0.00004% FS. It took 12.6 min wall and 45.4 CPU min
+on four cores.
 
 .. list-table::
    :header-rows: 1
@@ -26,10 +30,10 @@ runs the same row), on the circuits of commit 396832e.
      - |mean| + 3 sigma
    * - idle ``offset_pct``, loop at zero inputs
      - 10
-     - +0.03% FS
-     - 0.246% FS
-     - -0.358 to +0.479% FS
-     - 0.77% FS
+     - +0.015% FS
+     - 0.219% FS
+     - -0.301 to +0.407% FS
+     - 0.67% FS
    * - mult_dc ``offset_pct``, multiplier into the real int1
      - 30
      - +0.02% FS
@@ -37,16 +41,51 @@ runs the same row), on the circuits of commit 396832e.
      - -0.303 to +0.399% FS
      - 0.57% FS
 
-The loop figure exceeds the multiplier figure, and its nominal value
-(-0.208% FS) misses the +-0.1% FS row: the window from clock 20 takes in the
-last excursion of the loop's start (see the design-failure note on the idle
-start excursion), which may add a scatter of its own to each sample; the two
-were not separated. The multiplier's figures come from ``signoff sim
-signoff/dapwatt.toml mult_dc --corner tt`` on the same circuits.
+The nominal loop offset is +0.017% FS, within the +-0.1% FS row. Over
+mismatch the loop adds about a fifth to the sigma of the multiplier alone.
+The two figures come from different sample counts and seeds, so the
+difference is not resolved beyond that. The multiplier's figures come from
+``signoff sim signoff/dapwatt.toml mult_dc --corner tt`` on the same circuits.
 
 2 Multiplier offset, 300 samples at the worst corner
 ====================================================
 
-``make offset-300`` runs ``mult_dc`` with 300 samples at the fast corner,
-the worst of the locked corners in the earlier sign-off runs. It has not run
-on the present core; the pending list holds it.
+``make offset-300`` runs ``mult_dc`` with 300 fixed-seed mismatch samples at
+the fast corner (ff, 3.6 V, 125 C), whose 30-sample offset of 0.61% FS was the
+largest of the three locked corners. It ran as ``signoff sim
+signoff/dapwatt.toml mult_dc --corner fast --samples 300`` on the circuits of
+commit 396832e, on four cores, in 22 min wall and 64.6 CPU min. The table
+gives the figures over the 300 samples, read from each sample's post output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at fast
+     - Mean
+     - Sigma
+     - Range
+     - Statistic
+     - Row limit
+   * - ``offset_pct``
+     - +0.001% FS
+     - 0.201% FS
+     - -0.561 to +0.566% FS
+     - |mean| + 3 sigma 0.603% FS
+     - 1.0% FS (stretch 0.3%)
+   * - ``feedthrough_pct``
+     - 0.065% FS
+     - 0.038% FS
+     - 0.007 to 0.207% FS
+     - worst sample 0.207% FS
+     - 1.0% FS
+   * - ``dac_mapping``
+     - 0.7013
+     - 0.0029
+     - 0.6939 to 0.7089
+     - mean +- 3 sigma 0.6924 to 0.7101
+     - 0.679 to 0.721
+
+The 300-sample offset, 0.603% FS, agrees with the 30-sample figure of the
+sign-off run (0.61% FS) and keeps the 0.75% FS aim of the offset budget. Every
+sample stays inside the 1.0% FS limit, and the stretch row of 0.3% FS is
+missed, as at 30 samples.

@@ -108,11 +108,11 @@ def test_corrected_error_keeps_the_worst_sign_in_both_orders():
 # Idle offset
 # ----------------------------------------------------------------------------
 
-def idle_record(u):
+def idle_record(u, steps=STEPS, delay_steps=0):
     clocks = bitstream.SETTLE_CLOCKS + bitstream.IDLE_CLOCKS + 2
-    bits, _, v1 = ideal_loop([u] * clocks, STEPS)
-    time = bitstream.FIRST_EDGE + bitstream.PERIOD / STEPS * np.arange(1, v1.size + 1)
-    return time, DVDD * np.repeat(bits, STEPS), v1
+    bits, _, v1 = ideal_loop([u] * clocks, steps, delay_steps)
+    time = bitstream.FIRST_EDGE + bitstream.PERIOD / steps * np.arange(1, v1.size + 1)
+    return time, DVDD * np.repeat(bits, steps), v1
 
 
 @pytest.mark.parametrize("u", [0.0, 0.0007, -0.0035])
@@ -123,6 +123,40 @@ def test_idle_offset_known_answer(u):
     assert figures["offset_pct"] == pytest.approx(u / 0.7 * 100, abs=1e-6)
     assert figures["clocks"] == 80
     assert figures["ones"] == pytest.approx(40 + 40 * u, abs=2)
+
+
+@pytest.mark.parametrize("u", [0.0, 0.0007, -0.0035])
+def test_idle_offset_with_a_late_dac(u):
+    # The DAC takes each bit 10 ns after the edge, as the comparator and the
+    # switches do. The reads follow the switching, so the offset holds.
+    time, bit, vc = idle_record(u, steps=200, delay_steps=2)
+    figures = bitstream.idle_figures(time, bit, vc, I_DAC, C1, DVDD)
+    assert figures["switch_delay_ns"] == pytest.approx(10.0, abs=0.1)
+    assert figures["offset_pct"] == pytest.approx(u / 0.7 * 100, abs=1e-4)
+
+
+def test_reads_at_the_clock_edge_miss_a_late_dac():
+    # The same late DAC read at the clock edges, as if it switched there,
+    # leaves an error of the order of 10 ns of DAC current over a window of
+    # 79 clocks, where the bits before its two ends differ.
+    time, bit, vc = idle_record(0.0, steps=200, delay_steps=2)
+    edges = bitstream.FIRST_EDGE + bitstream.PERIOD * np.arange(20, 99)
+    bits = measure.sample_bits(time, bit, edges, bitstream.BIT_DELAY, DVDD / 2)
+    exact = bitstream.window(time, bit, vc, 20, 79, C1, I_DAC, DVDD)
+    at_edges = [bitstream.c1_state(time, vc, edge, 0.0) for edge in (edges[0], edges[-1] + 1e-6)]
+    plain = measure.corrected_mean(measure.window_mean(bits), at_edges[1] - at_edges[0],
+                                   C1, I_DAC, 79, bitstream.PERIOD)
+    assert exact["corrected_mean"] == pytest.approx(0.0, abs=1e-6)
+    assert abs(plain) > 1e-4
+
+
+def test_window_with_no_bit_change_fails():
+    # a record stuck at one bit gives no switching moment to read
+    time = bitstream.FIRST_EDGE + 1e-8 * np.arange(1, 12001)
+    bit = np.full_like(time, DVDD)
+    vc = (time - time[0]) * I_DAC / C1
+    with pytest.raises(measure.MeasureError):
+        bitstream.idle_figures(time, bit, vc, I_DAC, C1, DVDD)
 
 
 def test_idle_offset_needs_the_right_c1():

@@ -121,3 +121,11 @@ def test_headerless_or_garbled_record_raises(tmp_path):
         spice.load_record(path, NAMES, 1e-6)
     with pytest.raises(OSError):
         spice.load_record(tmp_path / "missing.dat", NAMES, 1e-6)
+
+
+def test_c1_voltage_adds_the_virtual_ground_step():
+    # The output steps by -10 mV as the virtual ground steps by +10 mV: the
+    # charge on C1 does not move.
+    record = {"v(xdut.v1p)": np.array([1.60, 1.595]), "v(xdut.v1n)": np.array([1.40, 1.405]),
+              "v(xdut.vgp)": np.array([2.000, 2.005]), "v(xdut.vgn)": np.array([2.000, 1.995])}
+    assert spice.c1_voltage(record) == pytest.approx([0.2, 0.2])

@@ -87,8 +87,8 @@ fixed-seed mismatch samples at each corner; the bitstream rows from
 `int1_loop`, `int2_loop` and `bias_loop`, and power and start-up from
 `startup` and `modulator`. No layout is drawn yet, so the offset and
 feedthrough rows, which the specification states on the extracted core, are
-schematic figures here. The loop-offset row is missed at tt and fast and
-stands in signoff/pending.
+schematic figures here. The charge-corrected rows read the voltage across C1,
+(v1p - vgn) - (v1n - vgp), where the DAC switches after each window edge.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
