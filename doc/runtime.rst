@@ -96,14 +96,21 @@ adds this record.
 2 Whole sign-off
 ================
 
-One ``.ci/run`` on a fresh clone of commit 396832e (with ``pivtol=1e-20``),
-packages, gm/ID sweep, pytest and ``signoff run signoff/dapwatt.toml`` with
-its planted fault, took 28.8 min of wall time on the 8-core development
-machine, with one single-thread simulation running beside it. The
-``signoff run`` process and its children used 125 min of CPU time, read
-from /proc while it ran.
+One ``.ci/run`` on a fresh clone of commit 8f34002, packages, gm/ID sweep,
+pytest and ``signoff run signoff/dapwatt.toml`` with its planted fault, took
+34.5 min of wall time on the 8-core development machine and 118.8 min of user
+CPU time for the whole job, with two helpers' single runs beside it for part
+of the time. The spec check took 1223 s and the fault check 836 s. The fault
+check is the larger part of the growth: its faulted copy of ``mult_dc`` now
+reaches every grid point through a 500 us transient operating point, which
+takes about 12 CPU min at the slow corner alone (see the design-failure note
+on the faulted grid).
 
-The run before the change took 38 min of wall time and 99 min of CPU time on
-the first cut, which had a smaller multiplier core, no idle or bias-loop bench
-and a single-sample DAC bench. On a machine with 2 cores the same CPU time
-needs at least 63 min, within the 120 minutes at which CI stops.
+An earlier ``.ci/run`` on a fresh clone of commit 396832e took 28.8 min of
+wall time, and its ``signoff run`` process and children used 125 min of CPU
+time, read from /proc while it ran; there the faulted grid stopped early at
+two corners. The run before that took 38 min of wall time and 99 min of CPU
+time on the first cut, which had a smaller multiplier core, no idle or
+bias-loop bench and a single-sample DAC bench. On a machine with 2 cores
+119 min of CPU time needs at least 60 min, within the 120 minutes at which CI
+stops, but the whole run now exceeds its 30-minute aim on 8 cores.

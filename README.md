@@ -78,7 +78,7 @@ Xpm avdd avss dvdd xp xn yp yn refp refn clk bit dapwatt
 
 Every figure below comes from the schematic, with junction areas and estimated
 wire loads, in one `signoff run signoff/dapwatt.toml` as `make test` calls it
-in `.ci/run` on a fresh clone of commit 396832e, at the corners of the locked
+in `.ci/run` on a fresh clone of commit 8f34002, at the corners of the locked
 limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V,
 125 C). The multiplier rows come from the bench `mult_dc`, which loads the
 multiplier with the real first integrator, offset and feedthrough over its 30
@@ -96,8 +96,8 @@ schematic figures here. The charge-corrected rows read the voltage across C1,
 | Feedthrough, worst of 30 samples | 1.0 | 0.18 | 0.17 | 0.18 | % FS |
 | Deviation from best-fit k*x*y, 9 by 9 grid | 1.5 | 0.70 | 0.91 | 0.56 | % FS |
 | Bitstream-mean error at +-0.5 FS | 3.0 | 1.25 | 1.19 | 0.07 | % FS |
-| Same, corrected by the first integrator's charge | +-1.0 | -0.28 | +0.30 | +0.25 | % FS |
-| Loop offset at zero inputs, corrected (bench idle) | +-0.1 | -0.21 | +0.00 | -0.15 | % FS |
+| Same, corrected by the first integrator's charge | +-1.0 | +0.24 | +0.29 | +0.20 | % FS |
+| Loop offset at zero inputs, corrected (bench idle) | +-0.1 | +0.017 | +0.002 | -0.001 | % FS |
 | int1 phase margin, differential | >= 55 | 77.6 | 90.5 | 66.3 | deg |
 | int1 phase margin, worst common mode | >= 55 | 72.0 | 68.6 | 68.8 | deg |
 | int2 phase margin, differential | >= 55 | 75.0 | 78.2 | 73.3 | deg |
