@@ -6,23 +6,30 @@ CONFIG  ?= signoff/dapwatt.toml
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
+# the kit's Python, which has the klayout module that draws the PCells
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 # ngspice runs outside signoff read the IHP kit's set-up
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build sizing test pytest signoff pending bench modulator idle-mismatch offset-300 crossings clean
+.PHONY: all setup build sizing gds test pytest signoff pending bench modulator idle-mismatch offset-300 crossings clean
 
 all: build
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(LAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check -r layout/requirements.txt
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
 # The gm/ID tables are rebuilt in build/sizing; sizing/ holds the committed copy.
+# The layout script writes build/gds/mult_core.gds and redraws its picture.
 
-build: sizing
+build: sizing gds
+
+gds:
+	$(LAYOUT_PYTHON) layout/mult_core.py
 
 sizing:
 	mkdir -p build/sizing

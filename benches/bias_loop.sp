@@ -26,7 +26,7 @@ Rrefn  refn_s refn 100
 
 Xbias  refp refn rxp rxn ryp ryn routp routn rvs_tail nbias pbias ndac pdac ntail vcmi vcmo
 +      avdd 0 bias
-Xrep   rxp rxn ryp ryn routp routn rvs_core 0 mult_core
+Xrep   rxp rxn ryp ryn routp routn rvs_core 0 mult_replica
 
 * tail side drives, core side loads
 Vz     rvs_core rvs_tail dc 0 ac 0
@@ -45,11 +45,20 @@ Rxp    xp_s xp 10k
 Rxn    xn_s xn 10k
 Ryp    yp_s yp 10k
 Ryn    yn_s yn 10k
-Xcore  xp xn yp yn vgp vgn vs 0 mult_core
-Xload  vs vgp vgn vcmc ntail avdd 0 mult_load
+Xcore  xp xn yp yn vgp vgn vs vcmc avdd 0 mult_core
+Xtail  vs ntail 0 mult_tail
 
 * integrators and comparator, clock held low
 Xint1  vgp vgn v1p v1n vcmi vcmo vcmc nbias avdd 0 int1
+
+* An rppd pair of about 1 MOhm across each C1, as in mult_dc, gives int1 a DC
+* operating point. Open, its outputs sit at a rail that the operating point
+* of the extracted multiplier block did not find.
+XRfp1  v1n fp1 0 rppd w=1u l=1923u
+XRfp2  fp1 vgp 0 rppd w=1u l=1923u
+XRfn1  v1p fn1 0 rppd w=1u l=1923u
+XRfn2  fn1 vgn 0 rppd w=1u l=1923u
+
 Xint2  v1p v1n v2p v2n vcmo nbias avdd 0 int2
 Vclk   clk_s 0 0
 Rclk   clk_s clk 50

@@ -9,7 +9,7 @@ Vavdd  avdd  0 {vdd}
 Vrefp  refp  0 2.55
 Vrefn  refn  0 1.35
 Xbias  refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi vcmo avdd 0 bias
-Xrep   rxp rxn ryp ryn routp routn rvs 0 mult_core
+Xrep   rxp rxn ryp ryn routp routn rvs 0 mult_replica
 
 * ---------------------------------------------------------------------------
 * Device under test

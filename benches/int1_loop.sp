@@ -24,7 +24,7 @@ Vrefn  refn_s 0 1.35
 Rrefp  refp_s refp 100
 Rrefn  refn_s refn 100
 Xbias  refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi vcmo avdd 0 bias
-Xrep   rxp rxn ryp ryn routp routn rvs 0 mult_core
+Xrep   rxp rxn ryp ryn routp routn rvs 0 mult_replica
 
 * ---------------------------------------------------------------------------
 * Device under test and its breaks
@@ -63,8 +63,8 @@ Rxp    xp_s xp 10k
 Rxn    xn_s xn 10k
 Ryp    yp_s yp 10k
 Ryn    yn_s yn 10k
-Xcore  xp xn yp yn vgp vgn vs 0 mult_core
-Xload  vs vgp vgn vcmc ntail avdd 0 mult_load
+Xcore  xp xn yp yn vgp vgn vs vcmc avdd 0 mult_core
+Xtail  vs ntail 0 mult_tail
 
 * DAC stand-in, its drain capacitance only. The cell at a fixed bit would put
 * 10 uA of differential current on C1, which nothing here returns.

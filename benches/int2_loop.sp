@@ -24,7 +24,7 @@ Vrefn  refn_s 0 1.35
 Rrefp  refp_s refp 100
 Rrefn  refn_s refn 100
 Xbias  refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi vcmo avdd 0 bias
-Xrep   rxp rxn ryp ryn routp routn rvs 0 mult_core
+Xrep   rxp rxn ryp ryn routp routn rvs 0 mult_replica
 
 * int1 stands as a source at its output common mode. Its closed-loop output
 * impedance is a few kOhm at the int2 crossing, against 125 kOhm of R2, and

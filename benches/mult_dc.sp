@@ -16,9 +16,9 @@ Vrefn refn 0 1.35
 * Blocks as the loop has them
 * -----------------------------------------------------------------------------
 Xbias refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi vcmo avdd 0 bias
-Xrep  rxp rxn ryp ryn routp routn rvs 0 mult_core
-Xdut  xp xn yp yn vgp vgn vs 0 mult_core
-Xload vs vgp vgn vcmc ntail avdd 0 mult_load
+Xrep  rxp rxn ryp ryn routp routn rvs 0 mult_replica
+Xdut  xp xn yp yn vgp vgn vs vcmc avdd 0 mult_core
+Xtail vs ntail 0 mult_tail
 Xint1 vgp vgn v1p v1n vcmi vcmo vcmc nbias avdd 0 int1
 
 * -----------------------------------------------------------------------------
@@ -69,6 +69,34 @@ Vdp  dacp 0 2.0
 Vdn  dacn 0 2.0
 Xdac q qb dacp dacn ndac pdac avdd 0 dac
 
+* -----------------------------------------------------------------------------
+* Sense copies
+* -----------------------------------------------------------------------------
+* Extraction renames the devices of the drawn mult_core, so the deck reads
+* device figures from unloaded copies whose terminals follow the block's
+* nets: M_A segment 8 of each cell (source on vs) for the overdrive, segment
+* 1 (drain on da) for the saturation margin, and the compensator PMOS. Under
+* mismatch a copy draws its own sample, so these figures are nominal ones.
+.subckt sense_nmos d g s
+Ed dc 0 d 0 1
+Eg gc 0 g 0 1
+Es sc 0 s 0 1
+XM dc gc sc 0 sg13_hv_nmos w=20u l=9.75u ng=1
+.ends sense_nmos
+Xsb1 xdut.a1_7 xp vs sense_nmos
+Xsb2 xdut.a2_7 xn vs sense_nmos
+Xsb3 xdut.a3_7 xn vs sense_nmos
+Xsb4 xdut.a4_7 xp vs sense_nmos
+Xst1 xdut.da1 xp xdut.a1_1 sense_nmos
+Xst2 xdut.da2 xn xdut.a2_1 sense_nmos
+Xst3 xdut.da3 xn xdut.a3_1 sense_nmos
+Xst4 xdut.da4 xp xdut.a4_1 sense_nmos
+Ecd  cd 0 vgp 0 1
+Ecg  cg 0 vcmc 0 1
+Ecs  cs 0 xdut.sp 0 1
+Ecb  cb 0 avdd 0 1
+XMcomp cd cg cs cb sg13_hv_pmos w=1200u l=5u ng=24
+
 .control
 set num_threads=1
 
@@ -100,9 +128,9 @@ end
 set plotname = "$curplot"
 
 * bias outputs and compensator point, printed for the joining of the blocks
-let icomp             = @n.xload.xmcp.nsg13_hv_pmos[ids]
-let gmcomp            = @n.xload.xmcp.nsg13_hv_pmos[gm]
-let rdeg              = (v(avdd) - v(xload.sp))/icomp
+let icomp             = @n.xmcomp.nsg13_hv_pmos[ids]
+let gmcomp            = @n.xmcomp.nsg13_hv_pmos[gm]
+let rdeg              = (v(avdd) - v(xdut.sp))/icomp
 let vs_v              = v(vs)
 let vcmc_v            = v(vcmc)
 let vgcm_v            = (v(vgp) + v(vgn))/2
@@ -117,11 +145,11 @@ let routp_v           = v(routp)
 let routn_v           = v(routn)
 let i_avdd_ua         = -i(vavdd)*1e6
 let i_ref_ua          = -i(vrefp)*1e6
-let i_tail_ua         = @n.xload.xmt.nsg13_hv_nmos[ids]*1e6
+let i_tail_ua         = @n.xtail.xmt.nsg13_hv_nmos[ids]*1e6
 let i_comp_ua         = icomp*1e6
 let comp_gm_ua_per_v  = gmcomp/(1 + gmcomp*rdeg)*1e6
-let comp_sat_margin_v = @n.xload.xmcp.nsg13_hv_pmos[vsat]
-let tail_sat_margin_v = @n.xload.xmt.nsg13_hv_nmos[vsat]
+let comp_sat_margin_v = @n.xmcomp.nsg13_hv_pmos[vsat]
+let tail_sat_margin_v = @n.xtail.xmt.nsg13_hv_nmos[vsat]
 print vs_v vcmc_v vgcm_v v1cm_v nbias_v ndac_v pdac_v ntail_v
 print vcmi_v vcmo_v routp_v routn_v i_avdd_ua i_ref_ua i_tail_ua
 print i_comp_ua comp_gm_ua_per_v comp_sat_margin_v tail_sat_margin_v
@@ -184,10 +212,10 @@ foreach xval 0.55 -0.55
   end
   set plotname = "$curplot"
   let od = vector(4)
-  let od[0] = @n.xdut.x1.xma8.nsg13_hv_nmos[vgt]
-  let od[1] = @n.xdut.x2.xma8.nsg13_hv_nmos[vgt]
-  let od[2] = @n.xdut.x3.xma8.nsg13_hv_nmos[vgt]
-  let od[3] = @n.xdut.x4.xma8.nsg13_hv_nmos[vgt]
+  let od[0] = @n.xsb1.xm.nsg13_hv_nmos[vgt]
+  let od[1] = @n.xsb2.xm.nsg13_hv_nmos[vgt]
+  let od[2] = @n.xsb3.xm.nsg13_hv_nmos[vgt]
+  let od[3] = @n.xsb4.xm.nsg13_hv_nmos[vgt]
   let odmin = vecmin(od)
   set od_list = ( $od_list $&odmin )
 end
@@ -228,10 +256,10 @@ foreach xval 0.55 -0.55
     end
     set plotname = "$curplot"
     let sat = vector(4)
-    let sat[0] = @n.xdut.x1.xma1.nsg13_hv_nmos[vsat]
-    let sat[1] = @n.xdut.x2.xma1.nsg13_hv_nmos[vsat]
-    let sat[2] = @n.xdut.x3.xma1.nsg13_hv_nmos[vsat]
-    let sat[3] = @n.xdut.x4.xma1.nsg13_hv_nmos[vsat]
+    let sat[0] = @n.xst1.xm.nsg13_hv_nmos[vsat]
+    let sat[1] = @n.xst2.xm.nsg13_hv_nmos[vsat]
+    let sat[2] = @n.xst3.xm.nsg13_hv_nmos[vsat]
+    let sat[3] = @n.xst4.xm.nsg13_hv_nmos[vsat]
     let satmin = vecmin(sat)
     set sat_list = ( $sat_list $&satmin )
   end

@@ -89,7 +89,7 @@ failing case, its severity, the fix and the run that covers it.
      - Core devices of about 50 um exceed the characterised length.
      - risks model accuracy
      - Devices longer than 10 um are series stacks of L at most 10 um.
-     - The netlists of ``vccs``.
+     - The netlists of ``vccs`` and ``mult_core``.
 
 2 Second review
 ===============
@@ -170,15 +170,20 @@ commit 396832e, with the window read of the C1 voltage for ``idle`` and
    * - F2
      - Resistance in the shared source net is invisible to the extracted
        offset.
-     - Waits for the drawn core, whose script prints the branch resistances.
-     - Pending, ``mult_core_layout``.
+     - The drawn block joins the eight bottom sources through a symmetric
+       tree, and its script prints the resistance of every branch.
+     - ``$PYTHON_EXE layout/mult_core.py``: 20.813 Ohm in each branch, a
+       difference of 0 Ohm and 0% FS, in the mismatch record.
    * - F3
      - The offset margin was thin.
      - Core devices from 764 to 1560 um2 each, compensator rppd from 14080 to
        28090 um2 a side.
      - ``mult_dc`` 30 samples at each corner in the sign-off run, and 300
        samples at fast (``make offset-300``): 0.603% FS, in the mismatch
-       record.
+       record. The compensators are drawn in the common-centroid block with
+       the core; with the block extracted, ``signoff run
+       signoff/mult_core.toml`` reads 0.54, 0.50 and 0.60% FS at tt, slow and
+       fast over 30 samples (other cells on the schematic).
    * - F4
      - Offset, feedthrough, deviation and the phase margins came from
        untested ``.control`` code.

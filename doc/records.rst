@@ -89,3 +89,32 @@ The 300-sample offset, 0.603% FS, agrees with the 30-sample figure of the
 sign-off run (0.61% FS) and keeps the 0.75% FS aim of the offset budget. Every
 sample stays inside the 1.0% FS limit, and the stretch row of 0.3% FS is
 missed, as at 30 samples.
+
+3 Shared-source branches of the drawn core
+==========================================
+
+The drawn block joins the eight bottom sources of the core stacks (the
+sources of the two end segments in each of the four rows) to vs through a
+symmetric tree. Every branch runs 6 um of Metal2, 38.7 um and 10 um of Metal3
+and 15 um and 30 um of Metal4, all 1.2 um wide, through 2 via1, 4 via2 and
+three stacks of 4 via3. The layout script computes each branch from its own
+shapes with the typical sheet resistances of the kit's Magic extraction rules
+(Metal1 110 mOhm, Metal2 to Metal4 88 mOhm per square) and 9 Ohm per via cut,
+leaving out the source strips inside the devices, which are the same in every
+branch. ``$PYTHON_EXE layout/mult_core.py`` printed the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Resistance of each of the eight branches
+     - 20.813 Ohm
+   * - Largest difference between branches
+     - 0.000 Ohm
+   * - Offset that the difference implies
+     - 0.0000% FS
+
+Each cell's current moves about 63 uS per volt of its own source potential, so
+6.4 Ohm of unmatched source wiring would cost 0.1% FS. The figures are drawn
+values, not extracted ones, because extraction is capacitance only.

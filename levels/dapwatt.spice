@@ -8,11 +8,11 @@
 * bias and replica core
 Xbias refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi vcmo
 +     avdd avss bias
-Xrep  rxp rxn ryp ryn routp routn rvs avss mult_core
+Xrep  rxp rxn ryp ryn routp routn rvs avss mult_replica
 
 * multiplier into the first integrator's virtual grounds
-Xcore xp xn yp yn vgp vgn vs avss mult_core
-Xload vs vgp vgn vcmc ntail avdd avss mult_load
+Xcore xp xn yp yn vgp vgn vs vcmc avdd avss mult_core
+Xtail vs ntail avss mult_tail
 Xdac  q qb vgp vgn ndac pdac avdd avss dac
 
 * loop filter

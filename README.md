@@ -23,9 +23,9 @@ mapping holds over process and temperature.
  xp,xn ─┐   ┌───────────┐  vgp,vgn  ┌──────┐ v1 ┌──────┐ v2 ┌──────┐ q,qb
         ├──►│ mult_core ├─────┬────►│ int1 ├───►│ int2 ├───►│ comp ├──┬──► bit (1.2 V)
  yp,yn ─┘   └─────┬─────┘     │ ┌──►└──┬───┘    └──────┘    └──┬───┘  │
-               vs │ mult_load │ │ dac  │ icmfb (vcmc)          │ clk  │
+               vs │ mult_tail │ │ dac  │ icmfb (vcmc)          │ clk  │
                   └───────────┘ └──────┴──────◄────────────────┘◄─────┘
- refp,refn ──► bias (rppd string, replica mult_core, master mirror) ──► nbias, pbias, ntail, vcmi, vcmo
+ refp,refn ──► bias (rppd string, mult_replica, master mirror) ──► nbias, pbias, ntail, vcmi, vcmo
 ```
 
 The multiplier sinks `k*x*y` differentially from the virtual grounds of the
@@ -85,9 +85,10 @@ multiplier with the real first integrator, offset and feedthrough over its 30
 fixed-seed mismatch samples at each corner; the bitstream rows from
 `modulator`, the loop offset from `idle`, the stability rows from
 `int1_loop`, `int2_loop` and `bias_loop`, and power and start-up from
-`startup` and `modulator`. No layout is drawn yet, so the offset and
+`startup` and `modulator`. The multiplier block is drawn (section 5), but the
+modulator's configuration still simulates its schematic, so the offset and
 feedthrough rows, which the specification states on the extracted core, are
-schematic figures here. The charge-corrected rows read the voltage across C1,
+schematic figures here; the pending list says why. The charge-corrected rows read the voltage across C1,
 (v1p - vgn) - (v1n - vgp), where the DAC switches after each window edge.
 
 | Row | Limit | tt | slow | fast | Unit |
@@ -125,6 +126,9 @@ The project needs these tools, which the machine image provides:
   ngspice).
 - Python 3 with the packages in requirements.txt, which the make targets
   install.
+- The kit's Python at `$PYTHON_EXE`, which has the klayout module, for the
+  layout script; `make setup` installs gdstk into it from
+  layout/requirements.txt.
 
 Two commands do the whole set-up on a fresh machine. The first runs the main
 job, the whole modulator on transistors at the typical corner, and ends with a
@@ -146,11 +150,50 @@ mismatch samples at tt, the multiplier offset over 300 samples at the fast
 corner, and the shortest bench of each block at the crossings of the ranges. The limits in signoff/dapwatt.limits.toml are a locked copy and are
 never edited.
 
-## 5 Layout of the repository
+## 5 Layout of the multiplier block
+
+The four VCCS cells and the two compensators are drawn as one leaf,
+`mult_core`, by the script layout/mult_core.py (gdstk for placement and wires,
+the kit's PCells for single devices). `make gds` runs it and writes
+build/gds/mult_core.gds, which is not committed, and the picture below. The
+block measures 524.5 um by 497.1 um.
+
+![mult_core layout](layout/mult_core.png)
+
+The core segments stand in four rows of eighteen, with a dummy at each end.
+Each row holds a product stack and a cross stack on alternate places, so the
+product cells (into outp) and the cross cells (into outn) share one centroid,
+as the table shows.
+
+| Row | Odd places | Even places |
+|---|---|---|
+| 0 | M_A of cell 1 | M_A of cell 3 |
+| 1 | M_B of cell 1 | M_B of cell 3 |
+| 2 | M_B of cell 4 | M_B of cell 2 |
+| 3 | M_A of cell 4 | M_A of cell 2 |
+
+The followers stand in rows of their own, cells 2 and 4 below the core and
+cells 3 and 1 above it. The compensator PMOS is split into units of
+w = 100 um in a P N N P order with dummies at both ends, in one n-well tied to
+avdd, and the sixteen rppd segments of the two compensators are interleaved
+the same way. Substrate ties run between all NMOS rows.
+
+The shared source vs reaches the eight bottom sources through a symmetric
+tree with the same metal lengths and via counts in every branch. The script
+computes each branch from the typical sheet and via resistances of the kit's
+Magic extraction rules and prints 20.813 Ohm for all eight, a largest
+difference of 0 Ohm and so no offset from the source wiring (at about 63 uS
+per cell, 6.4 Ohm of difference would cost 0.1% FS). The drawn block passes
+the kit's DRC deck and LVS against cells/mult_core.spice in
+`signoff run signoff/mult_core.toml`, whose row `offset_extracted` simulates
+the extracted block in `mult_dc` beside the undrawn cells on their schematics.
+
+## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells, one hand-written SPICE subcircuit a file |
+| layout/ | layout script of the multiplier block and its picture |
 | levels/ | int1, int2 and the top level dapwatt |
 | benches/ | ngspice decks and the modulator command bench |
 | dapwatt/ | measurement code of the benches |
