@@ -96,6 +96,17 @@ adds this record.
 2 Whole sign-off
 ================
 
+The latest ``.ci/run``, on a fresh clone of commit 38acb73, adds the layout
+script and ``signoff run signoff/mult_core.toml`` (DRC, LVS, extraction, 90
+samples of the extracted block and its layout fault). It took 28.4 min of wall
+time and 155 min of user CPU time for the whole job on the 8-core development
+machine, with nothing else running. The modulator configuration's spec check
+took 1161 s and its fault check 138 s, the mult_core configuration's spec
+check 375 s. Why the modulator's fault check took 138 s against 836 s in
+the run before was not examined; the fault was caught at every corner
+(linearity 7.45 to 31.2% FS). On a machine with 2 cores the same CPU time needs at least
+78 min, within the 120 minutes at which CI stops.
+
 One ``.ci/run`` on a fresh clone of commit 8f34002, packages, gm/ID sweep,
 pytest and ``signoff run signoff/dapwatt.toml`` with its planted fault, took
 34.5 min of wall time on the 8-core development machine and 118.8 min of user
@@ -113,4 +124,4 @@ two corners. The run before that took 38 min of wall time and 99 min of CPU
 time on the first cut, which had a smaller multiplier core, no idle or
 bias-loop bench and a single-sample DAC bench. On a machine with 2 cores
 119 min of CPU time needs at least 60 min, within the 120 minutes at which CI
-stops, but the whole run now exceeds its 30-minute aim on 8 cores.
+stops, but that run exceeded its 30-minute aim on 8 cores.

@@ -78,7 +78,7 @@ Xpm avdd avss dvdd xp xn yp yn refp refn clk bit dapwatt
 
 Every figure below comes from the schematic, with junction areas and estimated
 wire loads, in one `signoff run signoff/dapwatt.toml` as `make test` calls it
-in `.ci/run` on a fresh clone of commit 8f34002, at the corners of the locked
+in `.ci/run` on a fresh clone of commit 38acb73, at the corners of the locked
 limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V,
 125 C). The multiplier rows come from the bench `mult_dc`, which loads the
 multiplier with the real first integrator, offset and feedthrough over its 30
@@ -93,22 +93,27 @@ schematic figures here; the pending list says why. The charge-corrected rows rea
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Offset, worst of mean +- 3 sigma, 30 samples | +-1.0 | 0.57 | 0.54 | 0.61 | % FS |
-| Feedthrough, worst of 30 samples | 1.0 | 0.18 | 0.17 | 0.18 | % FS |
+| Offset, worst of mean +- 3 sigma, 30 samples | +-1.0 | 0.49 | 0.47 | 0.54 | % FS |
+| Feedthrough, worst of 30 samples | 1.0 | 0.19 | 0.18 | 0.20 | % FS |
 | Deviation from best-fit k*x*y, 9 by 9 grid | 1.5 | 0.70 | 0.91 | 0.56 | % FS |
-| Bitstream-mean error at +-0.5 FS | 3.0 | 1.25 | 1.19 | 0.07 | % FS |
-| Same, corrected by the first integrator's charge | +-1.0 | +0.24 | +0.29 | +0.20 | % FS |
-| Loop offset at zero inputs, corrected (bench idle) | +-0.1 | +0.017 | +0.002 | -0.001 | % FS |
+| Bitstream-mean error at +-0.5 FS | 3.0 | 1.25 | 1.19 | 1.36 | % FS |
+| Same, corrected by the first integrator's charge | +-1.0 | +0.24 | +0.29 | +0.21 | % FS |
+| Loop offset at zero inputs, corrected (bench idle) | +-0.1 | +0.017 | +0.002 | +0.001 | % FS |
 | int1 phase margin, differential | >= 55 | 77.6 | 90.5 | 66.3 | deg |
 | int1 phase margin, worst common mode | >= 55 | 72.0 | 68.6 | 68.8 | deg |
 | int2 phase margin, differential | >= 55 | 75.0 | 78.2 | 73.3 | deg |
 | int2 phase margin, worst common mode | >= 55 | 82.8 | 90.3 | 74.9 | deg |
 | Bias master loop, largest loop gain | 0.5 | 0.32 | 0.37 | 0.32 | |
-| Start-up, supplies at 90% to settled | 100 | 49.4 | 52.4 | 52.4 | us |
+| Start-up, supplies at 90% to settled | 100 | 49.4 | 52.4 | 51.4 | us |
 | Power of the running modulator | 3.0 | 1.32 | | | mW |
 
 The full-scale mapping of the modulator bench is 0.702, 0.703 and 0.701 at tt,
-slow and fast, against the design value 0.70. Other corners, the crossings of
+slow and fast, against the design value 0.70. The 30-sample offsets differ
+from those of the earlier records (0.57, 0.54 and 0.61% FS) because the
+compensators now sit inside mult_core, which changes the order in which
+mismatch is drawn; the 300-sample record in doc/records.rst gives the
+better estimate. With the block extracted, `signoff run
+signoff/mult_core.toml` reads 0.54, 0.50 and 0.60% FS in the same run. Other corners, the crossings of
 the ranges, are recorded in doc/crossings.rst, and the mismatch records in
 doc/records.rst.
 
