@@ -8,18 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from dapwatt import dac, measure, spice  # noqa: E402
-
-
-def main():
-    folder = spice.environment("SIGNOFF_DIR")
-    for name, value in dac.figures(folder).items():
-        print(f"{name} = {value:.6g}")
-
+from dapwatt import dac, spice  # noqa: E402
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SimulationError, OSError, ValueError) as error:
-        print(f"dac_op: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.report("dac_op", lambda: dac.figures(spice.environment("SIGNOFF_DIR")))

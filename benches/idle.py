@@ -8,13 +8,13 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from dapwatt import bitstream, measure, spice  # noqa: E402
+from dapwatt import bitstream, spice  # noqa: E402
 
 BENCHES = spice.ROOT / "benches"
 SIGNALS = ["v(bit)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.vgp)", "v(xdut.vgn)"]
 
 
-def main():
+def figures():
     dvdd = float(spice.environment("SIGNOFF_DVDD"))
     c1 = spice.corner_c1()
     i_dac, _ = spice.dac_current()
@@ -23,15 +23,9 @@ def main():
     stop = bitstream.last_read(bitstream.SETTLE_CLOCKS, bitstream.IDLE_CLOCKS)
     record = spice.load_record(pathlib.Path(spice.environment("SIGNOFF_DIR")) / "idle_tran.dat",
                                SIGNALS, stop)
-    figures = bitstream.idle_figures(record["time"], record["v(bit)"], spice.c1_voltage(record),
-                                     i_dac, c1, dvdd)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return bitstream.idle_figures(record["time"], record["v(bit)"], spice.c1_voltage(record),
+                                  i_dac, c1, dvdd)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SimulationError, OSError, ValueError) as error:
-        print(f"idle: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.report("idle", figures)

@@ -5,6 +5,7 @@
 import os
 import pathlib
 import subprocess
+import sys
 
 import numpy as np
 
@@ -61,6 +62,21 @@ def run(deck, name, params=None):
     if result.returncode != 0:
         raise SimulationError(f"{name}: exit code {result.returncode}")
     return output
+
+
+def report(bench, compute):
+    """Print the figures that compute() returns as name = value lines.
+
+    A failed simulation or read prints its reason and exits 1, so that the
+    bench gives no figure.
+    """
+    try:
+        figures = compute()
+    except (measure.MeasureError, SimulationError, OSError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def corner_c1():

@@ -7,7 +7,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from dapwatt import spice
+from dapwatt import measure, spice
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -129,3 +129,18 @@ def test_c1_voltage_adds_the_virtual_ground_step():
     record = {"v(xdut.v1p)": np.array([1.60, 1.595]), "v(xdut.v1n)": np.array([1.40, 1.405]),
               "v(xdut.vgp)": np.array([2.000, 2.005]), "v(xdut.vgn)": np.array([2.000, 1.995])}
     assert spice.c1_voltage(record) == pytest.approx([0.2, 0.2])
+
+
+def test_report_prints_figures(capsys):
+    spice.report("bench", lambda: {"gain": 2.0, "offset_pct": -0.125})
+    assert capsys.readouterr().out.splitlines() == ["gain = 2", "offset_pct = -0.125"]
+
+
+def test_report_exits_on_a_failed_read(capsys):
+    def broken():
+        raise measure.MeasureError("record cut short")
+    with pytest.raises(SystemExit) as stop:
+        spice.report("bench", broken)
+    assert stop.value.code == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "bench: record cut short" in captured.err
