@@ -51,9 +51,9 @@ Xtail  vs ntail 0 mult_tail
 * integrators and comparator, clock held low
 Xint1  vgp vgn v1p v1n vcmi vcmo vcmc nbias avdd 0 int1
 
-* An rppd pair of about 1 MOhm across each C1, as in mult_dc, gives int1 a DC
-* operating point. Open, its outputs sit at a rail that the operating point
-* of the extracted multiplier block did not find.
+* An rppd pair of about 1 MOhm across each C1, as in mult_dc, sets the DC
+* state of int1. With only the 100 MOhm below, the operating point was not
+* found once the multiplier block was simulated extracted.
 XRfp1  v1n fp1 0 rppd w=1u l=1923u
 XRfp2  fp1 vgp 0 rppd w=1u l=1923u
 XRfn1  v1p fn1 0 rppd w=1u l=1923u
