@@ -92,11 +92,18 @@ Xdac   q qb dacp dacn ndac pdac avdd 0 dac
 Vdacp  dacp 0 2.0
 Vdacn  dacn 0 2.0
 
-* The modulator sets the DC state of v1 and v2 through the DAC. Here 100 MOhm
-* across each C1 and 10 MOhm across each C2 branch do it, and affect the int1
-* loops only below about 100 Hz.
-Rdcp   v1n vgp 100meg
-Rdcn   v1p vgn 100meg
+* The modulator sets the DC state of v1 and v2 through the DAC. Here 1 MOhm
+* in series with 1 MH across each C1, and 10 MOhm across each C2 branch, do
+* it. The inductor opens the C1 path above 1 Hz, so the int1 loops barely see
+* it, while the operating point gets the 1 MOhm that the extracted core needs
+* to converge. A 0.5 V source, the step from vcmo to vcmi, keeps common-mode
+* current out of the virtual grounds (1.5 nA at tt).
+Vdcp   xdcp v1n  0.5
+Rdcp   xdcp ldcp 1meg
+Ldcp   ldcp vgp  1meg
+Vdcn   xdcn v1p  0.5
+Rdcn   xdcn ldcn 1meg
+Ldcn   ldcn vgn  1meg
 Rdc2p  v2n xint2.xcore.g2p 10meg
 Rdc2n  v2p xint2.xcore.g2n 10meg
 
@@ -109,11 +116,12 @@ op
 let rstop = 1 / abs(i(Vrst))
 let vgcm = (v(vgp) + v(vgn)) / 2
 let v1cm = (v(v1p) + v(v1n)) / 2
+let v1dm = v(v1p) - v(v1n)
 let v2cm = (v(v2p) + v(v2n)) / 2
 let vcmc_op = v(vcmc)
 let iint1 = -i(Vaint)
 let vq = v(q)
-echo "op: virtual grounds $&vgcm V, v1 $&v1cm V, v2 $&v2cm V, vcmc $&vcmc_op V, int1 supply $&iint1 A, q $&vq V"
+echo "op: virtual grounds $&vgcm V, v1 $&v1cm V (differential $&v1dm V), v2 $&v2cm V, vcmc $&vcmc_op V, int1 supply $&iint1 A, q $&vq V"
 
 * ---------------------------------------------------------------------------
 * Six injections
