@@ -172,8 +172,10 @@ commit 396832e, with the window read of the C1 voltage for ``idle`` and
        offset.
      - The drawn block joins the eight bottom sources through a symmetric
        tree, and its script prints the resistance of every branch.
-     - ``$PYTHON_EXE layout/mult_core.py``: 20.813 Ohm in each branch, a
-       difference of 0 Ohm and 0% FS, in the mismatch record.
+     - ``$PYTHON_EXE layout/mult_core.py`` (``make gds`` in ``.ci/run`` on
+       commit 40f11d2): 20.813 Ohm in each branch, a difference of 0 Ohm and
+       0% FS, in the mismatch record. The extracted block carries the offset
+       rows of both configurations in the same run.
    * - F3
      - The offset margin was thin.
      - Core devices from 764 to 1560 um2 each, compensator rppd from 14080 to
@@ -182,8 +184,9 @@ commit 396832e, with the window read of the C1 voltage for ``idle`` and
        samples at fast (``make offset-300``): 0.603% FS, in the mismatch
        record. The compensators are drawn in the common-centroid block with
        the core; with the block extracted, ``signoff run
-       signoff/mult_core.toml`` reads 0.54, 0.50 and 0.60% FS at tt, slow and
-       fast over 30 samples (other cells on the schematic).
+       signoff/mult_core.toml`` and in ``signoff run signoff/dapwatt.toml``
+       reads 0.54, 0.50 and 0.60% FS at tt, slow and fast over 30 samples
+       (other cells on the schematic), in ``.ci/run`` on commit 40f11d2.
    * - F4
      - Offset, feedthrough, deviation and the phase margins came from
        untested ``.control`` code.

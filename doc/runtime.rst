@@ -96,7 +96,20 @@ adds this record.
 2 Whole sign-off
 ================
 
-The latest ``.ci/run``, on a fresh clone of commit 38acb73, adds the layout
+The latest ``.ci/run``, on a fresh clone of commit 40f11d2, simulates the
+extracted multiplier block in every bench of the modulator's configuration.
+It took 33.3 min of wall time and 181.8 min of user CPU time for the whole
+job on the 8-core development machine, with nothing else running. The
+modulator configuration's spec check took 1657 s, of which the three
+transients of the modulator bench, run side by side, took about 23 min of
+wall time each; its fault check took 33 s. The mult_core configuration's spec
+check took 286 s. The extracted block keeps every finger as a device of its
+own, which makes the transient benches about 1.7 times as slow as on the
+schematic (idle at tt, 7.4 against 4.3 CPU min, in single runs). On a machine
+with 2 cores the same CPU time needs at least 91 min, within the 120 minutes
+at which CI stops, but the job exceeds its 30-minute aim on 8 cores.
+
+The ``.ci/run`` before it, on a fresh clone of commit 38acb73, adds the layout
 script and ``signoff run signoff/mult_core.toml`` (DRC, LVS, extraction, 90
 samples of the extracted block and its layout fault). It took 28.4 min of wall
 time and 155 min of user CPU time for the whole job on the 8-core development

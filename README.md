@@ -76,49 +76,47 @@ Xpm avdd avss dvdd xp xn yp yn refp refn clk bit dapwatt
 
 ## 3 Results
 
-Every figure below comes from the schematic, with junction areas and estimated
-wire loads, in one `signoff run signoff/dapwatt.toml` as `make test` calls it
-in `.ci/run` on a fresh clone of commit 38acb73, at the corners of the locked
-limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V,
-125 C). The multiplier rows come from the bench `mult_dc`, which loads the
-multiplier with the real first integrator, offset and feedthrough over its 30
-fixed-seed mismatch samples at each corner; the bitstream rows from
+Every figure below comes from one `signoff run signoff/dapwatt.toml` as
+`make test` calls it in `.ci/run` on a fresh clone of commit 40f11d2, at the
+corners of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and
+fast (ff, 3.6 V, 125 C). Every bench there simulates the multiplier block
+mult_core as extracted from its layout (section 5, capacitance only) and the
+other cells as schematics, with junction areas and estimated wire loads.
+Because those cells are not drawn, the sign-off table marks each row "met on
+the schematic". The multiplier rows come from the bench `mult_dc`, which loads
+the multiplier with the real first integrator, offset and feedthrough over its
+30 fixed-seed mismatch samples at each corner; the bitstream rows from
 `modulator`, the loop offset from `idle`, the stability rows from
 `int1_loop`, `int2_loop` and `bias_loop`, and power and start-up from
-`startup` and `modulator`. The multiplier block is drawn (section 5), but the
-modulator's configuration still simulates its schematic, so the offset and
-feedthrough rows, which the specification states on the extracted core, are
-schematic figures here; the pending list says why. The charge-corrected rows read the voltage across C1,
-(v1p - vgn) - (v1n - vgp), where the DAC switches after each window edge.
+`startup` and `modulator`. The charge-corrected rows read the voltage across
+C1, (v1p - vgn) - (v1n - vgp), where the DAC switches after each window edge.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Offset, worst of mean +- 3 sigma, 30 samples | +-1.0 | 0.49 | 0.47 | 0.54 | % FS |
-| Feedthrough, worst of 30 samples | 1.0 | 0.19 | 0.18 | 0.20 | % FS |
+| Offset, worst of mean +- 3 sigma, 30 samples (extracted core) | +-1.0 | 0.54 | 0.50 | 0.60 | % FS |
+| Feedthrough, worst of 30 samples (extracted core) | 1.0 | 0.15 | 0.15 | 0.15 | % FS |
 | Deviation from best-fit k*x*y, 9 by 9 grid | 1.5 | 0.70 | 0.91 | 0.56 | % FS |
-| Bitstream-mean error at +-0.5 FS | 3.0 | 1.25 | 1.19 | 1.36 | % FS |
-| Same, corrected by the first integrator's charge | +-1.0 | +0.24 | +0.29 | +0.21 | % FS |
-| Loop offset at zero inputs, corrected (bench idle) | +-0.1 | +0.017 | +0.002 | +0.001 | % FS |
-| int1 phase margin, differential | >= 55 | 77.6 | 90.5 | 66.3 | deg |
-| int1 phase margin, worst common mode | >= 55 | 72.0 | 68.6 | 68.8 | deg |
+| Bitstream-mean error at +-0.5 FS | 3.0 | 1.25 | 1.19 | 1.49 | % FS |
+| Same, corrected by the first integrator's charge | +-1.0 | +0.24 | +0.29 | +0.20 | % FS |
+| Loop offset at zero inputs, corrected (bench idle) | +-0.1 | +0.018 | -0.014 | -0.0005 | % FS |
+| int1 phase margin, differential | >= 55 | 77.4 | 90.3 | 66.1 | deg |
+| int1 phase margin, worst common mode | >= 55 | 70.4 | 67.2 | 68.6 | deg |
 | int2 phase margin, differential | >= 55 | 75.0 | 78.2 | 73.3 | deg |
 | int2 phase margin, worst common mode | >= 55 | 82.8 | 90.3 | 74.9 | deg |
 | Bias master loop, largest loop gain | 0.5 | 0.32 | 0.37 | 0.32 | |
-| Start-up, supplies at 90% to settled | 100 | 49.4 | 52.4 | 51.4 | us |
+| Start-up, supplies at 90% to settled | 100 | 50.4 | 58.4 | 57.4 | us |
 | Power of the running modulator | 3.0 | 1.32 | | | mW |
 
 The full-scale mapping of the modulator bench is 0.702, 0.703 and 0.701 at tt,
-slow and fast, against the design value 0.70. The 30-sample offsets differ
-from those of the earlier records (0.57, 0.54 and 0.61% FS) because the
-compensators now sit inside mult_core, which changes the order in which
-mismatch is drawn; the 300-sample record in doc/records.rst gives the
-better estimate. With the block extracted, `signoff run
-signoff/mult_core.toml` reads 0.54, 0.50 and 0.60% FS in the same run. Other corners, the crossings of
-the ranges, are recorded in doc/crossings.rst, and the mismatch records in
-doc/records.rst.
+slow and fast, against the design value 0.70. The offsets read the same in
+`signoff run signoff/mult_core.toml` of the same job. On the schematic of the
+core, in the run of commit 38acb73, they read 0.49, 0.47 and 0.54% FS; the
+300-sample record in doc/records.rst (schematic) gives the better estimate of
+the spread. Other corners, the crossings of the ranges, are recorded in
+doc/crossings.rst, and the mismatch records in doc/records.rst.
 
-The model SNDR, the agreement of model and transistors, the decimator rows,
-the layout and the datasheet are not built yet and stand in signoff/pending.
+The model SNDR, the agreement of model and transistors, the decimator rows
+and the datasheet are not built yet and stand in signoff/pending.
 
 ## 4 Set-up and use
 
