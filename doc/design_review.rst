@@ -84,7 +84,11 @@ failing case, its severity, the fix and the run that covers it.
      - The kit's DRC deck in sign-off holds these rules, so no second checker
        is written. The layout script places ties and spaces wide metal by
        construction.
-     - DRC of the drawn multiplier core (not drawn yet).
+     - DRC of the drawn multiplier core in ``signoff run
+       signoff/mult_core.toml`` (zero violations, ``.ci/run`` on commit
+       40f11d2), whose layout fault ``core_ptap_rows`` the deck's LU.b
+       catches. The own script is not written and stands in the pending
+       list.
    * - R10
      - Core devices of about 50 um exceed the characterised length.
      - risks model accuracy
