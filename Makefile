@@ -12,7 +12,7 @@ LAYOUT_PYTHON ?= $(PYTHON_EXE)
 # ngspice runs outside signoff read the IHP kit's set-up
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build sizing gds test pytest signoff pending bench modulator idle-mismatch offset-300 crossings clean
+.PHONY: all setup build sizing gds test pytest signoff pending bench modulator model decimator flow datasheet idle-mismatch offset-300 crossings clean
 
 all: build
 
@@ -73,6 +73,27 @@ bench:
 
 modulator: setup
 	signoff sim $(CONFIG) modulator --corner $(CORNER)
+
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# The decimator's benches have no transistor corner; signoff runs them once.
+decimator: setup
+	signoff sim $(CONFIG) decimator_bench --corner tt
+
+flow: setup
+	signoff sim $(CONFIG) decimator_flow --corner tt
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# The plots are redrawn from the outputs of a sign-off run, by default the
+# last one of the modulator's configuration.
+
+RUN ?= build/signoff/dapwatt
+
+datasheet:
+	$(PYTHON) doc/datasheet_plots.py $(RUN)
 
 # Records kept in doc/, outside CI: the loop offset at zero inputs over 10
 # mismatch samples at tt, the multiplier offset over 300 samples at its worst

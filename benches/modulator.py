@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# modulator.py : whole modulator on transistors, bitstream means
+# modulator.py : transistor bitstream means and their model agreement
 # ============================================================================
 
 import pathlib
@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from dapwatt import bitstream, measure, spice  # noqa: E402
+from dapwatt import bitstream, measure, model, model_fit, spice  # noqa: E402
 from dapwatt import grid as multiplier_grid  # noqa: E402
 
 BENCHES = spice.ROOT / "benches"
@@ -37,19 +37,38 @@ def transient(point_a, point_b):
             record["i(vavdd)"], record["i(vdvdd)"])
 
 
+def model_means(fitted, points, figures):
+    """Model means at the two test points and their distance from the
+    charge-corrected transistor means, in % FS."""
+    result = {}
+    for phase, (x, y) in zip("ab", points):
+        result[f"model_mean_{phase}"] = model.mean(fitted, x, y)
+        result[f"model_error_{phase}_pct"] = measure.error_pct(
+            result[f"model_mean_{phase}"], figures[f"corrected_mean_{phase}"], figures["fs_mean"])
+    result["agreement_pct"] = model.agreement_pct(
+        [result["model_mean_a"], result["model_mean_b"]],
+        [figures["corrected_mean_a"], figures["corrected_mean_b"]], figures["fs_mean"])
+    return result
+
+
 def summary(figures):
-    """A short table of the two windows and the power, for the reader."""
-    lines = ["", "Modulator summary (schematic, this corner)",
+    """A short table of the two windows, the model and the power, for the reader."""
+    lines = ["", "Modulator summary (multiplier core extracted, the other blocks on the"
+             " schematic, this corner)",
              f"  full-scale mean {figures['fs_mean']:.4f}, k {figures['k_ua_per_v2']:.2f} uA/V2,"
              f" I_DAC {figures['i_dac_ua']:.3f} uA, C1 {figures['c1_pf']:.2f} pF",
-             "  phase      x       y      mean   predicted   error   corrected  corrected error"]
+             "  phase      x       y      mean   predicted   error   corrected  corrected error"
+             "   model   model - corrected"]
     for phase in "ab":
         lines.append(f"  {phase:>5}  {figures[f'x_{phase}_v']:+.3f}  {figures[f'y_{phase}_v']:+.3f}"
                      f"  {figures[f'mean_{phase}']:+.4f}   {figures[f'predicted_{phase}']:+.4f}"
                      f"   {figures[f'error_{phase}_pct']:+.2f}%   {figures[f'corrected_mean_{phase}']:+.4f}"
-                     f"       {figures[f'corrected_error_{phase}_pct']:+.3f}%")
+                     f"       {figures[f'corrected_error_{phase}_pct']:+.3f}%"
+                     f"       {figures[f'model_mean_{phase}']:+.4f}   {figures[f'model_error_{phase}_pct']:+.3f}%")
     lines.append(f"  largest error {figures['mean_error_pct']:.2f}% FS (limit 3.0),"
                  f" worst corrected error {figures['corrected_error_pct']:+.3f}% FS")
+    lines.append(f"  model agreement {figures['agreement_pct']:.3f}% FS (limit 2.0), model means over"
+                 f" {model.MEAN_CLOCKS} clocks with parameters from this bench's block simulations")
     lines.append(f"  supply power over the last 20 clocks {figures['power_last20_mw']:.3f} mW")
     return "\n".join(lines)
 
@@ -61,6 +80,8 @@ def main():
     i_dac, dac_figures = spice.dac_current()
     c1 = spice.corner_c1()
     point_a, point_b = measure.test_points(grid_figures)
+    fitted, model_figures = model_fit.blocks(
+        model_fit.multiplier(spice.environment("SIGNOFF_DIR")), dac_figures, c1)
     time, bit, vc, i_avdd, i_dvdd = transient(point_a, point_b)
 
     figures = {"k_ua_per_v2": gain * 1e6, "i_dac_ua": i_dac * 1e6,
@@ -68,6 +89,9 @@ def main():
                "i_n_from_outn_bit1_ua": dac_figures["i_n_from_outn_bit1_ua"]}
     figures.update(bitstream.window_figures(time, bit, vc, (point_a, point_b), gain, i_dac, c1, dvdd))
     figures["power_last20_mw"] = bitstream.average_power(time, (i_avdd, i_dvdd), (vdd, dvdd)) * 1e3
+    figures.update({f"model_{name}": value for name, value in model_fit.printed(fitted).items()})
+    figures.update({f"model_{name}": value for name, value in model_figures.items()})
+    figures.update(model_means(fitted, (point_a, point_b), figures))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(summary(figures))

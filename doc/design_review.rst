@@ -76,7 +76,9 @@ failing case, its severity, the fix and the run that covers it.
      - costs CI time
      - SNDR moved to the short ``model`` bench, faults aim at short benches,
        ``modulator`` gets a 45 minute allowance and a maximum time step.
-     - CPU time of ``modulator`` in the run-time record.
+     - CPU time of ``modulator`` in the run-time record. The model fault
+       ``int2_zero_resistor`` reruns the short bench ``model``; a single run
+       of the faulted copy at tt gave an SNDR of -3.27 dB.
    * - R9
      - The specification asks for an own script of LU.b and the wide-metal
        rules.
@@ -225,10 +227,11 @@ commit 396832e, with the window read of the C1 voltage for ``idle`` and
    * - F8
      - The main command ended in an error with no summary, and the README
        lacked what an integrator needs.
-     - The modulator bench ends with a summary; the README gives the
-       transfer function, sign, bench conditions, an instantiation example and
-       why model_agreement is unmeasured.
-     - ``make modulator``.
+     - The modulator bench ends with a summary, now with the model means and
+       ``agreement_pct``; the README gives the transfer function, sign, bench
+       conditions and an instantiation example.
+     - ``make modulator``, which ends without an error (single run at tt,
+       agreement 0.24% FS).
    * - F9
      - The pending list missed items; the DAC was not on rppd.
      - DAC sources and their bias diodes degenerated with rppd; pending rows

@@ -115,8 +115,26 @@ core, in the run of commit 38acb73, they read 0.49, 0.47 and 0.54% FS; the
 the spread. Other corners, the crossings of the ranges, are recorded in
 doc/crossings.rst, and the mismatch records in doc/records.rst.
 
-The model SNDR, the agreement of model and transistors, the decimator rows
-and the datasheet are not built yet and stand in signoff/pending.
+The behavioural model and the decimator give the rows in the table below,
+from single runs of each bench with `signoff sim` at tt before the commit
+that adds them; slow and fast are not run yet. The model takes its parameters from block simulations at
+each corner (bench `model`, section 6) and the agreement comes from
+`modulator`, which fits the same parameters beside its transient. The
+decimator's rows have no transistor corner and are run once.
+
+| Row | Limit | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| Model SNDR in a 2 kHz band, x a 500 Hz sine at 0.7 FS, y at FS (stretch 50) | >= 40 | 53.70 | | | dB |
+| Largest difference of model and corrected transistor means | 2.0 | 0.24 | | | % FS |
+| Failed checks of the decimator's cocotb bench | 0 | 0 | | | |
+| Unknown output bits after reset in Icarus | 0 | 0 | | | |
+| Worst setup slack of the routed decimator, slow and fast cells | >= 0 | 798.76 | | | ns |
+| Worst hold slack of the routed decimator, slow and fast cells | >= 0 | 0.115 | | | ns |
+| Routing and DRC violations of the routed decimator | 0 | 0 | | | |
+
+The datasheet, doc/datasheet.md, gathers these figures for an integrator
+with their minimum, typical and maximum, and doc/datasheet_plots.py draws its
+curves from a run's outputs (`make datasheet RUN=build/signoff/dapwatt`).
 
 ## 4 Set-up and use
 
@@ -132,14 +150,18 @@ The project needs these tools, which the machine image provides:
 - The kit's Python at `$PYTHON_EXE`, which has the klayout module, for the
   layout script; `make setup` installs gdstk into it from
   layout/requirements.txt.
+- OpenROAD-flow-scripts at `$FLOW_HOME` (default /opt/orfs/flow) with its
+  ihp-sg13g2 platform, and the openroad, yosys and klayout commands, for the
+  decimator's flow.
+- Icarus Verilog (iverilog and vvp), which `.ci/run` installs with apt when
+  it is missing, for the decimator's benches.
 
 Two commands do the whole set-up on a fresh machine. The first runs the main
 job, the whole modulator on transistors at the typical corner, and ends with a
-short summary of the window means, their predictions and errors and the supply
-power. Until the behavioural model is built, the bench prints no
-`agreement_pct`, so it reports the row model_agreement as not measured and
-make ends with an error after the summary; the row stands in signoff/pending. The second passes the tests (pytest, then `signoff run` on
-each configuration in signoff/, then the pending list).
+short summary of the window means, their predictions and errors, the model
+means at the same points and the supply power. The second passes the tests
+(pytest, then `signoff run` on each configuration in signoff/, then the
+pending list).
 
 ```
 make modulator
@@ -147,7 +169,8 @@ make test
 ```
 
 `make bench BENCH=mult_dc CORNER=slow` runs one bench at one corner while
-designing. `make idle-mismatch`, `make offset-300` and `make crossings`
+designing, and `make model`, `make decimator` and `make flow` run the model,
+the decimator's benches and its flow. `make idle-mismatch`, `make offset-300` and `make crossings`
 make the records kept in doc/: the loop offset at zero inputs over 10
 mismatch samples at tt, the multiplier offset over 300 samples at the fast
 corner, and the shortest bench of each block at the crossings of the ranges. The limits in signoff/dapwatt.limits.toml are a locked copy and are
@@ -191,16 +214,75 @@ the kit's DRC deck and LVS against cells/mult_core.spice in
 `signoff run signoff/mult_core.toml`, whose row `offset_extracted` simulates
 the extracted block in `mult_dc` beside the undrawn cells on their schematics.
 
-## 6 Layout of the repository
+## 6 Behavioural model
+
+dapwatt/model.py models the loop clock by clock. The multiplier current is
+
+```
+i_m = k*x*y + I_os + g_x*x + g_y*y + c1*x^3 + c2*x^2*y + c3*x*y^2 + c4*y^3 + c5*x^3*y + c6*x*y^3
+```
+
+with the terms fitted by least squares on the 9 by 9 grid of the extracted
+core. The first integrator loses charge through the finite DC gain of its
+OTA, the second has its zero Rz*C2 and a parasitic pole, the comparator has
+its offset, and the NRZ DAC returns +-I_DAC for the whole clock. The states
+advance by the matrix exponential of these equations over one clock
+with the input held. The input noise is an estimate from `.noise` of the
+multiplier, the DAC and the first integrator at the virtual ground (ngspice
+has no periodic noise analysis), and every print says so. The model leaves
+out the comparator's decision delay (about 1% of a clock) and the swing
+limit of the integrators, so an overload does not clip in the model.
+
+The bench `model` simulates the blocks through the configuration's header
+and netlist at the corner it runs at: the grid, the DAC operating point, the
+first integrator's DC gain and noise (benches/model_int1.sp), the second
+integrator's response (benches/model_int2.sp) and the comparator's
+thresholds (benches/model_comp.sp). It prints every parameter and then
+`sndr_db` over 2^17 clocks with a Hann window, the sine on bin 65
+(495.9 Hz) and the band from bin 2 to bin 262 (15.3 to 1998.8 Hz). The
+bench `modulator` fits the same parameters from its own block simulations
+and prints `agreement_pct`, the larger difference of the model and
+transistor means at its two test points, both corrected by the charge of C1.
+
+## 7 Decimator
+
+rtl/sinc3_decimator.sv is a sinc3 decimator by 256 on the 1.2 V domain. It
+takes the bit on the 1 MHz clock and gives a signed 26-bit word, 2^24 times
+the weighted mean of d, with a valid strobe for one clock in every 256. The
+datasheet (section 8) gives its ports, delay and response.
+
+The bench `decimator_bench` runs the cocotb testbench rtl/tb/sinc3_decimator_tb.py
+in Icarus. It drives a bitstream of the model (x a 500 Hz sine at 0.35 V,
+y = 0.5 V, nominal parameters, seed 1) and a full-scale sequence, and
+compares every word and strobe with an independent Python sinc3. The reset
+test rtl/tb/sinc3_reset_tb.sv fails on any unknown output bit after reset.
+The bench prints `failures` and `reset_unknowns`.
+
+The bench `decimator_flow` runs flow/decimator.sh, which calls the stock
+OpenROAD-flow-scripts make for ihp-sg13g2 with the settings in
+flow/decimator/config.mk up to `finish` and `drc`. The flow times the slow
+and fast Liberty corners with a derate of 5% in the SDC and a hold margin of
+0.1 ns. The bench prints `setup_slack_ns`, `hold_slack_ns` and
+`violations`, the worst of both corners, and the routed layout stays under
+build/decimator_flow. The platform deck's global density and chip-window
+coverage rules judge a filled chip, so the bench prints those apart as
+`chip_density_rules_open` and does not count them. flow/decimator_layout.py
+draws doc/decimator_layout.png from the routed GDS.
+
+![Routed decimator](doc/decimator_layout.png)
+
+## 8 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells, one hand-written SPICE subcircuit a file |
 | layout/ | layout script of the multiplier block and its picture |
+| rtl/ | sinc3 decimator in SystemVerilog and its testbenches |
+| flow/ | OpenROAD flow script and settings of the decimator |
 | levels/ | int1, int2 and the top level dapwatt |
-| benches/ | ngspice decks and the modulator command bench |
-| dapwatt/ | measurement code of the benches |
+| benches/ | ngspice decks and the command benches |
+| dapwatt/ | measurement code of the benches and the behavioural model |
 | sizing/ | gm/ID sweep of the hv MOS, its table and plot |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | pytest tests, test cases and planted faults |
-| doc/ | design review, run-time record and design-failure notes |
+| doc/ | datasheet with its plots and their script, design review, run-time record and design-failure notes |

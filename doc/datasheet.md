@@ -1,0 +1,338 @@
+# Dapwatt datasheet
+
+Dapwatt is a power-telemetry block for a power-management chip. A
+four-quadrant multiplier takes two sensed voltages, the rail voltage x and
+the load-current voltage y, and feeds the product as a current into a
+second-order continuous-time delta-sigma modulator. The mean of the
+bitstream is therefore the instantaneous power, and power at ripple
+frequencies is kept. One channel replaces the two converters and the digital
+multiplier of a conventional design. The offset and feedthrough are
+untrimmed.
+
+The block is built in IHP SG13G2 with sg13_hv MOS on a 3.3 V supply. The
+multiplier is made of four VCCS cells after Suzuki et al., "A New CMOS
+4Q-Multiplier Using Linear and Saturation Regions Complementally" (sections 3
+and 4). In each cell one device is saturated while its partner is linear, so
+the square and threshold terms cancel and the output is k*x*y. The DAC
+current comes from a replica of the multiplier, which keeps the mapping of
+full scale to the bitstream constant over process and temperature. The
+bitstream leaves on the 1.2 V domain for a sinc3 decimator by 256 on
+sg13g2_stdcell, which is described in section 8.
+
+## 1 Block diagram
+
+The signal path is shown on the upper lines and the bias on the lower line.
+
+```
+ xp,xn ─┐   ┌───────────┐  vgp,vgn  ┌──────┐ v1 ┌──────┐ v2 ┌──────┐ q,qb
+        ├──►│ mult_core ├─────┬────►│ int1 ├───►│ int2 ├───►│ comp ├──┬──► bit (1.2 V)
+ yp,yn ─┘   └─────┬─────┘     │ ┌──►└──┬───┘    └──────┘    └──┬───┘  │
+               vs │ mult_tail │ │ dac  │ icmfb (vcmc)          │ clk  │
+                  └───────────┘ └──────┴──────◄────────────────┘◄─────┘
+ refp,refn ──► bias (rppd string, mult_replica, master mirror) ──► nbias, pbias, ntail, vcmi, vcmo
+```
+
+The multiplier sinks k*x*y differentially from the virtual grounds of the
+first integrator, and the 1-bit DAC returns +-I_DAC to the same nodes. The
+loop holds the mean of d = 2*bit - 1 at k*x*y/I_DAC. The comparator decides
+on the rising clock edge and shifts the bit down to the dvdd level.
+
+## 2 Pins
+
+The top level `dapwatt` has the pins in the table below. The input and
+reference levels are the same at every corner and supply.
+
+| Pin | Direction | Level | Function |
+|------------|-----------|--------------------|-------------------------------------------------|
+| avdd       | supply    | 3.3 V              | analog supply |
+| avss       | supply    | 0 V                | common ground of both domains |
+| dvdd       | supply    | 1.2 V              | supply of the bit output |
+| xp, xn     | input     | 1.55 V +- 0.25 V   | rail-voltage sense, x = xp - xn |
+| yp, yn     | input     | 2.30 V +- 0.25 V   | load-current sense, y = yp - yn |
+| refp, refn | input     | 2.55 V, 1.35 V     | reference, about 15 uA into an 80 kOhm rppd string by design |
+| clk        | input     | 0 V to dvdd        | 1 MHz clock, the rising edge samples |
+| bit        | output    | 0 V to dvdd        | bitstream, 1 when the DAC sources into the positive side of int1 |
+
+The block is instantiated as below, in a netlist that includes the cells and
+the kit's models. The block has no power-down input.
+
+```
+.include levels/int1.spice
+.include levels/int2.spice
+.include levels/dapwatt.spice
+Xpm avdd avss dvdd xp xn yp yn refp refn clk bit dapwatt
+```
+
+## 3 Operating conditions
+
+The block is characterised over the conditions in the table below.
+
+| Parameter | Min | Typ | Max | Unit |
+|----------------------------------------|-------|------|-------|------|
+| avdd                                   | 3.0   | 3.3  | 3.6   | V |
+| dvdd                                   | 1.08  | 1.2  | 1.32  | V |
+| Temperature                            | -40   | 27   | 125   | C |
+| Clock frequency                        |       | 1    |       | MHz |
+| x and y, differential                  | -0.5  |      | +0.5  | V |
+| Common mode of xp and xn               | 1.50  | 1.55 | 1.60  | V |
+| Common mode of yp and yn               | 2.25  | 2.30 | 2.35  | V |
+| Source resistance of each input        |       | 10   |       | kOhm |
+| Load on bit                            |       | 10   |       | fF |
+
+Three corners were run. Each ties process, supply and temperature together
+as the table shows, with the kit's worst-case and best-case passives. The
+testbenches drive each input through 10 kOhm with 5 ns edges, refp and refn
+through 100 Ohm, and clk at the dvdd level through 50 Ohm with 5 ns edges.
+
+| Corner | MOS | avdd | dvdd | Temperature | Passives |
+|--------|-----|-------|--------|-------------|----------|
+| tt     | tt  | 3.3 V | 1.2 V  | 27 C        | typical |
+| slow   | ss  | 3.0 V | 1.08 V | -40 C       | wcs |
+| fast   | ff  | 3.6 V | 1.32 V | 125 C       | bcs |
+
+The shortest testbench of each block was also run at five crossings of these
+ranges (schematic, nominal devices, commit 396832e), and every figure that
+it gave met its row. At the crossing of fast MOS, 3.6 V and -40 C, the whole-loop
+testbench at zero inputs stops in the simulator at a clock edge and gives no
+figure, so the loop is not shown working there.
+
+## 4 Transfer function
+
+With x = xp - xn and y = yp - yn in volts and d = 2*bit - 1 for each clock,
+the mean of the bitstream is
+
+```
+mean(d) = 0.70 * x * y / (0.25 V^2)
+```
+
+Full scale (FS) is the product at x = y = 0.5 V, which gives a mean of 0.70.
+The mean follows the sign of the product, so a positive product gives more
+ones than zeros. For example, x = -0.5 V and y = -0.25 V give a product of
++0.5 FS and a mean of +0.35, which is 135 ones in 200 clocks. Every figure in
+% FS is referred to k*0.25 V^2 with k the measured best-fit gain of the same
+run.
+
+In the start-up testbench the block settles within 58.4 us of the supplies
+reaching 90% (section 5.2). Bits before that point must be discarded.
+
+## 5 Electrical characteristics
+
+Every transistor figure in the tables of this section comes from one CI run,
+`.ci/run` on a fresh clone of commit 40f11d2, written "CI 40f11d2" in the
+tables. That run simulates the multiplier block mult_core as extracted from
+its layout (capacitance only) and every other cell as a schematic with
+junction areas and estimated wire loads. Min and max are the least and greatest figures
+over the three corners, and over the 30 fixed-seed mismatch samples of each
+corner where the conditions say so. Typ is the figure at tt. The Limit
+column gives the bound of the sign-off row that judges the figure.
+
+### 5.1 Multiplier
+
+The multiplier is characterised in the testbench `mult_dc`, loaded by the
+real first integrator.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
+|-----------|------------|-----|-----|-----|-------|------|--------|-----|
+| Gain k, best fit of k*x*y | 9 by 9 grid of x, y in steps of 0.125 V | 18.96 | 28.29 | 38.40 | none | uA/V^2 | extracted core, other cells schematic | CI 40f11d2 |
+| Offset at zero inputs | mean +- 3 sigma of 30 samples, typ is the mean | -0.58 | +0.01 | +0.60 | \|mean\| + 3 sigma at most 1.0 | % FS | extracted core, other cells schematic | CI 40f11d2 |
+| Feedthrough, one input at +-FS and the other at zero, less the output at zero inputs | every one of 30 samples, typ is the mean | 0.008 | 0.063 | 0.153 | at most 1.0 | % FS | extracted core, other cells schematic | CI 40f11d2 |
+| Deviation from the best-fit k*x*y | largest over the 9 by 9 grid | 0.56 | 0.70 | 0.91 | at most 1.5 | % FS | extracted core, other cells schematic | CI 40f11d2 |
+| Deviation from the best-fit k*x*y | each input common mode 50 mV off its level, largest of four points | 0.69 | 0.83 | 1.04 | at most 1.5 | % FS | extracted core, other cells schematic | CI 40f11d2 |
+| Full-scale mapping k*0.25 V^2 / I_DAC | nominal devices | 0.701 | 0.702 | 0.703 | 0.679 to 0.721 | | extracted core, other cells schematic | CI 40f11d2 |
+| Full-scale mapping k*0.25 V^2 / I_DAC | mean +- 3 sigma of 30 samples, typ is the mean | 0.692 | 0.703 | 0.711 | 0.679 to 0.721 | | extracted core, other cells schematic | CI 40f11d2 |
+| Full-scale mapping k*0.25 V^2 / I_DAC | each input common mode 50 mV off its level, four points, typ at the nominal levels | 0.67899 | 0.702 | 0.719 | none | | extracted core, other cells schematic | CI 40f11d2 |
+| DAC current I_DAC, differential | nominal devices | 6.76 | 10.07 | 13.65 | none | uA | extracted core, other cells schematic | CI 40f11d2 |
+| DAC current scatter | sigma/mean of 30 samples | 0.43 | 0.45 | 0.49 | at most 0.6 | % | extracted core, other cells schematic | CI 40f11d2 |
+
+The offset stretch goal of 0.3% FS is not met at any corner. Two records
+outside CI give more samples, both on the schematic of every cell at commit
+396832e. Over 300 samples at the fast corner the multiplier offset is
+0.603% FS as |mean| + 3 sigma. Over 10 samples at tt the offset of the whole
+loop at zero inputs is 0.67% FS as |mean| + 3 sigma.
+
+The full-scale mapping moves with the input common modes. Within the
++-50 mV tolerance it lies 3.3% below to 2.3% above its value at the nominal
+levels at tt. At the fast corner, with the x common mode at 1.50 V and the y
+common mode at 2.35 V, it reads 0.67899, just below the 0.679 bound of the
+mapping rows. No sign-off row judges the mapping at these points.
+
+### 5.2 Modulator and model
+
+The whole modulator is characterised in the testbenches `modulator`, `idle`
+and `startup`. The window rows hold the product at +0.5 FS and then at
+-0.5 FS in one transient and take the mean of d over 200 clocks after 20
+settling clocks. The corrected rows subtract the change of charge on the
+first integrator's capacitor C1 over the window.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
+|-----------|------------|-----|-----|-----|-------|------|--------|-----|
+| Bitstream-mean error against k*x*y/I_DAC | worse of +0.5 FS and -0.5 FS | 1.19 | 1.25 | 1.49 | at most 3.0 | % FS | extracted core, other cells schematic | CI 40f11d2 |
+| Bitstream-mean error, corrected by the charge of C1 | worse of the two, sign kept | +0.20 | +0.24 | +0.29 | -1.0 to +1.0 | % FS | extracted core, other cells schematic | CI 40f11d2 |
+| Loop offset at zero inputs, corrected | 80 clocks after 20, nominal devices | -0.014 | +0.018 | +0.018 | -0.1 to +0.1 | % FS | extracted core, other cells schematic | CI 40f11d2 |
+| Start-up time, supplies at 90% to settled | 10 us supply ramp, clock from 20 us after it, +0.5 FS | 50.4 | 50.4 | 58.4 | at most 100 | us | extracted core, other cells schematic | CI 40f11d2 |
+| Supply power | last 20 clocks of the start-up record, +0.5 FS | 0.98 | 1.32 | 1.61 | at most 3.0 at tt | mW | extracted core, other cells schematic | CI 40f11d2 |
+| avdd current | same window | 272 | 400 | 537 | none | uA | extracted core, other cells schematic | CI 40f11d2 |
+| SNDR in a 2 kHz band | x a 500 Hz sine at 0.7 FS, y at FS | — | — | — | at least 40 (stretch 50) | dB | model | not run yet |
+| Agreement of model and transistor bitstream means | largest difference | — | — | — | at most 2.0 | % FS | model; extracted core, other cells schematic | not run yet |
+
+Each 200-clock mean moves in steps of 0.01, which is 1.43% FS, and carries
+the change of the integrator state over the window. The plain error is
+therefore larger than the corrected one. Settled means that every
+common-mode loop, both integrator outputs, the unit bias current and the
+bitstream have reached their operating values and stay there. The power
+limit applies at tt alone.
+
+### 5.3 Internal loops and margins
+
+The figures below show that the loops inside the block are stable and that
+the multiplier devices keep their region of operation.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
+|-----------|------------|-----|-----|-----|-------|------|--------|-----|
+| int1 phase margin, differential | loop broken in place, real int2 load | 66.1 | 77.4 | 90.3 | at least 55 | deg | extracted core, other cells schematic | CI 40f11d2 |
+| int1 phase margin, common mode | worst of the common-mode loops | 67.2 | 70.4 | 70.4 | at least 55 | deg | extracted core, other cells schematic | CI 40f11d2 |
+| int2 phase margin, differential | real comparator load, clock low and high | 73.3 | 75.0 | 78.2 | at least 55 | deg | extracted core, other cells schematic | CI 40f11d2 |
+| int2 phase margin, common mode | worst of the common-mode loops | 74.9 | 82.8 | 90.3 | at least 55 | deg | extracted core, other cells schematic | CI 40f11d2 |
+| Bias master loop, largest \|T\| | broken at rvs | 0.316 | 0.316 | 0.371 | at most 0.5 | | extracted core, other cells schematic | CI 40f11d2 |
+| Comparator clock to q and qb | half swing | 2.34 | 2.89 | 4.06 | at most 50 | ns | extracted core, other cells schematic | CI 40f11d2 |
+| Overdrive of M_A | x = +-0.55 V | 0.225 | 0.253 | 0.281 | at least 0.12 | V | extracted core, other cells schematic | CI 40f11d2 |
+| Saturation margin of M_A, worst cell | x = y = +-0.55 V | 0.127 | 0.131 | 0.133 | at least 0.025 | V | extracted core, other cells schematic | CI 40f11d2 |
+| Saturation margin of M_A, worst cell | each input common mode 50 mV off its level, least of four points | 0.045 | 0.049 | 0.052 | at least 0.025 | V | extracted core, other cells schematic | CI 40f11d2 |
+| Loss of DAC current | both outputs 0.3 V above the virtual-ground level | 0.003 | 0.003 | 0.014 | at most 1.0 | % | extracted core, other cells schematic | CI 40f11d2 |
+| Unit bias current | start-up operating point | 3.43 | 5.07 | 6.85 | at least 2.0 | uA | extracted core, other cells schematic | CI 40f11d2 |
+
+### 5.4 Not characterised
+
+The items below are not characterised, and no figure is given for them:
+
+- absolute maximum ratings of every pin
+- ESD robustness (the block contains no ESD structure)
+- input resistance and capacitance, and the bandwidth of the multiplier
+- noise on transistors, because the simulator's devices are silent in a
+  transient (the model's noise is an estimate from .noise)
+- rejection of avdd and dvdd ripple
+- the reference current and the tolerance of refp and refn
+- clock frequencies other than 1 MHz, and clock jitter
+- the delay from the rising clock edge to the bit pin
+- inputs beyond +-0.5 V (the margins of M_A are checked to +-0.55 V)
+
+## 6 Typical characteristics
+
+Each figure below names the run and the source of its data. The script
+`doc/datasheet_plots.py` makes figures 1 to 4 from the output folder of a
+sign-off run (`python3 doc/datasheet_plots.py build/signoff/dapwatt`). It
+exits with an error when a figure cannot be made in full.
+
+![Multiplier transfer and deviation](datasheet/multiplier_grid.png)
+
+Figure 1. Output current of the multiplier and its deviation from the
+best-fit k*x*y over the 9 by 9 grid at tt, testbench `mult_dc`, nominal
+devices. Extracted core, other cells schematic, CI 40f11d2.
+
+![Bitstream means against the product](datasheet/bitstream_means.png)
+
+Figure 2. Window means of the testbench `modulator` at its two test points
+at each corner, plain and corrected by the charge of C1, against the ideal
+mapping 0.70*x*y/0.25 V^2. Extracted core, other cells schematic,
+CI 40f11d2. The model means at the same points, from long records of the
+model with the parameters of the testbench `model`, are not run yet.
+
+Figure 3. Output spectrum of the model at tt, with x a 500 Hz sine at 0.35 V
+and y = 0.5 V over 2^17 clocks with a Hann window, from the parameters of
+the testbench `model`. Model, not run yet.
+
+![Start-up](datasheet/startup.png)
+
+Figure 4. Start-up at tt with the product at +0.5 FS, testbench `startup`.
+The supplies ramp in 10 us and the clock starts at 30 us. The dotted line
+marks the supplies at 90% and the dash-dot line the settled point.
+Extracted core, other cells schematic, CI 40f11d2.
+
+## 7 Layout
+
+The four VCCS cells and the two compensators of the multiplier are drawn as
+one common-centroid leaf, mult_core, of 524.5 um by 497.1 um. The product
+cells and the cross cells share one centroid in four rows of eighteen
+segments, and the compensator devices and resistors are interleaved the
+same way. The shared source reaches the eight bottom sources of the core
+through a symmetric tree of 20.813 Ohm in every branch, a drawn figure. In
+CI 40f11d2 the drawn block passes the kit's DRC deck with no violation and
+LVS with 90 devices and 10 ports matched, and extraction adds 11.6 pF of
+wiring capacitance in all and no wire resistance.
+
+![Layout of mult_core](../layout/mult_core.png)
+
+Figure 5. Layout of mult_core, drawn by its layout script. The picture of
+CI 40f11d2 is the same file.
+
+The other cells of the modulator are not drawn yet, so the area of the
+whole block is not known.
+
+## 8 Decimator
+
+The decimator `sinc3_decimator` turns the bitstream into signed words at
+1/256 of the clock rate. It is SystemVerilog for sg13g2_stdcell on the
+1.2 V dvdd domain and runs on the modulator's clock.
+
+### 8.1 Ports
+
+The decimator has the ports in the table below.
+
+| Port | Direction | Width | Function |
+|--------|-----------|------------|----------------------------------------------------|
+| clk    | input     | 1          | the modulator's 1 MHz clock, rising edge |
+| rst_n  | input     | 1          | asynchronous reset, active low, clears every register |
+| bit_in | input     | 1          | the bitstream, from the modulator's bit |
+| word   | output    | 26, signed | sinc3 word in two's complement, held between updates |
+| valid  | output    | 1          | high for one clock in every 256, when a new word is registered |
+
+### 8.2 Transfer and timing
+
+The filter is a third-order cascaded integrator-comb decimator by 256 with
+the transfer function
+
+```
+H(z) = ((1 - z^-256) / (1 - z^-1))^3
+```
+
+Each bit enters as d = +1 for a one and -1 for a zero, so a constant d gives
+a word of d * 256^3 = d * 2^24. The word is therefore 2^24 times the
+weighted mean of d, and the full-scale product gives 0.70 * 2^24 =
+11 744 051. The product follows as x*y = word * 0.25 V^2 / (0.70 * 2^24).
+The 26-bit word holds the whole range of +-2^24, and the integrators wrap by
+design.
+
+The first word is registered at the 256th rising edge after rst_n is
+released, and a new word follows every 256 edges with valid high for that
+clock. The newest bit in a word was sampled four clocks before the edge that
+registers it, and the filter's group delay is 382.5 clocks, so a word is
+centred 386.5 clocks (386.5 us) before its valid edge. The first three words
+after reset carry the filter's start-up and must be discarded. To avoid
+words that hold the modulator's start-up, rst_n should be released after the
+modulator has settled (section 5.2).
+
+The response is 0.7 dB down at 500 Hz, 3 dB down at 1.02 kHz and 12.4 dB
+down at 2 kHz, with its first null at the word rate of 3.906 kHz. No droop
+compensation is included.
+
+### 8.3 Characteristics
+
+The decimator is judged by a self-checking testbench around the model, a
+reset test in Icarus and the kit's OpenROAD flow, as the table shows.
+
+| Parameter | Conditions | Value | Limit | Unit | Source | Run |
+|-----------|------------|-------|-------|------|--------|-----|
+| Failed checks of the self-checking testbench | words and valid against the model | — | 0 | | RTL, Icarus | not run yet |
+| Unknown output bits after reset | reset test | — | 0 | | RTL, Icarus | not run yet |
+| Worst setup slack | slow and fast standard-cell corners, 5% derate | — | at least 0 | ns | routed layout | not run yet |
+| Worst hold slack | slow and fast standard-cell corners, 5% derate | — | at least 0 | ns | routed layout | not run yet |
+| Routing and DRC violations | routed layout | — | 0 | | routed layout | not run yet |
+
+### 8.4 Layout
+
+The routed decimator is shown below.
+
+![Layout of the decimator](decimator_layout.png)
+
+Figure 6. Routed layout of the decimator from the kit's OpenROAD flow.
+Routed layout, not run yet in sign-off.
