@@ -14,7 +14,7 @@ PERIOD = 1e-6
 # SNDR record: a Hann window over 2^17 clocks after 1024 settling clocks. The
 # sine sits on bin 65 (495.9 Hz), the odd bin nearest 500 Hz, so the record
 # holds a whole number of periods and every clock sees a new phase. The band
-# runs from bin 2 to bin 262 (15.3 Hz to 1998.8 Hz); bins 0 and 1 hold the DC
+# runs from bin 2 to bin 262 (15.3 Hz to 1998.9 Hz); bins 0 and 1 hold the DC
 # term and its window leakage.
 SNDR_CLOCKS = 2 ** 17
 SETTLE_CLOCKS = 1024

@@ -2,6 +2,7 @@
 # model_fit.py : model parameters from the block simulations
 # ============================================================================
 
+import dataclasses
 import math
 import pathlib
 
@@ -42,6 +43,9 @@ COMP_FALLING = range(10, 18)
 COMP_LEVEL_LEAD = 10e-9
 COMP_BIT_DELAY = 0.5e-6
 COMP_EDGE_WINDOW = 50e-9
+
+# printed names that differ from the fields of model.Parameters
+PRINTED_NAMES = {"noise_a_rthz": "noise_estimate_a_rthz"}
 
 INT1_FIGURES = ["int1_dc_gain", "vg_conductance_s", "noise_rms_a", "noise_start_hz",
                 "noise_stop_hz"]
@@ -290,7 +294,7 @@ def parameters(multiplier_terms, dac, c1, int1, int2_terms, thresholds):
 
 def printed(fitted):
     """Every parameter as a flat {name: value}, SI units, the noise named an estimate."""
-    names = {"noise_a_rthz": "noise_estimate_a_rthz"}
+    names = PRINTED_NAMES
     values = {}
     for name, value in vars(fitted).items():
         if name == "cubic":
@@ -300,6 +304,24 @@ def printed(fitted):
         else:
             values[names.get(name, name)] = value
     return values
+
+
+def from_printed(values):
+    """Parameters from the flat names of printed(), every name required."""
+    fields = {}
+    for field in dataclasses.fields(model.Parameters):
+        if field.name == "cubic":
+            keys = ["cubic_x3", "cubic_x2y", "cubic_xy2", "cubic_y3"]
+        elif field.name == "product_cubic":
+            keys = ["product_cubic_x3y", "product_cubic_xy3"]
+        else:
+            keys = [PRINTED_NAMES.get(field.name, field.name)]
+        missing = [key for key in keys if key not in values]
+        if missing:
+            raise MeasureError("model parameters missing: " + ", ".join(missing))
+        chosen = [values[key] for key in keys]
+        fields[field.name] = tuple(chosen) if len(keys) > 1 else chosen[0]
+    return model.Parameters(**fields)
 
 
 # ----------------------------------------------------------------------------

@@ -21,7 +21,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dapwatt import grid, measure, startup  # noqa: E402
+from dapwatt import grid, measure, model, model_fit, startup  # noqa: E402
 from dapwatt.measure import MeasureError  # noqa: E402
 
 CORNERS               = ("tt", "slow", "fast")
@@ -33,18 +33,7 @@ MODEL                 = "model"
 DESIGN_MAPPING        = 0.70
 PERIOD                = 1e-6
 
-SPECTRUM_CLOCKS       = 2 ** 17
-SPECTRUM_AMPLITUDE_V  = 0.35
-SPECTRUM_FREQUENCY_HZ = 500.0
-SPECTRUM_Y_V          = 0.5
 SIGNAL_BAND_HZ        = 2000.0
-MEAN_CLOCKS           = 2 ** 16
-
-# Names that the model bench prints, one a field of dapwatt.model.Parameters.
-# The four cubic coefficients come in the order of the field.
-MODEL_SCALARS         = ["gain", "i_dac", "offset", "feedthrough_x", "feedthrough_y",
-                         "int1_leak", "comparator_offset", "noise_a_rthz"]
-MODEL_CUBIC           = ["cubic_x3", "cubic_x2y", "cubic_xy2", "cubic_y3"]
 
 FIGURE_SIZE           = (6.4, 4.2)
 DPI                   = 100
@@ -129,29 +118,20 @@ def figures(path, names):
 # ----------------------------------------------------------------------------
 
 def model_parameters(run, corner):
-    """Parameters that the model bench printed at one corner.
+    """Every parameter that the model bench printed at one corner.
 
-    A missing model bench output raises, so that no model curve is drawn
-    from anything but the run's own parameters.
+    A missing model bench output or parameter raises, so that no model curve
+    is drawn from anything but the run's own parameters.
     """
     log = run.folder / "spec" / "model" / corner / "command.log"
     if not log.is_file():
         raise PlotError(f"model bench output missing: {log} does not exist, "
                         f"so the model bench has not run at {corner} in this folder")
+    names = list(model_fit.printed(model.Parameters.nominal()))
     try:
-        from dapwatt import model
-    except ImportError as error:
-        raise PlotError(f"the behavioural model cannot be imported: {error}") from None
-    printed = figures(log, MODEL_SCALARS + MODEL_CUBIC)
-    values = {name: printed[name] for name in MODEL_SCALARS}
-    values["cubic"] = tuple(printed[name] for name in MODEL_CUBIC)
-    return model, model.Parameters(**values)
-
-
-def model_mean(model, parameters, x, y):
-    """Mean of d over a long record of the model at constant inputs."""
-    bits = model.simulate(parameters, np.full(MEAN_CLOCKS, x), np.full(MEAN_CLOCKS, y))
-    return 2.0 * np.mean(bits) - 1.0
+        return model_fit.from_printed(figures(log, names))
+    except (MeasureError, ValueError) as error:
+        raise PlotError(f"{log}: {error}") from None
 
 
 # ----------------------------------------------------------------------------
@@ -228,25 +208,13 @@ def plot_multiplier(run, output):
 # ----------------------------------------------------------------------------
 
 def plot_bitstream(run, output):
-    """Window means of the modulator bench beside the ideal mapping and the model.
-
-    The figure is written with the transistor means when the model bench
-    output is missing, and the missing part then raises.
-    """
+    """Window means of the modulator bench beside the ideal mapping and the
+    model means that the same bench printed for its agreement row."""
     names = [f"{name}_{phase}_v" for phase in "ab" for name in ("x", "y")]
-    names += [f"{name}_{phase}" for phase in "ab" for name in ("mean", "corrected_mean")]
+    names += [f"{name}_{phase}" for phase in "ab"
+              for name in ("mean", "corrected_mean", "model_mean")]
     windows = {corner: figures(run.bench("modulator", corner) / "command.log", names)
                for corner in CORNERS}
-
-    model_means, missing = {}, []
-    for corner in CORNERS:
-        try:
-            model, parameters = model_parameters(run, corner)
-        except PlotError as error:
-            missing.append(str(error))
-            continue
-        model_means[corner] = [model_mean(model, parameters, windows[corner][f"x_{phase}_v"],
-                                          windows[corner][f"y_{phase}_v"]) for phase in "ab"]
 
     figure, (means, errors) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
     product = np.linspace(-1.0, 1.0, 3)
@@ -262,9 +230,9 @@ def plot_bitstream(run, output):
         shift = (index - 1) * 0.02
         colour = COLOURS[corner]
         means.plot(points, plain, "o", color=colour, markersize=5, label=corner)
-        series = [(MARKERS["window mean"], plain), (MARKERS["corrected mean"], corrected)]
-        if corner in model_means:
-            series.append((MARKERS["model mean"], model_means[corner]))
+        modelled = [window[f"model_mean_{phase}"] for phase in "ab"]
+        series = [(MARKERS["window mean"], plain), (MARKERS["corrected mean"], corrected),
+                  (MARKERS["model mean"], modelled)]
         for (marker, filled), values in series:
             error = [(value - DESIGN_MAPPING * point) / DESIGN_MAPPING * 100.0
                      for value, point in zip(values, points)]
@@ -283,20 +251,12 @@ def plot_bitstream(run, output):
         errors.plot([], [], marker, color="0.3", markerfacecolor="0.3" if filled else "none",
                     label=name)
     errors.legend(fontsize=6.5, loc="center")
-    if missing:
-        errors.text(0.5, 0.3, "model means: not run yet", transform=errors.transAxes,
-                    ha="center", va="center", fontsize=7, color="0.3")
     for axes in (means, errors):
         axes.grid(True, linewidth=0.4)
         axes.tick_params(labelsize=7)
     figure.suptitle("Bitstream means against the product (bench modulator)", fontsize=10)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    source = TRANSISTORS if missing else f"{TRANSISTORS}; {MODEL}"
-    save(figure, output / "bitstream_means.png", source_note(run, source))
-
-    if missing:
-        raise PlotError("bitstream_means.png was written without the model means: "
-                        + "; ".join(missing))
+    save(figure, output / "bitstream_means.png", source_note(run, f"{TRANSISTORS}; {MODEL}"))
 
 
 # ----------------------------------------------------------------------------
@@ -304,16 +264,16 @@ def plot_bitstream(run, output):
 # ----------------------------------------------------------------------------
 
 def plot_spectrum(run, output):
-    """Spectrum of d from the model, re-run with the parameters of the model bench."""
-    model, parameters = model_parameters(run, TYPICAL)
-    clock = np.arange(SPECTRUM_CLOCKS)
-    x = SPECTRUM_AMPLITUDE_V * np.sin(2 * np.pi * SPECTRUM_FREQUENCY_HZ * PERIOD * clock)
-    y = np.full(SPECTRUM_CLOCKS, SPECTRUM_Y_V)
-    d = 2.0 * model.simulate(parameters, x, y) - 1.0
+    """Spectrum of d from the model, re-run with the parameters of the model bench
+    on the record and window of its SNDR figure."""
+    parameters = model_parameters(run, TYPICAL)
+    x, y = model.sine_inputs()
+    d = 2.0 * model.simulate(parameters, x, y)[-model.SNDR_CLOCKS:] - 1.0
+    sndr = model.sndr_db((d + 1.0) / 2.0)
 
-    window = np.hanning(SPECTRUM_CLOCKS)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(model.SNDR_CLOCKS) / model.SNDR_CLOCKS)
     amplitude = np.abs(np.fft.rfft(d * window)) * 2.0 / window.sum()
-    frequency = np.fft.rfftfreq(SPECTRUM_CLOCKS, PERIOD)
+    frequency = np.fft.rfftfreq(model.SNDR_CLOCKS, PERIOD)
     level = 20 * np.log10(np.maximum(amplitude[1:], 1e-12))
 
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
@@ -323,8 +283,9 @@ def plot_spectrum(run, output):
     axes.set_ylim(-160, 10)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("amplitude of d (dB, a sine of amplitude 1 at 0 dB)")
-    axes.set_title(f"Model output at {TYPICAL}: x a 500 Hz sine at 0.35 V, y = 0.5 V, "
-                   f"2$^{{17}}$ clocks, Hann", fontsize=9)
+    axes.set_title(f"Model output at {TYPICAL}: x a {frequency[model.SIGNAL_BIN]:.1f} Hz sine"
+                   f" at {model.SINE_X_V} V, y = {model.HELD_Y_V} V, 2$^{{17}}$ clocks, Hann,"
+                   f" SNDR {sndr:.1f} dB", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.tick_params(labelsize=7)
     axes.legend(fontsize=7, loc="lower right")

@@ -96,7 +96,43 @@ adds this record.
 2 Whole sign-off
 ================
 
-The latest ``.ci/run``, on a fresh clone of commit 40f11d2, simulates the
+The latest ``.ci/run``, on a fresh clone of commit 889c4a3, adds the model,
+the decimator's benches and its flow to the modulator's configuration. It
+took 45.9 min of wall time and 255.1 min of user CPU time for the whole job
+on the 8-core development machine, with nothing else running. The modulator
+configuration's spec check took 2113 s and its fault check, now with three
+faults, 157 s; the mult_core configuration's spec check took 458 s. The
+three transients of ``modulator`` ran side by side for 27.5 to 29.9 min of
+wall time each, against about 23 min in the run before, because the benches
+added here shared the cores with them. The table gives the wall time of the
+new benches in the same run, read from the times of their output files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Wall time
+   * - ``model``, each of tt, slow and fast
+     - 80 to 96 s
+   * - ``decimator_bench``
+     - 3 s
+   * - ``decimator_flow``, the stock flow to ``finish`` and ``drc`` on 2
+       threads, then timing at both corners
+     - 184 s
+
+The benches added in this run account for about 17 min of CPU time, the sum
+of the wall times above with two threads for the flow, the model blocks that
+``modulator`` now simulates (45 s at each corner) and the fault
+``int2_zero_resistor``, which reruns ``model`` at three corners. The rest of
+the growth from 182 to 255 min comes from the same simulations as before,
+which ran slower while more of them shared the cores; the ``modulator``
+transients alone took about 15 min more wall time in all. On a machine with
+2 cores the measured CPU time needs at least 128 min, beyond the 120 minutes
+at which CI stops, so the job stands in the pending list until a run on
+2 cores shows its time. The job also exceeds its 30-minute aim on 8 cores,
+which the ``modulator`` transient with the extracted core sets.
+
+The ``.ci/run`` before it, on a fresh clone of commit 40f11d2, simulates the
 extracted multiplier block in every bench of the modulator's configuration.
 It took 33.3 min of wall time and 181.8 min of user CPU time for the whole
 job on the 8-core development machine, with nothing else running. The

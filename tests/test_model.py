@@ -478,3 +478,12 @@ def test_printed_names_every_parameter_and_labels_the_noise():
     assert "noise_estimate_a_rthz" in values and "noise_a_rthz" not in values
     assert len(values) == len(dataclasses.fields(model.Parameters)) + 4
     assert all(isinstance(value, float) for value in values.values())
+
+
+def test_printed_parameters_read_back_and_refuse_a_missing_name():
+    fitted, _ = model_fit.parameters(**BLOCKS)
+    values = model_fit.printed(fitted)
+    assert model_fit.from_printed(values) == fitted
+    del values["zero_clocks"]
+    with pytest.raises(measure.MeasureError):
+        model_fit.from_printed(values)

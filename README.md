@@ -77,7 +77,7 @@ Xpm avdd avss dvdd xp xn yp yn refp refn clk bit dapwatt
 ## 3 Results
 
 Every figure below comes from one `signoff run signoff/dapwatt.toml` as
-`make test` calls it in `.ci/run` on a fresh clone of commit 40f11d2, at the
+`make test` calls it in `.ci/run` on a fresh clone of commit 889c4a3, at the
 corners of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and
 fast (ff, 3.6 V, 125 C). Every bench there simulates the multiplier block
 mult_core as extracted from its layout (section 5, capacitance only) and the
@@ -107,8 +107,9 @@ C1, (v1p - vgn) - (v1n - vgp), where the DAC switches after each window edge.
 | Start-up, supplies at 90% to settled | 100 | 50.4 | 58.4 | 57.4 | us |
 | Power of the running modulator | 3.0 | 1.32 | | | mW |
 
-The full-scale mapping of the modulator bench is 0.702, 0.703 and 0.701 at tt,
-slow and fast, against the design value 0.70. The offsets read the same in
+The circuits are those of commit 40f11d2, whose run gave the same figures in
+every row of this table. The full-scale mapping of the modulator bench is
+0.702, 0.703 and 0.701 at tt, slow and fast, against the design value 0.70. The offsets read the same in
 `signoff run signoff/mult_core.toml` of the same job. On the schematic of the
 core, in the run of commit 38acb73, they read 0.49, 0.47 and 0.54% FS; the
 300-sample record in doc/records.rst (schematic) gives the better estimate of
@@ -116,20 +117,20 @@ the spread. Other corners, the crossings of the ranges, are recorded in
 doc/crossings.rst, and the mismatch records in doc/records.rst.
 
 The behavioural model and the decimator give the rows in the table below,
-from single runs of each bench with `signoff sim` at tt before the commit
-that adds them; slow and fast are not run yet. The model takes its parameters from block simulations at
-each corner (bench `model`, section 6) and the agreement comes from
-`modulator`, which fits the same parameters beside its transient. The
-decimator's rows have no transistor corner and are run once.
+from the same run, where `signoff run signoff/dapwatt.toml` ends in SIGNOFF
+PASS. The model takes its parameters from block simulations at each corner
+(bench `model`, section 6), and the agreement comes from `modulator`, which
+fits the same parameters beside its transient. The decimator's rows have no
+transistor corner and are run once.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Model SNDR in a 2 kHz band, x a 500 Hz sine at 0.7 FS, y at FS (stretch 50) | >= 40 | 53.70 | | | dB |
-| Largest difference of model and corrected transistor means | 2.0 | 0.24 | | | % FS |
+| Model SNDR in a 2 kHz band, x a 500 Hz sine at 0.7 FS, y at FS (stretch 50) | >= 40 | 53.70 | 52.12 | 54.78 | dB |
+| Largest difference of model and corrected transistor means | 2.0 | 0.24 | 0.22 | 0.26 | % FS |
 | Failed checks of the decimator's cocotb bench | 0 | 0 | | | |
 | Unknown output bits after reset in Icarus | 0 | 0 | | | |
-| Worst setup slack of the routed decimator, slow and fast cells | >= 0 | 798.76 | | | ns |
-| Worst hold slack of the routed decimator, slow and fast cells | >= 0 | 0.115 | | | ns |
+| Worst setup slack of the routed decimator, slow and fast cells | >= 0 | 798.76 (slow) | | | ns |
+| Worst hold slack of the routed decimator, slow and fast cells | >= 0 | 0.115 (fast) | | | ns |
 | Routing and DRC violations of the routed decimator | 0 | 0 | | | |
 
 The datasheet, doc/datasheet.md, gathers these figures for an integrator
@@ -239,7 +240,7 @@ first integrator's DC gain and noise (benches/model_int1.sp), the second
 integrator's response (benches/model_int2.sp) and the comparator's
 thresholds (benches/model_comp.sp). It prints every parameter and then
 `sndr_db` over 2^17 clocks with a Hann window, the sine on bin 65
-(495.9 Hz) and the band from bin 2 to bin 262 (15.3 to 1998.8 Hz). The
+(495.9 Hz) and the band from bin 2 to bin 262 (15.3 to 1998.9 Hz). The
 bench `modulator` fits the same parameters from its own block simulations
 and prints `agreement_pct`, the larger difference of the model and
 transistor means at its two test points, both corrected by the charge of C1.
