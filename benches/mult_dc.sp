@@ -102,7 +102,10 @@ set num_threads=1
 
 * A multiplier with a large square term drives int1 to a rail, and the
 * kit's MOS then need a longer transient operating point than the default
-* 10 us of 100 ns steps to reach the grid's points.
+* 10 us of 100 ns steps to reach the grid's points. That operating point
+* takes about 2 s, so the deck runs five analyses, each a sweep whose later
+* points start from the one before: the x line, the y line, the DAC, the grid
+* and the saturation corners.
 optran 1 1 1 1u 500u 0
 
 set wr_singlescale
@@ -117,59 +120,83 @@ set wr_vecnames
 set plotname = "$curplot"
 
 * ---------------------------------------------------------------------------
-* Zero inputs
+* x line on 1 MOhm: zero inputs, feedthrough in x and M_A overdrive
 * ---------------------------------------------------------------------------
-op
-strcmp stale "$curplot" "$plotname"
-if $stale = 0
-  echo "mult_dc: operating point at zero inputs failed"
-  quit 1
-end
-set plotname = "$curplot"
-
-* bias outputs and compensator point, printed for the joining of the blocks
-let icomp             = @n.xmcomp.nsg13_hv_pmos[ids]
-let gmcomp            = @n.xmcomp.nsg13_hv_pmos[gm]
-let rdeg              = (v(avdd) - v(xdut.sp))/icomp
-let vs_v              = v(vs)
-let vcmc_v            = v(vcmc)
-let vgcm_v            = (v(vgp) + v(vgn))/2
-let v1cm_v            = (v(v1p) + v(v1n))/2
-let nbias_v           = v(nbias)
-let ndac_v            = v(ndac)
-let pdac_v            = v(pdac)
-let ntail_v           = v(ntail)
-let vcmi_v            = v(vcmi)
-let vcmo_v            = v(vcmo)
-let routp_v           = v(routp)
-let routn_v           = v(routn)
-let i_avdd_ua         = -i(vavdd)*1e6
-let i_ref_ua          = -i(vrefp)*1e6
-let i_tail_ua         = @n.xtail.xmt.nsg13_hv_nmos[ids]*1e6
-let i_comp_ua         = icomp*1e6
-let comp_gm_ua_per_v  = gmcomp/(1 + gmcomp*rdeg)*1e6
-let comp_sat_margin_v = @n.xmcomp.nsg13_hv_pmos[vsat]
-let tail_sat_margin_v = @n.xtail.xmt.nsg13_hv_nmos[vsat]
-print vs_v vcmc_v vgcm_v v1cm_v nbias_v ndac_v pdac_v ntail_v
-print vcmi_v vcmo_v routp_v routn_v i_avdd_ua i_ref_ua i_tail_ua
-print i_comp_ua comp_gm_ua_per_v comp_sat_margin_v tail_sat_margin_v
-
-* ---------------------------------------------------------------------------
-* Feedthrough lines
-* ---------------------------------------------------------------------------
-* Each line holds the other input at zero and includes its own zero point.
-dc Vx -0.5 0.5 0.5
+* y = 0 and x in 50 mV steps from -0.55 to 0.55 V: the overdrive points
+* x = +-0.55 V are rows 0 and 22, the zero-input point is row 11, and the
+* feedthrough points x = +-0.5 V are rows 1 and 21. Device figures are saved
+* at every point: the compensator and the tail, and vgt of the bottom
+* segment of M_A, whose source is vs.
+save all @n.xmcomp.nsg13_hv_pmos[ids] @n.xmcomp.nsg13_hv_pmos[gm]
++ @n.xmcomp.nsg13_hv_pmos[vsat] @n.xtail.xmt.nsg13_hv_nmos[ids]
++ @n.xtail.xmt.nsg13_hv_nmos[vsat]
++ @n.xsb1.xm.nsg13_hv_nmos[vgt] @n.xsb2.xm.nsg13_hv_nmos[vgt]
++ @n.xsb3.xm.nsg13_hv_nmos[vgt] @n.xsb4.xm.nsg13_hv_nmos[vgt]
+dc Vx -0.55 0.55 0.05
 strcmp stale "$curplot" "$plotname"
 if $stale = 0
   echo "mult_dc: x line failed"
   quit 1
 end
 set plotname = "$curplot"
+let npoints = length(v(xdiff))
+if npoints ne 23
+  echo "mult_dc: x line holds $&npoints points, not 23"
+  quit 1
+end
 let xin   = v(xdiff)
 let yin   = v(ydiff)
 let idiff = i(vfp) - i(vfn)
 wrdata mult_dc_xline.dat xin yin idiff
 
+* bias outputs and compensator point at zero inputs, printed for the joining
+* of the blocks
+let z                 = 11
+let icomp             = @n.xmcomp.nsg13_hv_pmos[ids][z]
+let gmcomp            = @n.xmcomp.nsg13_hv_pmos[gm][z]
+let rdeg              = (v(avdd)[z] - v(xdut.sp)[z])/icomp
+let vs_v              = v(vs)[z]
+let vcmc_v            = v(vcmc)[z]
+let vgcm_v            = (v(vgp)[z] + v(vgn)[z])/2
+let v1cm_v            = (v(v1p)[z] + v(v1n)[z])/2
+let nbias_v           = v(nbias)[z]
+let ndac_v            = v(ndac)[z]
+let pdac_v            = v(pdac)[z]
+let ntail_v           = v(ntail)[z]
+let vcmi_v            = v(vcmi)[z]
+let vcmo_v            = v(vcmo)[z]
+let routp_v           = v(routp)[z]
+let routn_v           = v(routn)[z]
+let i_avdd_ua         = -i(vavdd)[z]*1e6
+let i_ref_ua          = -i(vrefp)[z]*1e6
+let i_tail_ua         = @n.xtail.xmt.nsg13_hv_nmos[ids][z]*1e6
+let i_comp_ua         = icomp*1e6
+let comp_gm_ua_per_v  = gmcomp/(1 + gmcomp*rdeg)*1e6
+let comp_sat_margin_v = @n.xmcomp.nsg13_hv_pmos[vsat][z]
+let tail_sat_margin_v = @n.xtail.xmt.nsg13_hv_nmos[vsat][z]
+print vs_v vcmc_v vgcm_v v1cm_v nbias_v ndac_v pdac_v ntail_v
+print vcmi_v vcmo_v routp_v routn_v i_avdd_ua i_ref_ua i_tail_ua
+print i_comp_ua comp_gm_ua_per_v comp_sat_margin_v tail_sat_margin_v
+
+* least vgt of the four cells at x = +-0.55 V; a string keeps it past the
+* plots that follow
+let od = vector(8)
+let k = 0
+foreach row 0 22
+  let od[k]     = @n.xsb1.xm.nsg13_hv_nmos[vgt][$row]
+  let od[k + 1] = @n.xsb2.xm.nsg13_hv_nmos[vgt][$row]
+  let od[k + 2] = @n.xsb3.xm.nsg13_hv_nmos[vgt][$row]
+  let od[k + 3] = @n.xsb4.xm.nsg13_hv_nmos[vgt][$row]
+  let k = k + 4
+end
+let odmin = vecmin(od)
+set od_value = "$&odmin"
+
+* ---------------------------------------------------------------------------
+* y line on 1 MOhm: feedthrough in y
+* ---------------------------------------------------------------------------
+* x = 0, and the line includes its own zero point.
+alter Vx dc = 0
 dc Vy -0.5 0.5 0.5
 strcmp stale "$curplot" "$plotname"
 if $stale = 0
@@ -198,29 +225,6 @@ let ioutn = i(vdn)
 wrdata mult_dc_dac.dat bitin ioutp ioutn
 
 * ---------------------------------------------------------------------------
-* M_A overdrive at x = +-0.55 V, y = 0
-* ---------------------------------------------------------------------------
-* vgt of the bottom segment, whose source is vs
-set od_list = ( )
-foreach xval 0.55 -0.55
-  alter Vx dc = $xval
-  op
-  strcmp stale "$curplot" "$plotname"
-  if $stale = 0
-    echo "mult_dc: operating point at x = $xval failed"
-    quit 1
-  end
-  set plotname = "$curplot"
-  let od = vector(4)
-  let od[0] = @n.xsb1.xm.nsg13_hv_nmos[vgt]
-  let od[1] = @n.xsb2.xm.nsg13_hv_nmos[vgt]
-  let od[2] = @n.xsb3.xm.nsg13_hv_nmos[vgt]
-  let od[3] = @n.xsb4.xm.nsg13_hv_nmos[vgt]
-  let odmin = vecmin(od)
-  set od_list = ( $od_list $&odmin )
-end
-
-* ---------------------------------------------------------------------------
 * 9 by 9 grid on 100 kOhm
 * ---------------------------------------------------------------------------
 * Vx sweeps inside Vy. The sample keeps its mismatch through the reset.
@@ -242,44 +246,38 @@ wrdata mult_dc_grid.dat xin yin idiff
 * M_A saturation margin at x = y = +-0.55 V
 * ---------------------------------------------------------------------------
 * VDS - VDSAT of the top segment, which pinches off first and so carries the
-* margin of the whole stack
-set sat_list = ( )
-foreach xval 0.55 -0.55
-  foreach yval 0.55 -0.55
-    alter Vx dc = $xval
-    alter Vy dc = $yval
-    op
-    strcmp stale "$curplot" "$plotname"
-    if $stale = 0
-      echo "mult_dc: operating point at x = $xval, y = $yval failed"
-      quit 1
-    end
-    set plotname = "$curplot"
-    let sat = vector(4)
-    let sat[0] = @n.xst1.xm.nsg13_hv_nmos[vsat]
-    let sat[1] = @n.xst2.xm.nsg13_hv_nmos[vsat]
-    let sat[2] = @n.xst3.xm.nsg13_hv_nmos[vsat]
-    let sat[3] = @n.xst4.xm.nsg13_hv_nmos[vsat]
-    let satmin = vecmin(sat)
-    set sat_list = ( $sat_list $&satmin )
-  end
+* margin of the whole stack. x and y step by 0.55 V, and the four corners of
+* the 3 by 3 sweep (rows 0, 2, 6 and 8) are the points.
+save all @n.xst1.xm.nsg13_hv_nmos[vsat] @n.xst2.xm.nsg13_hv_nmos[vsat]
++ @n.xst3.xm.nsg13_hv_nmos[vsat] @n.xst4.xm.nsg13_hv_nmos[vsat]
+dc Vx -0.55 0.55 0.55 Vy -0.55 0.55 0.55
+strcmp stale "$curplot" "$plotname"
+if $stale = 0
+  echo "mult_dc: saturation sweep failed"
+  quit 1
 end
+set plotname = "$curplot"
+let npoints = length(v(xdiff))
+if npoints ne 9
+  echo "mult_dc: saturation sweep holds $&npoints points, not 9"
+  quit 1
+end
+let sat = vector(16)
+let k = 0
+foreach row 0 2 6 8
+  let sat[k]     = @n.xst1.xm.nsg13_hv_nmos[vsat][$row]
+  let sat[k + 1] = @n.xst2.xm.nsg13_hv_nmos[vsat][$row]
+  let sat[k + 2] = @n.xst3.xm.nsg13_hv_nmos[vsat][$row]
+  let sat[k + 3] = @n.xst4.xm.nsg13_hv_nmos[vsat][$row]
+  let k = k + 4
+end
+let satmin = vecmin(sat)
 
 * ---------------------------------------------------------------------------
 * Device readouts
 * ---------------------------------------------------------------------------
 * The grid figures come from benches/mult_dc_post.py.
-let odv = vector(2)
-let odv[0] = $od_list[1]
-let odv[1] = $od_list[2]
-let odmin = vecmin(odv)
-let satv = vector(4)
-let satv[0] = $sat_list[1]
-let satv[1] = $sat_list[2]
-let satv[2] = $sat_list[3]
-let satv[3] = $sat_list[4]
-let satmin = vecmin(satv)
-echo "ma_overdrive_v = $&odmin"
+echo "ma_overdrive_v = $od_value"
 echo "ma_sat_margin_v = $&satmin"
 .endc
 .end

@@ -18,7 +18,7 @@ SWEEP_COLUMNS = ["xin", "yin", "idiff"]
 DAC_COLUMNS = ["bitin", "ioutp", "ioutn"]
 FILES = {
     "grid":  ("mult_dc_grid.dat", SWEEP_COLUMNS, 81),
-    "xline": ("mult_dc_xline.dat", SWEEP_COLUMNS, 3),
+    "xline": ("mult_dc_xline.dat", SWEEP_COLUMNS, 23),
     "yline": ("mult_dc_yline.dat", SWEEP_COLUMNS, 3),
     "dac":   ("mult_dc_dac.dat", DAC_COLUMNS, 2),
 }

@@ -174,3 +174,54 @@ time on the first cut, which had a smaller multiplier core, no idle or
 bias-loop bench and a single-sample DAC bench. On a machine with 2 cores
 119 min of CPU time needs at least 60 min, within the 120 minutes at which CI
 stops, but that run exceeded its 30-minute aim on 8 cores.
+
+3 Multiplier DC bench
+=====================
+
+``mult_dc`` runs about 100 times in each configuration (30 samples, the
+nominal run and the four common-mode points at three corners, and 93 runs in
+the mult_core configuration), so the CPU time of one run counts many times
+over. Each operating point of the deck costs about 2 s: the direct iteration
+fails on the first integrator's high gain, and gmin stepping, which the
+transient operating point stands behind, takes the time. The deck ran twelve
+of them: one at zero inputs, one for each 3-point line and for the DAC, two
+for the overdrive points, one for the grid and four for the saturation
+points. It now runs five analyses, each a sweep whose later points start from
+the point before: the x line from -0.55 to 0.55 V in 50 mV steps, which holds
+the zero-input point, the feedthrough points and the overdrive points, with
+the device figures saved at every point; the y line; the DAC; the grid; and a
+3 by 3 sweep whose corners are the saturation points. Every figure is read as
+before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - CPU time
+   * - one nominal run at tt, alone, ngspice's own time (``rusage``)
+     - twelve operating points
+     - 26.2 s
+   * - same
+     - five sweeps
+     - 12.4 s
+   * - ``signoff sim signoff/dapwatt.toml mult_dc --corner tt`` (35 runs on 8
+       cores), user time
+     - twelve operating points
+     - 911 s
+   * - same
+     - five sweeps
+     - 569 s
+
+With the five sweeps the same command at slow and fast took 559 s and 506 s
+of user time. The rows read the same to the printed digits or within one in
+the fifth: offset 0.53874 (0.53874 before), 0.49971 and 0.60110% FS at tt,
+slow and fast, feedthrough 0.150389 (0.15039 before), linearity 0.695801,
+overdrive 0.253012 V, saturation margin 0.131334 V (0.131335 before), DAC
+mapping 0.71111, and the grid file of the nominal run at tt is the same to
+every written digit. With the planted fault ``vccs_follower_gate`` patched
+into a copy, the linearity row reads 7.26, 2.31 and 13.28% FS at tt, slow and
+fast (``signoff sim signoff/dapwatt.toml mult_dc --corner C --samples 0`` in
+the copy), and the faulted grid at slow is the same with the old deck and the
+new one. The model bench, which reads the same grid, gives the same SNDR at
+tt (53.695 dB).

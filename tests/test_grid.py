@@ -33,12 +33,14 @@ def write_run(folder, i_dac=10e-6, **terms):
     x, y = x.ravel(), y.ravel()
     write_sweep(folder / "mult_dc_grid.dat", grid.SWEEP_COLUMNS,
                 zip(x, y, multiplier(x, y, **terms)))
+    # the bench's x line runs from -0.55 to 0.55 V in 50 mV steps, its y line
+    # holds -0.5, 0 and 0.5 V
+    xline = np.arange(-11, 12) * 0.05
     line = np.array([-0.5, 0.0, 0.5])
-    zero = np.zeros(3)
     write_sweep(folder / "mult_dc_xline.dat", grid.SWEEP_COLUMNS,
-                zip(line, zero, multiplier(line, zero, **terms)))
+                zip(xline, 0 * xline, multiplier(xline, 0 * xline, **terms)))
     write_sweep(folder / "mult_dc_yline.dat", grid.SWEEP_COLUMNS,
-                zip(zero, line, multiplier(zero, line, **terms)))
+                zip(0 * line, line, multiplier(0 * line, line, **terms)))
     write_sweep(folder / "mult_dc_dac.dat", grid.DAC_COLUMNS,
                 [(0.0, -i_dac / 2, i_dac / 2), (1.0, i_dac / 2, -i_dac / 2)])
 
