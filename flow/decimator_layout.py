@@ -12,6 +12,9 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+from picture import save  # noqa: E402
+
 RESULTS = os.path.join(ROOT, "build", os.environ.get("DECIMATOR_WORK", "decimator_flow"), "results", "ihp-sg13g2", "decimator", "base")
 GDS = os.path.join(RESULTS, "6_final.gds")
 PNG = os.path.join(ROOT, "doc", "decimator_layout.png")
@@ -33,5 +36,7 @@ view.load_layout(GDS)
 view.load_layer_props(LAYERS)
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 700, 700)
+save(view, PNG, 700, 700,
+     f"decimator, {box.width():.2f} x {box.height():.2f} um, routed by the stock flow; "
+     "made by flow/decimator_layout.py")
 print(f"picture    {PNG}, {os.path.getsize(PNG) / 1024:.0f} kB")

@@ -428,4 +428,7 @@ view.load_layout(GDS)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 800, 800)
+from picture import save  # noqa: E402
+save(view, PNG, 800, 800,
+     f"mult_core, {x1 - x0:.1f} x {y1 - y0:.1f} um; made by layout/mult_core.py "
+     "from build/gds/mult_core.gds")

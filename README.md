@@ -149,7 +149,7 @@ The project needs these tools, which the machine image provides:
 - Python 3 with the packages in requirements.txt, which the make targets
   install.
 - The kit's Python at `$PYTHON_EXE`, which has the klayout module, for the
-  layout script; `make setup` installs gdstk into it from
+  layout script; `make setup` installs gdstk and Pillow into it from
   layout/requirements.txt.
 - OpenROAD-flow-scripts at `$FLOW_HOME` (default /opt/orfs/flow) with its
   ihp-sg13g2 platform, and the openroad, yosys and klayout commands, for the
@@ -268,7 +268,8 @@ and fast Liberty corners with a derate of 5% in the SDC and a hold margin of
 build/decimator_flow. The platform deck's global density and chip-window
 coverage rules judge a filled chip, so the bench prints those apart as
 `chip_density_rules_open` and does not count them. flow/decimator_layout.py
-draws doc/decimator_layout.png from the routed GDS.
+draws doc/decimator_layout.png from the routed GDS, with a caption that names
+the script below the layout (layout/picture.py).
 
 ![Routed decimator](doc/decimator_layout.png)
 
@@ -277,7 +278,7 @@ draws doc/decimator_layout.png from the routed GDS.
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells, one hand-written SPICE subcircuit a file |
-| layout/ | layout script of the multiplier block and its picture |
+| layout/ | layout script of the multiplier block, its picture, and the caption helper of both layout pictures |
 | rtl/ | sinc3 decimator in SystemVerilog and its testbenches |
 | flow/ | OpenROAD flow script and settings of the decimator |
 | levels/ | int1, int2 and the top level dapwatt |

@@ -358,5 +358,7 @@ The routed decimator is shown below.
 
 Figure 6. Routed layout of the decimator from the kit's OpenROAD flow,
 269.58 um by 269.58 um, drawn by flow/decimator_layout.py from the final GDS
-of the testbench `decimator_flow`. Drawn again from the GDS of CI 889c4a3,
-the picture is the same file byte for byte. Routed layout.
+of the testbench `decimator_flow`, with the script named in a caption below
+the layout. The picture was drawn from the final GDS of `sh flow/decimator.sh`
+run on the RTL and flow settings of CI 889c4a3, which gives the same die.
+Routed layout.
