@@ -96,7 +96,25 @@ adds this record.
 2 Whole sign-off
 ================
 
-The latest ``.ci/run``, on a fresh clone of commit 889c4a3, adds the model,
+The latest ``.ci/run``, on a fresh clone of commit b81f2eb with HOME empty,
+ran pinned to 2 cores of the development machine (``taskset -c 0,1``), as a
+machine of 2 cores would run it; signoff keeps to the affinity and runs two
+ngspice at a time. It ended with exit code 0 in 101.3 min of wall time and
+192.7 min of user CPU time, within the 120 minutes at which CI stops. The
+modulator configuration's spec check took 5207 s and its fault check 179 s,
+the mult_core configuration's spec check 664 s, and everything before the
+sign-off (packages, gm/ID sweep, layout script, pytest) 15 s. The three
+transients of ``modulator`` took about 33 min each, two side by side and the
+third beside the shorter benches. Every figure of the results tables equals
+that of the run of 889c4a3 to the digits printed. The commit runs
+``mult_dc`` as five sweeps (section 3), which halves its CPU time; no run of
+this commit on all 8 cores was made, so its time there is not known, and the
+8-core run of 889c4a3 below, 45.9 min, stays the one against the 30-minute
+aim of Dapwatt Architecture, section 4.5 Run time. An earlier run pinned to 2 cores, on commit
+81b5271 with the older ``mult_dc``, was cut off after 79 min, still in the
+modulator configuration's spec check, when the machine shut down.
+
+The ``.ci/run`` before it, on a fresh clone of commit 889c4a3, adds the model,
 the decimator's benches and its flow to the modulator's configuration. It
 took 45.9 min of wall time and 255.1 min of user CPU time for the whole job
 on the 8-core development machine, with nothing else running. The modulator

@@ -116,6 +116,11 @@ core, in the run of commit 38acb73, they read 0.49, 0.47 and 0.54% FS; the
 the spread. Other corners, the crossings of the ranges, are recorded in
 doc/crossings.rst, and the mismatch records in doc/records.rst.
 
+The later `.ci/run` on a fresh clone of commit b81f2eb, which runs `mult_dc`
+as five sweeps in place of twelve operating points and captions the layout
+pictures, gave the same figures in every row of both tables to the digits
+printed here (run-time record, section 2).
+
 The behavioural model and the decimator give the rows in the table below,
 from the same run, where `signoff run signoff/dapwatt.toml` ends in SIGNOFF
 PASS. The model takes its parameters from block simulations at each corner

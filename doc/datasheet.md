@@ -120,7 +120,8 @@ reaching 90% (section 5.2). Bits before that point must be discarded.
 Every transistor and model figure in the tables of this section comes from
 one CI run, `.ci/run` on a fresh clone of commit 889c4a3, written
 "CI 889c4a3" in the tables. The circuits are those of commit 40f11d2, whose
-run gave the same figures in every row of the sign-off table. That run simulates the multiplier block mult_core as extracted from
+run gave the same figures in every row of the sign-off table, and so did the
+later CI run of commit b81f2eb, to the digits printed here. That run simulates the multiplier block mult_core as extracted from
 its layout (capacitance only) and every other cell as a schematic with
 junction areas and estimated wire loads. Min and max are the least and greatest figures
 over the three corners, and over the 30 fixed-seed mismatch samples of each
@@ -284,8 +285,9 @@ wiring capacitance in all and no wire resistance.
 
 ![Layout of mult_core](../layout/mult_core.png)
 
-Figure 5. Layout of mult_core, drawn by its layout script. The picture of
-CI 889c4a3 is the same file.
+Figure 5. Layout of mult_core, drawn by its layout script, which names
+itself in the caption below the layout. `make gds` in the CI run of commit
+b81f2eb drew the same file byte for byte.
 
 The other cells of the modulator are not drawn yet, so the area of the
 whole block is not known.
