@@ -102,8 +102,9 @@ set num_threads=1
 
 * A multiplier with a large square term drives int1 to a rail, and the
 * kit's MOS then need a longer transient operating point than the default
-* 10 us of 100 ns steps to reach the grid's points. That operating point
-* takes about 2 s, so the deck runs five analyses, each a sweep whose later
+* 10 us of 100 ns steps to reach the grid's points. The design's own
+* operating points fail the direct iteration and are found by gmin stepping,
+* about 2 s each, so the deck runs five analyses, each a sweep whose later
 * points start from the one before: the x line, the y line, the DAC, the grid
 * and the saturation corners.
 optran 1 1 1 1u 500u 0

@@ -199,9 +199,10 @@ stops, but that run exceeded its 30-minute aim on 8 cores.
 ``mult_dc`` runs about 100 times in each configuration (30 samples, the
 nominal run and the four common-mode points at three corners, and 93 runs in
 the mult_core configuration), so the CPU time of one run counts many times
-over. Each operating point of the deck costs about 2 s: the direct iteration
-fails on the first integrator's high gain, and gmin stepping, which the
-transient operating point stands behind, takes the time. The deck ran twelve
+over. Each operating point of the deck costs about 2 s: in the nominal run at
+tt the direct iteration failed at every analysis and dynamic gmin stepping
+found the point (11 times in the log of the old deck, 5 in the new one); the
+transient operating point stands behind it for the faulted grid. The deck ran twelve
 of them: one at zero inputs, one for each 3-point line and for the DAC, two
 for the overdrive points, one for the grid and four for the saturation
 points. It now runs five analyses, each a sweep whose later points start from
