@@ -200,9 +200,10 @@ stops, but that run exceeded its 30-minute aim on 8 cores.
 nominal run and the four common-mode points at three corners, and 93 runs in
 the mult_core configuration), so the CPU time of one run counts many times
 over. Each operating point of the deck costs about 2 s: in the nominal run at
-tt the direct iteration failed at every analysis and dynamic gmin stepping
-found the point (11 times in the log of the old deck, 5 in the new one); the
-transient operating point stands behind it for the faulted grid. The deck ran twelve
+tt the direct iteration failed at 11 of the old deck's 12 analyses and at all
+5 of the new one's, and dynamic gmin stepping found the point each time, as
+the logs show; the transient operating point stands behind it for the faulted
+grid. The deck ran twelve
 of them: one at zero inputs, one for each 3-point line and for the DAC, two
 for the overdrive points, one for the grid and four for the saturation
 points. It now runs five analyses, each a sweep whose later points start from
