@@ -123,11 +123,11 @@ set plotname = "$curplot"
 * ---------------------------------------------------------------------------
 * x line on 1 MOhm: zero inputs, feedthrough in x and M_A overdrive
 * ---------------------------------------------------------------------------
-* y = 0 and x in 50 mV steps from -0.55 to 0.55 V: the overdrive points
-* x = +-0.55 V are rows 0 and 22, the zero-input point is row 11, and the
-* feedthrough points x = +-0.5 V are rows 1 and 21. Device figures are saved
-* at every point: the compensator and the tail, and vgt of the bottom
-* segment of M_A, whose source is vs.
+* y = 0 and x in 50 mV steps from -0.55 to 0.55 V holds the zero-input point
+* (row 11), the feedthrough points x = +-0.5 V and the overdrive points
+* x = +-0.55 V. Device figures are saved at every point: the compensator and
+* the tail, and vgt of the bottom segment of M_A, whose source is vs;
+* benches/mult_dc_post.py takes the least vgt at the overdrive points.
 save all @n.xmcomp.nsg13_hv_pmos[ids] @n.xmcomp.nsg13_hv_pmos[gm]
 + @n.xmcomp.nsg13_hv_pmos[vsat] @n.xtail.xmt.nsg13_hv_nmos[ids]
 + @n.xtail.xmt.nsg13_hv_nmos[vsat]
@@ -140,15 +140,14 @@ if $stale = 0
   quit 1
 end
 set plotname = "$curplot"
-let npoints = length(v(xdiff))
-if npoints ne 23
-  echo "mult_dc: x line holds $&npoints points, not 23"
-  quit 1
-end
 let xin   = v(xdiff)
 let yin   = v(ydiff)
 let idiff = i(vfp) - i(vfn)
-wrdata mult_dc_xline.dat xin yin idiff
+let vgt1  = @n.xsb1.xm.nsg13_hv_nmos[vgt]
+let vgt2  = @n.xsb2.xm.nsg13_hv_nmos[vgt]
+let vgt3  = @n.xsb3.xm.nsg13_hv_nmos[vgt]
+let vgt4  = @n.xsb4.xm.nsg13_hv_nmos[vgt]
+wrdata mult_dc_xline.dat xin yin idiff vgt1 vgt2 vgt3 vgt4
 
 * bias outputs and compensator point at zero inputs, printed for the joining
 * of the blocks
@@ -178,20 +177,6 @@ let tail_sat_margin_v = @n.xtail.xmt.nsg13_hv_nmos[vsat][z]
 print vs_v vcmc_v vgcm_v v1cm_v nbias_v ndac_v pdac_v ntail_v
 print vcmi_v vcmo_v routp_v routn_v i_avdd_ua i_ref_ua i_tail_ua
 print i_comp_ua comp_gm_ua_per_v comp_sat_margin_v tail_sat_margin_v
-
-* least vgt of the four cells at x = +-0.55 V; a string keeps it past the
-* plots that follow
-let od = vector(8)
-let k = 0
-foreach row 0 22
-  let od[k]     = @n.xsb1.xm.nsg13_hv_nmos[vgt][$row]
-  let od[k + 1] = @n.xsb2.xm.nsg13_hv_nmos[vgt][$row]
-  let od[k + 2] = @n.xsb3.xm.nsg13_hv_nmos[vgt][$row]
-  let od[k + 3] = @n.xsb4.xm.nsg13_hv_nmos[vgt][$row]
-  let k = k + 4
-end
-let odmin = vecmin(od)
-set od_value = "$&odmin"
 
 * ---------------------------------------------------------------------------
 * y line on 1 MOhm: feedthrough in y
@@ -248,7 +233,7 @@ wrdata mult_dc_grid.dat xin yin idiff
 * ---------------------------------------------------------------------------
 * VDS - VDSAT of the top segment, which pinches off first and so carries the
 * margin of the whole stack. x and y step by 0.55 V, and the four corners of
-* the 3 by 3 sweep (rows 0, 2, 6 and 8) are the points.
+* the 3 by 3 sweep are the points; benches/mult_dc_post.py takes the least.
 save all @n.xst1.xm.nsg13_hv_nmos[vsat] @n.xst2.xm.nsg13_hv_nmos[vsat]
 + @n.xst3.xm.nsg13_hv_nmos[vsat] @n.xst4.xm.nsg13_hv_nmos[vsat]
 dc Vx -0.55 0.55 0.55 Vy -0.55 0.55 0.55
@@ -258,27 +243,12 @@ if $stale = 0
   quit 1
 end
 set plotname = "$curplot"
-let npoints = length(v(xdiff))
-if npoints ne 9
-  echo "mult_dc: saturation sweep holds $&npoints points, not 9"
-  quit 1
-end
-let sat = vector(16)
-let k = 0
-foreach row 0 2 6 8
-  let sat[k]     = @n.xst1.xm.nsg13_hv_nmos[vsat][$row]
-  let sat[k + 1] = @n.xst2.xm.nsg13_hv_nmos[vsat][$row]
-  let sat[k + 2] = @n.xst3.xm.nsg13_hv_nmos[vsat][$row]
-  let sat[k + 3] = @n.xst4.xm.nsg13_hv_nmos[vsat][$row]
-  let k = k + 4
-end
-let satmin = vecmin(sat)
-
-* ---------------------------------------------------------------------------
-* Device readouts
-* ---------------------------------------------------------------------------
-* The grid figures come from benches/mult_dc_post.py.
-echo "ma_overdrive_v = $od_value"
-echo "ma_sat_margin_v = $&satmin"
+let xin   = v(xdiff)
+let yin   = v(ydiff)
+let vsat1 = @n.xst1.xm.nsg13_hv_nmos[vsat]
+let vsat2 = @n.xst2.xm.nsg13_hv_nmos[vsat]
+let vsat3 = @n.xst3.xm.nsg13_hv_nmos[vsat]
+let vsat4 = @n.xst4.xm.nsg13_hv_nmos[vsat]
+wrdata mult_dc_sat.dat xin yin vsat1 vsat2 vsat3 vsat4
 .endc
 .end

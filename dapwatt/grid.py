@@ -14,13 +14,21 @@ GRID_VALUES = np.arange(-4, 5) * 0.125
 FEEDTHROUGH_POINTS = [(-0.5, 0.0), (0.5, 0.0), (0.0, -0.5), (0.0, 0.5)]
 TOLERANCE_V = 1e-9
 
+# M_A of the four cells: vgt of the bottom segment along the x line, VDS -
+# VDSAT of the top segment in the saturation sweep
+OVERDRIVE_POINTS = [(-0.55, 0.0), (0.55, 0.0)]
+SATURATION_POINTS = [(x, y) for x in (-0.55, 0.55) for y in (-0.55, 0.55)]
+VGT_COLUMNS = ["vgt1", "vgt2", "vgt3", "vgt4"]
+VSAT_COLUMNS = ["vsat1", "vsat2", "vsat3", "vsat4"]
+
 SWEEP_COLUMNS = ["xin", "yin", "idiff"]
 DAC_COLUMNS = ["bitin", "ioutp", "ioutn"]
 FILES = {
     "grid":  ("mult_dc_grid.dat", SWEEP_COLUMNS, 81),
-    "xline": ("mult_dc_xline.dat", SWEEP_COLUMNS, 23),
+    "xline": ("mult_dc_xline.dat", SWEEP_COLUMNS + VGT_COLUMNS, 23),
     "yline": ("mult_dc_yline.dat", SWEEP_COLUMNS, 3),
     "dac":   ("mult_dc_dac.dat", DAC_COLUMNS, 2),
+    "sat":   ("mult_dc_sat.dat", ["xin", "yin"] + VSAT_COLUMNS, 9),
 }
 
 HALF_SCALE_NAMES = [measure.point_name(*point)
@@ -60,13 +68,24 @@ def load_sweep(path, columns, rows=None):
     return {name: values[:, header.index(name)] for name in columns}
 
 
-def point_current(sweep, x, y):
-    """Current of the one sweep point at (x, y)."""
+def point_row(sweep, x, y):
+    """Index of the one sweep point at (x, y)."""
     hits = np.flatnonzero((np.abs(sweep["xin"] - x) < TOLERANCE_V)
                           & (np.abs(sweep["yin"] - y) < TOLERANCE_V))
     if hits.size != 1:
         raise MeasureError(f"the sweep holds ({x}, {y}) {hits.size} times, not once")
-    return float(sweep["idiff"][hits[0]])
+    return hits[0]
+
+
+def point_current(sweep, x, y):
+    """Current of the one sweep point at (x, y)."""
+    return float(sweep["idiff"][point_row(sweep, x, y)])
+
+
+def least_at(sweep, columns, points):
+    """Least value of columns over the sweep points, sign kept."""
+    return float(min(sweep[name][point_row(sweep, x, y)]
+                     for x, y in points for name in columns))
 
 
 def snap_grid(sweep):
@@ -160,6 +179,8 @@ def figures(folder):
         "deviation_pct":   deviation,
         "i_dac_ua":        i_dac * 1e6,
         "dac_mapping":     full_scale(gain) / i_dac,
+        "ma_overdrive_v":  least_at(data["xline"], VGT_COLUMNS, OVERDRIVE_POINTS),
+        "ma_sat_margin_v": least_at(data["sat"], VSAT_COLUMNS, SATURATION_POINTS),
     }
     result.update(half_scale_deviations(grid, gain))
     for name, value in result.items():

@@ -210,8 +210,11 @@ points. It now runs five analyses, each a sweep whose later points start from
 the point before: the x line from -0.55 to 0.55 V in 50 mV steps, which holds
 the zero-input point, the feedthrough points and the overdrive points, with
 the device figures saved at every point; the y line; the DAC; the grid; and a
-3 by 3 sweep whose corners are the saturation points. Every figure is read as
-before.
+3 by 3 sweep whose corners are the saturation points. The deck writes vgt and
+VDS - VDSAT of the four cells into the x-line and saturation files, and
+dapwatt/grid.py takes the least at the overdrive and saturation points, where
+the deck's control section had taken it before; tests/test_grid.py holds the
+known answers.
 
 .. list-table::
    :header-rows: 1

@@ -28,7 +28,32 @@ def multiplier(x, y, offset=0.0, square=0.0, feedthrough=(0.0, 0.0)):
     return offset + GAIN * x * y + square * x ** 2 + feedthrough[0] * x + feedthrough[1] * y
 
 
-def write_run(folder, i_dac=10e-6, **terms):
+def overdrive(x):
+    """Known answer: vgt of the four cells, least in cell 3 at x = -0.55 V.
+
+    The rows inside the line hold lower values, which the figure must not read.
+    """
+    vgt = np.full((x.size, 4), 0.05)
+    vgt[np.isclose(x, -0.55)] = [0.26, 0.25, 0.21, 0.24]
+    vgt[np.isclose(x, 0.55)] = [0.23, 0.27, 0.28, 0.22]
+    return vgt
+
+
+def saturation(x, y):
+    """Known answer: VDS - VDSAT of the four cells, least in cell 2 at (0.55, -0.55).
+
+    The edge and centre rows hold lower values, which the figure must not read.
+    """
+    vsat = np.full((x.size, 4), 0.01)
+    for (cx, cy), values in {(-0.55, -0.55): [0.14, 0.15, 0.16, 0.17],
+                             (-0.55, 0.55): [0.18, 0.19, 0.13, 0.16],
+                             (0.55, -0.55): [0.15, 0.12, 0.17, 0.18],
+                             (0.55, 0.55): [0.16, 0.14, 0.15, 0.13]}.items():
+        vsat[np.isclose(x, cx) & np.isclose(y, cy)] = values
+    return vsat
+
+
+def write_run(folder, i_dac=10e-6, vgt=overdrive, vsat=saturation, **terms):
     x, y = np.meshgrid(STEPS, STEPS)
     x, y = x.ravel(), y.ravel()
     write_sweep(folder / "mult_dc_grid.dat", grid.SWEEP_COLUMNS,
@@ -37,8 +62,13 @@ def write_run(folder, i_dac=10e-6, **terms):
     # holds -0.5, 0 and 0.5 V
     xline = np.arange(-11, 12) * 0.05
     line = np.array([-0.5, 0.0, 0.5])
-    write_sweep(folder / "mult_dc_xline.dat", grid.SWEEP_COLUMNS,
-                zip(xline, 0 * xline, multiplier(xline, 0 * xline, **terms)))
+    write_sweep(folder / "mult_dc_xline.dat", grid.SWEEP_COLUMNS + grid.VGT_COLUMNS,
+                [(*row, *cells) for row, cells in
+                 zip(zip(xline, 0 * xline, multiplier(xline, 0 * xline, **terms)), vgt(xline))])
+    sx, sy = np.meshgrid([-0.55, 0.0, 0.55], [-0.55, 0.0, 0.55])
+    sx, sy = sx.ravel(), sy.ravel()
+    write_sweep(folder / "mult_dc_sat.dat", ["xin", "yin"] + grid.VSAT_COLUMNS,
+                [(a, b, *cells) for a, b, cells in zip(sx, sy, vsat(sx, sy))])
     write_sweep(folder / "mult_dc_yline.dat", grid.SWEEP_COLUMNS,
                 zip(0 * line, line, multiplier(0 * line, line, **terms)))
     write_sweep(folder / "mult_dc_dac.dat", grid.DAC_COLUMNS,
@@ -132,6 +162,41 @@ def test_feedthrough_against_own_line_zero():
              "idiff": np.array([2.05, 2.0, 1.9]) * 1e-7}
     assert grid.feedthrough_pct([xline, yline], GAIN) == pytest.approx(0.2e-7 / FS * 100)
     assert grid.feedthrough_pct([yline, xline], GAIN) == pytest.approx(0.2e-7 / FS * 100)
+
+
+# ----------------------------------------------------------------------------
+# M_A overdrive and saturation margin
+# ----------------------------------------------------------------------------
+
+def test_device_figures_take_the_least_cell_at_their_points(tmp_path):
+    write_run(tmp_path)
+    result = grid.figures(tmp_path)
+    assert result["ma_overdrive_v"] == pytest.approx(0.21)
+    assert result["ma_sat_margin_v"] == pytest.approx(0.12)
+
+
+def test_device_figures_follow_a_doubled_value(tmp_path):
+    write_run(tmp_path, vgt=lambda x: 2 * overdrive(x),
+              vsat=lambda x, y: 2 * saturation(x, y))
+    result = grid.figures(tmp_path)
+    assert result["ma_overdrive_v"] == pytest.approx(0.42)
+    assert result["ma_sat_margin_v"] == pytest.approx(0.24)
+
+
+def test_triode_margin_keeps_its_sign(tmp_path):
+    def triode(x, y):
+        vsat = saturation(x, y)
+        vsat[np.isclose(x, -0.55) & np.isclose(y, 0.55), 3] = -0.02
+        return vsat
+    write_run(tmp_path, vsat=triode)
+    assert grid.figures(tmp_path)["ma_sat_margin_v"] == pytest.approx(-0.02)
+
+
+def test_device_figure_without_its_point_raises():
+    sweep = {"xin": np.array([-0.5, 0.5]), "yin": np.zeros(2),
+             "vgt1": np.array([0.2, 0.3])}
+    with pytest.raises(measure.MeasureError):
+        grid.least_at(sweep, ["vgt1"], grid.OVERDRIVE_POINTS)
 
 
 # ----------------------------------------------------------------------------
