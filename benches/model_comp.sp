@@ -26,6 +26,10 @@ Rclk   clk_s  clk 50
 * clock follows and the eight levels fall again. No level sits at 0 V, where
 * the balanced latch keeps its last decision. dapwatt/model_fit.py reads the
 * levels from the record, not from this list.
+* The staircase is the bench's stimulus from outside the comparator, in
+* place of int2: two ideal sources about 1.5 V, the comparator's input common
+* mode in the loop, set each level exactly to the 0.5 mV that the thresholds
+* are read to, through 1 kOhm as from a driving stage.
 Vd     vd 0 PWL(0 -0.1
 + 1.100u -0.1       1.105u -1.75m     2.100u -1.75m     2.105u -1.25m
 + 3.100u -1.25m     3.105u -0.75m     4.100u -0.75m     4.105u -0.25m
