@@ -96,7 +96,18 @@ adds this record.
 2 Whole sign-off
 ================
 
-The latest ``.ci/run``, on a fresh clone of commit b81f2eb with HOME empty,
+The latest ``.ci/run``, on a fresh clone of commit d3a7309 with HOME empty,
+ran on the 8 cores of the development machine with nothing else running. It
+ended with exit code 0 in 37.2 min of wall time and 190.9 min of user CPU
+time. The modulator configuration's spec check took 1874 s and its fault
+check 131 s, the mult_core configuration's spec check 196 s. Its values file
+of the modulator configuration equals that of the run of b81f2eb below, and
+so does that of the mult_core configuration. Against the 889c4a3 run below
+(45.9 min), the five-sweep ``mult_dc`` saves 8.7 min of wall time; the job
+still exceeds the 30-minute aim of Dapwatt Architecture, section 4.5 Run
+time, set by the three ``modulator`` transients side by side.
+
+The ``.ci/run`` before it, on a fresh clone of commit b81f2eb with HOME empty,
 ran pinned to 2 cores of the development machine (``taskset -c 0,1``), as a
 machine of 2 cores would run it; signoff keeps to the affinity and runs two
 ngspice at a time. It ended with exit code 0 in 101.3 min of wall time and
@@ -108,9 +119,8 @@ transients of ``modulator`` took about 33 min each, two side by side and the
 third beside the shorter benches. Every figure of the results tables equals
 that of the run of 889c4a3 to the digits printed. The commit runs
 ``mult_dc`` as five sweeps (section 3), which halves its CPU time; no run of
-this commit on all 8 cores was made, so its time there is not known, and the
-8-core run of 889c4a3 below, 45.9 min, stays the one against the 30-minute
-aim of Dapwatt Architecture, section 4.5 Run time. An earlier run pinned to 2 cores, on commit
+this commit on all 8 cores was made; the run of d3a7309 above, whose sources
+differ only in the device readouts of ``mult_dc``, took 37.2 min there. An earlier run pinned to 2 cores, on commit
 81b5271 with the older ``mult_dc``, was cut off after 79 min, still in the
 modulator configuration's spec check, when the machine shut down.
 

@@ -119,7 +119,12 @@ doc/crossings.rst, and the mismatch records in doc/records.rst.
 The later `.ci/run` on a fresh clone of commit b81f2eb, which runs `mult_dc`
 as five sweeps in place of twelve operating points and captions the layout
 pictures, gave the same figures in every row of both tables to the digits
-printed here (run-time record, section 2).
+printed here, and the run of commit d3a7309, which takes the overdrive and
+saturation margin of `mult_dc` in Python, wrote the same values file as that
+of b81f2eb (run-time record, section 2). In each of these runs
+`signoff run signoff/dapwatt.toml` ends in SIGNOFF PASS and
+`signoff run signoff/mult_core.toml` in SIGNOFF OPEN, its one open row,
+`offset_extracted`, standing in signoff/pending.
 
 The behavioural model and the decimator give the rows in the table below,
 from the same run, where `signoff run signoff/dapwatt.toml` ends in SIGNOFF
