@@ -8,78 +8,12 @@
 import os
 import sys
 
-import gdstk
-import klayout.lay as lay
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import device  # noqa: E402
+from draw import METAL, NWELL, SHEET, STRIP, TGO, TRACK, VIA, Sheet  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "mult_core.gds")
-PNG = os.path.join(ROOT, "layout", "mult_core.png")
-
-# -----------------------------------------------------------------------------
-# Layers and rules
-# -----------------------------------------------------------------------------
-
-POLY   = (5, 0)
-CONT   = (6, 0)
-NWELL  = (31, 0)
-TGO    = (44, 0)
-METAL  = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
-CUT    = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
-PIN    = {n: (layer, 2) for n, (layer, _) in METAL.items()}
-
-# Typical sheet and via resistances of ihp-sg13g2-extract.tech (Magic)
-SHEET  = {1: 0.110, 2: 0.088, 3: 0.088, 4: 0.088}   # Ohm per square
-VIA    = 9.0                                        # Ohm per via1..via3 cut
-
-CUT_SIZE  = 0.19
-CUT_PITCH = 0.49
-TRACK     = 0.6        # width of every horizontal Metal2 track
-STRIP     = 0.4        # widened source and drain strips
-
-lib = gdstk.Library("mult_core", unit=1e-6, precision=1e-9)
-top = lib.new_cell("mult_core")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def cuts(level, x0, y0, x1, y1, margin=0.07):
-    """Fill a box with via cuts of one level and return their count."""
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    nx = max(1, int((x1 - x0 - 2 * margin - CUT_SIZE) / CUT_PITCH) + 1)
-    ny = max(1, int((y1 - y0 - 2 * margin - CUT_SIZE) / CUT_PITCH) + 1)
-    cx0 = (x0 + x1 - (nx - 1) * CUT_PITCH) / 2
-    cy0 = (y0 + y1 - (ny - 1) * CUT_PITCH) / 2
-    for i in range(nx):
-        for j in range(ny):
-            cx, cy = cx0 + i * CUT_PITCH, cy0 + j * CUT_PITCH
-            rect(CUT[level], cx - CUT_SIZE / 2, cy - CUT_SIZE / 2, cx + CUT_SIZE / 2, cy + CUT_SIZE / 2)
-    return nx * ny
-
-
-def via(level, x, y, width=TRACK, height=TRACK):
-    """Cuts from metal level to level + 1 with a pad on both metals."""
-    box = (x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-    rect(METAL[level], *box)
-    rect(METAL[level + 1], *box)
-    return cuts(level, *box)
-
-
-def place(cell, x, y):
-    if cell not in lib.cells:
-        lib.add(cell)
-    top.add(gdstk.Reference(cell, (snap(x), snap(y))))
+sheet = Sheet("mult_core")
+rect, cuts, via, place, mos = sheet.rect, sheet.cuts, sheet.via, sheet.place, sheet.mos
 
 
 # -----------------------------------------------------------------------------
@@ -92,38 +26,6 @@ FOLLOW_A = device("nmosHV", "follower_a", w="144u", l="2u", ng=12)
 FOLLOW_B = device("nmosHV", "follower_b", w="340u", l="10u", ng=20)
 PMOS_UNIT = device("pmosHV", "compensator", w="100u", l="5u", ng=2)
 RESISTOR = device("rppd", "resistor", w="22.6u", l="155.375u", b=0)
-
-
-def strips(cell):
-    """Centres of a MOS cell's source and drain strips, and its width."""
-    width = max(p.bounding_box()[1][1] for p in cell.polygons if (p.layer, p.datatype) == METAL[1])
-    centres = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
-                      for p in cell.polygons
-                      if (p.layer, p.datatype) == METAL[1] and p.bounding_box()[1][1] > width - 0.01})
-    return centres, width
-
-
-def gates(cell):
-    fingers = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == POLY]
-    return min(b[0][0] for b in fingers), max(b[1][0] for b in fingers)
-
-
-def mos(cell, x, y, pmos=False):
-    """Place a MOS, widen its strips and join its gates in a contacted bar below."""
-    place(cell, x, y)
-    centres, width = strips(cell)
-    for c in centres:
-        rect(METAL[1], x + c - STRIP / 2, y, x + c + STRIP / 2, y + width)
-    left, right = gates(cell)
-    rect(POLY, x + left, y - 1.0, x + right, y - 0.18)
-    contact = x + left + 0.3
-    while contact + 0.16 < x + right - 0.3:
-        rect(CONT, contact, y - 0.8, contact + 0.16, y - 0.64)
-        contact += 0.5
-    rect(METAL[1], x + left, y - 0.9, x + right, y - 0.54)
-    if not pmos:
-        rect(TGO, x - 0.27, y - 1.3, x + right + 0.61, y + width + 0.52)
-    return [x + c for c in centres], width, (x + left, x + right)
 
 
 # -----------------------------------------------------------------------------
@@ -394,19 +296,14 @@ for net, ys in reach.items():
     rect(METAL[3], x - 0.5, min(ys) - 0.5, x + 0.5, max(ys) + 0.5)
     if net in PORTS:
         y = max(ys)
-        rect(PIN[3], x - 0.5, y - 0.5, x + 0.5, y + 0.5)
-        top.add(gdstk.Label(net, (x, y), layer=PIN[3][0], texttype=PIN[3][1]))
-rect(PIN[4], X_TRUNK - 0.6, root - 0.6, X_TRUNK + 0.6, root + 0.6)
-top.add(gdstk.Label("vs", (X_TRUNK, root), layer=PIN[4][0], texttype=PIN[4][1]))
+        sheet.pin(net, 3, x, y)
+sheet.pin("vs", 4, X_TRUNK, root, half=0.6)
 
 # -----------------------------------------------------------------------------
 # Output
 # -----------------------------------------------------------------------------
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-lib.write_gds(GDS)
-(x0, y0), (x1, y1) = top.bounding_box()
-print(f"mult_core   {x1 - x0:.1f} x {y1 - y0:.1f} um")
+(x0, y0), (x1, y1) = sheet.write()
 
 for (group, side), points in sorted(centroids.items()):
     x = sum(p[0] for p in points) / len(points)
@@ -422,13 +319,4 @@ for (row, strip), total in branches.items():
 spread = max(branches.values()) - min(branches.values())
 print(f"vs spread   {spread:.3f} Ohm, {100 * GM_SOURCE * CELL * spread / FULL_SCALE:.4f} % FS")
 
-# picture
-view = lay.LayoutView()
-view.load_layout(GDS)
-view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-from picture import save  # noqa: E402
-save(view, PNG, 800, 800,
-     f"mult_core, {x1 - x0:.1f} x {y1 - y0:.1f} um; made by layout/mult_core.py "
-     "from build/gds/mult_core.gds")
+sheet.picture("mult_core.py")

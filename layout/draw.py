@@ -1,0 +1,148 @@
+# =============================================================================
+# draw.py : layers, shapes and device placement shared by the layout scripts
+# =============================================================================
+
+import os
+
+import gdstk
+import klayout.lay as lay
+
+from picture import save
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# -----------------------------------------------------------------------------
+# Layers and rules
+# -----------------------------------------------------------------------------
+
+POLY   = (5, 0)
+CONT   = (6, 0)
+NWELL  = (31, 0)
+TGO    = (44, 0)
+METAL  = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+CUT    = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+PIN    = {n: (layer, 2) for n, (layer, _) in METAL.items()}
+
+# Typical sheet and via resistances of ihp-sg13g2-extract.tech (Magic)
+SHEET  = {1: 0.110, 2: 0.088, 3: 0.088, 4: 0.088, 5: 0.088}   # Ohm per square
+VIA    = 9.0                                                 # Ohm per via cut
+
+CUT_SIZE  = 0.19
+CUT_PITCH = 0.49
+TRACK     = 0.6        # width of a Metal2 track
+STRIP     = 0.4        # widened source and drain strips
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# -----------------------------------------------------------------------------
+# Sheet
+# -----------------------------------------------------------------------------
+# One top cell and the library that holds it and its placed devices.
+
+class Sheet:
+    def __init__(self, name):
+        self.name = name
+        self.lib = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        self.top = self.lib.new_cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def cuts(self, level, x0, y0, x1, y1, margin=0.07):
+        """Fill a box with via cuts of one level and return their count."""
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        nx = max(1, int((x1 - x0 - 2 * margin - CUT_SIZE) / CUT_PITCH) + 1)
+        ny = max(1, int((y1 - y0 - 2 * margin - CUT_SIZE) / CUT_PITCH) + 1)
+        cx0 = (x0 + x1 - (nx - 1) * CUT_PITCH) / 2
+        cy0 = (y0 + y1 - (ny - 1) * CUT_PITCH) / 2
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = cx0 + i * CUT_PITCH, cy0 + j * CUT_PITCH
+                self.rect(CUT[level], cx - CUT_SIZE / 2, cy - CUT_SIZE / 2,
+                          cx + CUT_SIZE / 2, cy + CUT_SIZE / 2)
+        return nx * ny
+
+    def via(self, level, x, y, width=TRACK, height=TRACK):
+        """Cuts from metal level to level + 1 with a pad on both metals."""
+        box = (x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        self.rect(METAL[level], *box)
+        self.rect(METAL[level + 1], *box)
+        return self.cuts(level, *box)
+
+    def place(self, cell, x, y):
+        if cell not in self.lib.cells:
+            self.lib.add(cell)
+        self.top.add(gdstk.Reference(cell, (snap(x), snap(y))))
+
+    def mos(self, cell, x, y, pmos=False):
+        """Place a MOS, widen its strips and join its gates in a contacted bar below."""
+        self.place(cell, x, y)
+        centres, width = strips(cell)
+        for c in centres:
+            self.rect(METAL[1], x + c - STRIP / 2, y, x + c + STRIP / 2, y + width)
+        left, right = gates(cell)
+        self.rect(POLY, x + left, y - 1.0, x + right, y - 0.18)
+        contact = x + left + 0.3
+        while contact + 0.16 < x + right - 0.3:
+            self.rect(CONT, contact, y - 0.8, contact + 0.16, y - 0.64)
+            contact += 0.5
+        self.rect(METAL[1], x + left, y - 0.9, x + right, y - 0.54)
+        if not pmos:
+            self.rect(TGO, x - 0.27, y - 1.3, x + right + 0.61, y + width + 0.52)
+        return [x + c for c in centres], width, (x + left, x + right)
+
+    def pin(self, net, level, x, y, half=0.5):
+        """Port label on metal in the top cell."""
+        self.rect(PIN[level], x - half, y - half, x + half, y + half)
+        self.top.add(gdstk.Label(net, (x, y), layer=PIN[level][0], texttype=PIN[level][1]))
+
+    def write(self):
+        """Write build/gds/NAME.gds, print the size and return the bounding box."""
+        path = gds_path(self.name)
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.lib.write_gds(path)
+        (x0, y0), (x1, y1) = self.top.bounding_box()
+        print(f"{self.name:11s} {x1 - x0:.1f} x {y1 - y0:.1f} um")
+        return (x0, y0), (x1, y1)
+
+    def picture(self, script, size=800):
+        """Save layout/NAME.png from the written GDS, captioned with its script."""
+        path = gds_path(self.name)
+        (x0, y0), (x1, y1) = self.top.bounding_box()
+        view = lay.LayoutView()
+        view.load_layout(path)
+        view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech",
+                                           "klayout", "tech", "sg13g2.lyp"))
+        view.max_hier()
+        view.zoom_fit()
+        save(view, os.path.join(ROOT, "layout", f"{self.name}.png"), size, size,
+             f"{self.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um; made by layout/{script} "
+             f"from build/gds/{self.name}.gds")
+
+
+def gds_path(name):
+    return os.path.join(ROOT, "build", "gds", f"{name}.gds")
+
+
+# -----------------------------------------------------------------------------
+# PCell geometry
+# -----------------------------------------------------------------------------
+
+def strips(cell):
+    """Centres of a MOS cell's source and drain strips, and its width."""
+    width = max(p.bounding_box()[1][1] for p in cell.polygons if (p.layer, p.datatype) == METAL[1])
+    centres = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
+                      for p in cell.polygons
+                      if (p.layer, p.datatype) == METAL[1] and p.bounding_box()[1][1] > width - 0.01})
+    return centres, width
+
+
+def gates(cell):
+    fingers = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == POLY]
+    return min(b[0][0] for b in fingers), max(b[1][0] for b in fingers)
