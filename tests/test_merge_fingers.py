@@ -1,0 +1,83 @@
+# ============================================================================
+# test_merge_fingers.py : parallel fingers of an extracted netlist
+# ============================================================================
+
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).parent.parent
+CASES = pathlib.Path(__file__).parent / "cases"
+spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "layout" / "merge_fingers.py")
+merge_fingers = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(merge_fingers)
+
+
+def devices(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("X") and "sg13_hv" in line:
+            words = line.split()
+            found[words[0]] = (words[1:5], dict(w.split("=") for w in words[6:]))
+    return found
+
+
+@pytest.fixture
+def merged(tmp_path):
+    out = tmp_path / "merged.spice"
+    merge_fingers.main(CASES / "fingers.spice", out)
+    return out
+
+
+def test_three_fingers_become_one_device_of_summed_width(merged):
+    nodes, params = devices(merged)["X0"]
+    assert nodes == ["a", "g", "vs", "avss"]
+    assert params["ng"] == "3"
+    assert merge_fingers.number(params["w"]) == pytest.approx(15e-6)
+
+
+def test_reversed_finger_adds_its_areas_to_the_right_side(merged):
+    _, params = devices(merged)["X0"]
+    assert merge_fingers.number(params["ad"]) == pytest.approx(6e-12)
+    assert merge_fingers.number(params["as"]) == pytest.approx(9e-12)
+    assert merge_fingers.number(params["pd"]) == pytest.approx(30e-6)
+    assert merge_fingers.number(params["ps"]) == pytest.approx(36e-6)
+
+
+def test_other_drain_or_length_stays_apart(merged):
+    found = devices(merged)
+    assert set(found) == {"X0", "X3", "X4"}
+    assert found["X3"][1]["ng"] == "1" and found["X4"][1]["l"] == "4u"
+
+
+def test_shorted_dummy_dropped_and_passives_kept(merged):
+    text = merged.read_text()
+    assert "X5 " not in text
+    for line in ("X6 a b avss rppd l=0.155m w=2u b=0", "Cw0 a avss 1.5e-15",
+                 "Cw1 a b 2e-16", "Rfloat0 net_1 0 1e15", ".ends pair"):
+        assert line in text.splitlines()
+
+
+def test_scale_suffixes():
+    assert merge_fingers.number("0.15537m") == pytest.approx(1.5537e-4)
+    assert merge_fingers.number("3.8n") == pytest.approx(3.8e-9)
+    assert merge_fingers.number("2meg") == pytest.approx(2e6)
+    assert merge_fingers.number("0") == 0
+
+
+def test_garbled_mos_line_fails(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text("X0 a g vs sg13_hv_nmos w=5u l=2u\n")
+    with pytest.raises(ValueError):
+        merge_fingers.main(bad, tmp_path / "out.spice")
+    bad.write_text("X0 a g vs avss sg13_hv_nmos w=5u\n")
+    with pytest.raises(ValueError):
+        merge_fingers.main(bad, tmp_path / "out.spice")
+
+
+def test_netlist_without_mos_fails(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt x a b\nCw0 a b 1e-15\n.ends x\n")
+    with pytest.raises(ValueError):
+        merge_fingers.main(empty, tmp_path / "out.spice")
