@@ -43,14 +43,4 @@ XMno   vcmc  nq    avss  avss sg13_hv_nmos w=1u  l=8u ng=1 as=0.34p ad=0.34p ps=
 XCfp   vgp   vcmc  cap_cmim      w=44.7u l=44.7u
 XCfn   vgn   vcmc  cap_cmim      w=44.7u l=44.7u
 
-* ----------------------------------------------------------------------------
-* Wire load
-* ----------------------------------------------------------------------------
-
-XCw1   tail  avss cparasitic c=3f
-XCw2   na    avss cparasitic c=3f
-XCw3   nb    avss cparasitic c=3f
-XCw4   nq    avss cparasitic c=2f
-XCw5   vcmc  avss cparasitic c=10f
-
 .ends icmfb

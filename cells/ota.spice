@@ -63,21 +63,4 @@ XMc2   pdm   vcmo  tailc avss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.7p ps=21
 XMc3   pcm   pcm   avdd  avdd sg13_hv_pmos w=8u  l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMc4   pdm   pdm   avdd  avdd sg13_hv_pmos w=8u  l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* ----------------------------------------------------------------------------
-* Wire load
-* ----------------------------------------------------------------------------
-
-XCw1   tail1 avss cparasitic c=5f
-XCw2   s1p   avss cparasitic c=10f
-XCw3   s1n   avss cparasitic c=10f
-XCw4   pcm   avss cparasitic c=10f
-XCw5   mzp   avss cparasitic c=3f
-XCw6   mzn   avss cparasitic c=3f
-XCw7   cms   avss cparasitic c=5f
-XCw8   cmg   avss cparasitic c=2f
-XCw9   tailc avss cparasitic c=3f
-XCw10  pdm   avss cparasitic c=3f
-XCw11  outp  avss cparasitic c=20f
-XCw12  outn  avss cparasitic c=20f
-
 .ends ota

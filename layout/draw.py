@@ -7,6 +7,7 @@ import os
 import gdstk
 import klayout.lay as lay
 
+from devices import device
 from picture import save
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -19,8 +20,8 @@ POLY   = (5, 0)
 CONT   = (6, 0)
 NWELL  = (31, 0)
 TGO    = (44, 0)
-METAL  = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-CUT    = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+METAL  = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+CUT    = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 PIN    = {n: (layer, 2) for n, (layer, _) in METAL.items()}
 
 # Typical sheet and via resistances of ihp-sg13g2-extract.tech (Magic)
@@ -29,6 +30,7 @@ VIA    = 9.0                                                 # Ohm per via cut
 
 CUT_SIZE  = 0.19
 CUT_PITCH = 0.49
+TOP_CUT   = (0.42, 0.84, 0.42)    # TopVia1 size, pitch and TopMetal1 enclosure
 TRACK     = 0.6        # width of a Metal2 track
 STRIP     = 0.4        # widened source and drain strips
 
@@ -57,15 +59,17 @@ class Sheet:
         """Fill a box with via cuts of one level and return their count."""
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
-        nx = max(1, int((x1 - x0 - 2 * margin - CUT_SIZE) / CUT_PITCH) + 1)
-        ny = max(1, int((y1 - y0 - 2 * margin - CUT_SIZE) / CUT_PITCH) + 1)
-        cx0 = (x0 + x1 - (nx - 1) * CUT_PITCH) / 2
-        cy0 = (y0 + y1 - (ny - 1) * CUT_PITCH) / 2
+        size, pitch = CUT_SIZE, CUT_PITCH
+        if level == 5:
+            size, pitch, margin = TOP_CUT[0], TOP_CUT[1], max(margin, TOP_CUT[2])
+        nx = max(1, int((x1 - x0 - 2 * margin - size) / pitch) + 1)
+        ny = max(1, int((y1 - y0 - 2 * margin - size) / pitch) + 1)
+        cx0 = (x0 + x1 - (nx - 1) * pitch) / 2
+        cy0 = (y0 + y1 - (ny - 1) * pitch) / 2
         for i in range(nx):
             for j in range(ny):
-                cx, cy = cx0 + i * CUT_PITCH, cy0 + j * CUT_PITCH
-                self.rect(CUT[level], cx - CUT_SIZE / 2, cy - CUT_SIZE / 2,
-                          cx + CUT_SIZE / 2, cy + CUT_SIZE / 2)
+                cx, cy = cx0 + i * pitch, cy0 + j * pitch
+                self.rect(CUT[level], cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
         return nx * ny
 
     def via(self, level, x, y, width=TRACK, height=TRACK):
@@ -74,6 +78,18 @@ class Sheet:
         self.rect(METAL[level], *box)
         self.rect(METAL[level + 1], *box)
         return self.cuts(level, *box)
+
+    def stack(self, low, high, x, y, width=TRACK, height=TRACK):
+        """Vias from metal level low up to level high, pads on every level between."""
+        for level in range(low, high):
+            self.via(level, x, y, width, height)
+
+    def tap(self, kind, x, y, width, height=1.0):
+        """Place an ntap1 or ptap1 of width x height um with its lower left corner at x, y."""
+        name = f"{kind}_{int(round(width * 1000))}_{int(round(height * 1000))}"
+        if name not in self.lib.cells:
+            self.lib.add(device(kind, name, w=f"{width:.3f}u", l=f"{height:.3f}u"))
+        self.top.add(gdstk.Reference(name, (snap(x), snap(y))))
 
     def place(self, cell, x, y):
         if cell not in self.lib.cells:
@@ -124,6 +140,99 @@ class Sheet:
         save(view, os.path.join(ROOT, "layout", f"{self.name}.png"), size, size,
              f"{self.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um; made by layout/{script} "
              f"from build/gds/{self.name}.gds")
+
+
+# -----------------------------------------------------------------------------
+# Columns
+# -----------------------------------------------------------------------------
+# One vertical Metal3 column per net, reached from the right by Metal2 tracks.
+# Tracks of different nets must not share a height where they overlap.
+
+class Columns:
+    def __init__(self, sheet, nets, x, pitch=3.0):
+        self.sheet = sheet
+        self.x = {net: x - pitch * i for i, net in enumerate(nets)}
+        self.reach = {net: [] for net in nets}
+        self.reach_right = {}
+
+    def track(self, net, y, x_right, width=TRACK, level=2):
+        """Metal2 (or Metal4) track at y from x_right to the column of net."""
+        x = self.x[net]
+        self.sheet.rect(METAL[level], x - 0.5, y - width / 2, x_right, y + width / 2)
+        self.sheet.via(2 if level == 2 else 3, x, y, width=1.0, height=max(width, TRACK))
+        self.reach[net].append(y)
+
+    def tie(self, net, x, y, width, kind="ptap1"):
+        """Tap strip one micron tall from x to x + width, its Metal1 run out to the column."""
+        self.sheet.tap(kind, x, y, width)
+        column = self.x[net]
+        self.sheet.rect(METAL[1], column - 0.5, y + 0.1, x + 0.5, y + 0.9)
+        self.sheet.stack(1, 3, column, y + 0.5, width=1.0, height=0.8)
+        self.reach[net].append(y + 0.5)
+
+    def row(self, units, x, base, pmos=False, gap=1.6):
+        """Place MOS units left to right and wire them to their columns.
+
+        Each unit is (cell, strip nets from left to right, gate net). Strips
+        rise to one Metal2 track per net above the row, gates drop to one per
+        net below it. Return the right end, the highest track and the lowest.
+        """
+        placed = []
+        for cell, nets, gate in units:
+            strip_x, width, (g0, g1) = self.sheet.mos(cell, x, base, pmos)
+            placed.append((strip_x, nets, gate, g0))
+            (x0, _), (x1, _) = cell.bounding_box()
+            x += x1 - x0 + gap
+        height = max(width for width in (strips(cell)[1] for cell, _, _ in units))
+        strip_nets = list(dict.fromkeys(net for _, nets, _, _ in placed for net in nets))
+        gate_nets = list(dict.fromkeys(gate for _, _, gate, _ in placed))
+        above = {net: base + height + 1.5 + 1.5 * i for i, net in enumerate(strip_nets)}
+        below = {net: base - 2.0 - 1.2 * i for i, net in enumerate(gate_nets)}
+        right = {}
+        for strip_x, nets, gate, g0 in placed:
+            for c, net in zip(strip_x, nets):
+                level = above[net]
+                self.sheet.rect(METAL[1], c - STRIP / 2, base, c + STRIP / 2, level + 0.3)
+                self.sheet.cuts(1, c - STRIP / 2, level - TRACK / 2, c + STRIP / 2, level + TRACK / 2)
+                right[("s", net)] = max(right.get(("s", net), c), c + 0.3)
+            stub = g0 + 0.6
+            self.sheet.rect(METAL[1], stub - 0.3, below[gate] - 0.3, stub + 0.3, base - 0.54)
+            self.sheet.via(1, stub, below[gate])
+            right[("g", gate)] = max(right.get(("g", gate), stub), stub + 0.3)
+        for net, level in above.items():
+            self.track(net, level, right[("s", net)])
+        for net, level in below.items():
+            self.track(net, level, right[("g", net)])
+        return x - gap, max(above.values()), min(below.values())
+
+    def plate(self, cell, x, y, top, bottom, tracks, size):
+        """Place a MIM of side size at x, y and drop both plates to Metal4 tracks below.
+
+        The top plate leaves on TopMetal1 at x + 5 and steps down to Metal5,
+        the bottom plate leaves on its own Metal5 at x + size - 5.
+        """
+        sheet = self.sheet
+        sheet.place(cell, x, y)
+        edge = y - 0.6
+        tab = x + 5.0
+        sheet.rect(METAL[6], tab - 2.0, y + 3.0, tab + 2.0, edge - 4.0)
+        sheet.rect(METAL[5], tab - 2.0, edge - 1.4, tab + 2.0, edge - 4.0)
+        sheet.cuts(5, tab - 2.0, edge - 1.4, tab + 2.0, edge - 4.0)
+        for stub, net, start in ((tab, top, edge - 1.4), (x + size - 5.0, bottom, edge)):
+            level = tracks[net]
+            sheet.rect(METAL[5], stub - 1.0, start, stub + 1.0, level - 0.8)
+            sheet.cuts(4, stub - 1.0, level - 0.8, stub + 1.0, level + 0.8)
+            self.reach_right[net] = max(self.reach_right.get(net, stub + 1.0), stub + 1.0)
+
+    def finish(self, ports):
+        """Draw every column over its reach and label the ports at their tops."""
+        for net, ys in self.reach.items():
+            if not ys:
+                continue
+            x = self.x[net]
+            self.sheet.rect(METAL[3], x - 0.5, min(ys) - 0.5, x + 0.5, max(ys) + 0.5)
+            if net in ports:
+                self.sheet.pin(net, 3, x, max(ys))
 
 
 def gds_path(name):

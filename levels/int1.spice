@@ -17,15 +17,8 @@ Xcore  vgp vgn v1p v1n v1p v1n vcmi vcmo vcmc nbias avdd avss int1_core
 Xota   vgp vgn outp outn vcmo nbias avdd avss ota
 Xcmfb  vgp vgn vcmi vcmc nbias avdd avss icmfb
 
-* C1, four 5 pF plates per side
-XC1p1  vgp   v1n  cap_cmim w=57.7u l=57.7u
-XC1p2  vgp   v1n  cap_cmim w=57.7u l=57.7u
-XC1p3  vgp   v1n  cap_cmim w=57.7u l=57.7u
-XC1p4  vgp   v1n  cap_cmim w=57.7u l=57.7u
-XC1n1  vgn   v1p  cap_cmim w=57.7u l=57.7u
-XC1n2  vgn   v1p  cap_cmim w=57.7u l=57.7u
-XC1n3  vgn   v1p  cap_cmim w=57.7u l=57.7u
-XC1n4  vgn   v1p  cap_cmim w=57.7u l=57.7u
+* C1, four 5 pF plates per side, interleaved in their own leaf
+Xcap   vgp vgn v1p v1n avss int1_cap
 
 * wire load
 XCw1   vgp   avss cparasitic c=20f
