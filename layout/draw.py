@@ -7,6 +7,7 @@ import os
 import gdstk
 import klayout.lay as lay
 
+from devices import device
 from picture import save
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -92,6 +93,11 @@ class Sheet:
         while contact + 0.16 < x + right - 0.3:
             self.rect(CONT, contact, y - 0.8, contact + 0.16, y - 0.64)
             contact += 0.5
+        if contact == x + left + 0.3:
+            # A gate under about 0.8 um takes no contact row, so it gets one
+            # contact at its centre.
+            middle = x + (left + right) / 2
+            self.rect(CONT, middle - 0.08, y - 0.8, middle + 0.08, y - 0.64)
         self.rect(METAL[1], x + left, y - 0.9, x + right, y - 0.54)
         if not pmos:
             self.rect(TGO, x - 0.27, y - 1.3, x + right + 0.61, y + width + 0.52)
@@ -124,6 +130,63 @@ class Sheet:
         save(view, os.path.join(ROOT, "layout", f"{self.name}.png"), size, size,
              f"{self.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um; made by layout/{script} "
              f"from build/gds/{self.name}.gds")
+
+
+# -----------------------------------------------------------------------------
+# Columns
+# -----------------------------------------------------------------------------
+# Every net leaves its devices on a Metal2 track and meets its own vertical
+# Metal3 column, which carries the pin of a port.
+
+class Columns:
+    def __init__(self, sheet, column_x):
+        self.sheet = sheet
+        self.column_x = column_x
+        self.reach = {net: [] for net in column_x}
+        self.taps = {}
+
+    def track(self, net, y, x_end):
+        """Metal2 track at y from x_end to the column of net."""
+        x = self.column_x[net]
+        far = x - 0.5 if x_end >= x else x + 0.5
+        self.sheet.rect(METAL[2], far, y - TRACK / 2, x_end, y + TRACK / 2)
+        self.sheet.via(2, x, y, width=1.0)
+        self.reach[net].append(y)
+
+    def drop(self, x, y, level_y, width=TRACK):
+        """Via1 from a source or drain strip at x up to a Metal2 track at level_y."""
+        self.sheet.rect(METAL[1], x - STRIP / 2, min(y, level_y - 0.3), x + STRIP / 2, max(y, level_y + 0.3))
+        return self.sheet.cuts(1, x - STRIP / 2, level_y - width / 2, x + STRIP / 2, level_y + width / 2)
+
+    def link(self, x0, x1, y):
+        self.sheet.rect(METAL[2], x0 - 0.3, y - TRACK / 2, x1 + 0.3, y + TRACK / 2)
+        self.drop(x0, y, y)
+        self.drop(x1, y, y)
+
+    def gate_drop(self, x, bar_y, level_y):
+        """Metal1 stub from a gate bar at bar_y down to a Metal2 track."""
+        self.sheet.rect(METAL[1], x - 0.3, level_y - 0.3, x + 0.3, bar_y)
+        self.sheet.via(1, x, level_y)
+
+    def tie(self, x0, x1, y, net, kind="ptap1"):
+        """Tap strip one micron tall, its Metal1 run out to the column of net at the left."""
+        name = f"{kind}_{int(round((x1 - x0) * 1000))}"
+        if name not in self.taps:
+            self.taps[name] = device(kind, name, w=f"{x1 - x0:.3f}u", l="1u")
+        self.sheet.place(self.taps[name], x0, y)
+        x = self.column_x[net]
+        self.sheet.rect(METAL[1], x - 0.5, y + 0.1, x0 + 0.5, y + 0.9)
+        self.sheet.via(1, x, y + 0.5, width=1.0, height=0.8)
+        self.sheet.via(2, x, y + 0.5, width=1.0, height=0.8)
+        self.reach[net].append(y + 0.5)
+
+    def draw_columns(self, ports):
+        """Draw every column over its reach and pin the ports at its top."""
+        for net, ys in self.reach.items():
+            x = self.column_x[net]
+            self.sheet.rect(METAL[3], x - 0.5, min(ys) - 0.5, x + 0.5, max(ys) + 0.5)
+            if net in ports:
+                self.sheet.pin(net, 3, x, max(ys))
 
 
 def gds_path(name):
