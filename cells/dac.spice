@@ -25,10 +25,4 @@ XRN2 rn   avss  avss rppd w=2u l=384u
 XSN1 outn q     srcn avss sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSN2 outp qb    srcn avss sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire load
-XCps srcp avss cparasitic c=3f
-XCns srcn avss cparasitic c=3f
-XCsp sp   avss cparasitic c=3f
-XCsn sn   avss cparasitic c=3f
-
 .ends dac
