@@ -24,7 +24,7 @@ FEED = device("cmim", "feed", w="44.7u", l="44.7u")
 
 NETS = ["vgp", "vgn", "vcmi", "vcmc", "nbias", "avdd", "avss", "tail", "na", "nb", "nq"]
 PORTS = ["vgp", "vgn", "vcmi", "vcmc", "nbias", "avdd", "avss"]
-columns = Columns(sheet, NETS, -6.0)
+columns = Columns.spaced(sheet, NETS, -6.0)
 
 # -----------------------------------------------------------------------------
 # NMOS row
@@ -39,7 +39,7 @@ units = [(TAIL, ["avss", "tail"], "nbias"),
          (MIRROR, ["avss", "nq"], "nq"),
          (MIRROR, ["avss", "vcmc"], "nq")]
 end, _, low = columns.row(units, 0.0, 0.0)
-columns.tie("avss", -1.0, low - 2.0, end + 2.0)
+columns.tie(-1.0, end + 1.0, low - 2.0, "avss")
 
 # -----------------------------------------------------------------------------
 # PMOS row
@@ -50,7 +50,7 @@ diode = {side: (DIODE, ["avdd", "n" + side] * 4 + ["avdd"], "n" + side) for side
 units = [diode["a"], (COPY, ["avdd", "vcmc"], "na"), (COPY, ["avdd", "nq"], "nb"), diode["b"]]
 end, _, low = columns.row(units, 0.0, ROW_PMOS, pmos=True)
 tap_y = low - 2.0
-columns.tie("avdd", -1.0, tap_y, end + 2.0, kind="ntap1")
+columns.tie(-1.0, end + 1.0, tap_y, "avdd", kind="ntap1")
 sheet.rect(NWELL, -2.0, tap_y - 1.0, end + 2.0, ROW_PMOS + 2.0)
 sheet.rect(TGO, -1.5, ROW_PMOS - 1.3, end + 1.5, ROW_PMOS + 1.3)
 

@@ -35,7 +35,7 @@ BUSES = [["vgp", "vgn", "v1n", "v1p"],
 BUS_FIRST, BUS_PITCH, BUS_WIDTH = 6.0, 3.0, 1.6
 TOP_STUB, BOTTOM_STUB, STUB = 12.0, 46.0, 2.0
 
-columns = Columns(sheet, ["vgp", "vgn", "v1p", "v1n", "avss"], -6.0)
+columns = Columns.spaced(sheet, ["vgp", "vgn", "v1p", "v1n", "avss"], -6.0)
 right_end = 3 * PITCH + 50.0
 
 for row, sides in enumerate(ROWS):

@@ -36,7 +36,7 @@ DIVIDER = device("rppd", "divider", w="1u", l=f"{1940 / SEGMENTS:g}u", b=0)
 NETS = ["inp", "inn", "outp", "outn", "vcmo", "nbias", "avdd", "avss",
         "tail1", "s1p", "s1n", "pcm", "pdm", "tailc", "cmg", "cms", "mzp", "mzn"]
 PORTS = ["inp", "inn", "outp", "outn", "vcmo", "nbias", "avdd", "avss"]
-columns = Columns(sheet, NETS, -6.0)
+columns = Columns.spaced(sheet, NETS, -6.0)
 
 # -----------------------------------------------------------------------------
 # Input pair and tail
@@ -47,7 +47,7 @@ tail = (TAIL, ["avss", "tail1", "avss"], "nbias")
 pair = {side: (INPUT, ["tail1", "s1" + side, "tail1"], "in" + side) for side in "pn"}
 units = [tail, pair["p"], pair["n"], pair["n"], pair["p"], tail]
 end, _, low = columns.row(units, 0.0, 0.0)
-columns.tie("avss", -1.0, low - 2.0, end + 2.0)
+columns.tie(-1.0, end + 1.0, low - 2.0, "avss")
 
 # -----------------------------------------------------------------------------
 # Second-stage sinks and CMFB error pair
@@ -61,7 +61,7 @@ error = [(SENSE, ["tailc", "pcm", "tailc"], "cmg"),
          (TAIL, ["avss", "tailc", "avss"], "nbias"),
          (SENSE, ["tailc", "pdm", "tailc"], "vcmo")]
 end, _, low = columns.row(quad + error + quad, 0.0, ROW_SINK)
-columns.tie("avss", -1.0, low - 2.0, end + 2.0)
+columns.tie(-1.0, end + 1.0, low - 2.0, "avss")
 
 # -----------------------------------------------------------------------------
 # Loads, second stage and CMFB diodes
@@ -79,7 +79,7 @@ units = ([second["p"], second["n"], second["n"], second["p"]]
          + [second["p"], second["n"], second["n"], second["p"]])
 end, _, low = columns.row(units, 0.0, ROW_PMOS, pmos=True)
 tap_y = low - 2.0
-columns.tie("avdd", -1.0, tap_y, end + 2.0, kind="ntap1")
+columns.tie(-1.0, end + 1.0, tap_y, "avdd", kind="ntap1")
 rect(NWELL, -2.0, tap_y - 1.0, end + 2.0, ROW_PMOS + 11.5)
 rect(TGO, -1.5, ROW_PMOS - 1.3, end + 1.5, ROW_PMOS + 10.8)
 
@@ -131,7 +131,7 @@ for kind, low_net, high_net, l in (("zp", "s1p", "mzp", 19.4), ("zn", "s1n", "mz
     head(x, RES_BASE + l + HEAD, high_net, top[high_net])
 for (net, level), x_right in reach.items():
     columns.track(net, level, x_right)
-columns.tie("avss", -1.0, RES_BASE - 11.0, x_of[-1] + 3.0)
+columns.tie(-1.0, x_of[-1] + 2.0, RES_BASE - 11.0, "avss")
 
 # -----------------------------------------------------------------------------
 # Capacitors
