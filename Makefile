@@ -12,7 +12,10 @@ LAYOUT_PYTHON ?= $(PYTHON_EXE)
 # ngspice runs outside signoff read the IHP kit's set-up
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build sizing gds test pytest signoff pending bench modulator model decimator flow datasheet idle-mismatch offset-300 crossings clean
+# drawn leaves, each made by layout/CELL.py and simulated from build/merged
+DRAWN := mult_core mult_replica mult_tail bias dac ota icmfb int1_cap
+
+.PHONY: all setup build sizing gds extracted test pytest signoff pending bench modulator model decimator flow datasheet idle-mismatch offset-300 crossings clean
 
 all: build
 
@@ -24,12 +27,20 @@ setup:
 # Build
 # ----------------------------------------------------------------------------
 # The gm/ID tables are rebuilt in build/sizing; sizing/ holds the committed copy.
-# The layout script writes build/gds/mult_core.gds and redraws its picture.
+# Each layout script writes build/gds/CELL.gds and redraws its picture. The
+# configurations simulate build/merged/CELL.spice, Magic's extraction with the
+# parallel fingers of each device merged and every capacitor kept.
 
-build: sizing gds
+build: sizing extracted
 
 gds:
-	$(LAYOUT_PYTHON) layout/mult_core.py
+	@[ -n "$(LAYOUT_PYTHON)" ] || { echo "make: set PYTHON_EXE to the kit's Python with the klayout module, then run make gds"; exit 1; }
+	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py || exit 1; done
+
+extracted: gds
+	signoff extract signoff/dapwatt.toml $(DRAWN)
+	mkdir -p build/merged
+	for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 sizing:
 	mkdir -p build/sizing
@@ -68,20 +79,24 @@ pending:
 # Single benches while designing
 # ----------------------------------------------------------------------------
 
-bench:
+# Every target that simulates builds the drawn leaves first. The modulator's
+# summary is printed from its bench log at the end.
+
+bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-modulator: setup
-	signoff sim $(CONFIG) modulator --corner $(CORNER)
+modulator: setup extracted
+	signoff sim $(CONFIG) modulator --corner $(CORNER) --out build/sim/modulator-$(CORNER)
+	@sed -n '/^Modulator summary/,$$p' build/sim/modulator-$(CORNER)/spec/modulator/$(CORNER)/command.log
 
-model: setup
+model: setup extracted
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # The decimator's benches have no transistor corner; signoff runs them once.
-decimator: setup
+decimator: setup extracted
 	signoff sim $(CONFIG) decimator_bench --corner tt
 
-flow: setup
+flow: setup extracted
 	signoff sim $(CONFIG) decimator_flow --corner tt
 
 # ----------------------------------------------------------------------------
@@ -98,13 +113,13 @@ datasheet:
 # Records kept in doc/, outside CI: the loop offset at zero inputs over 10
 # mismatch samples at tt, the multiplier offset over 300 samples at its worst
 # corner, and the shortest bench of each block at the crossing corners.
-idle-mismatch: setup
+idle-mismatch: setup extracted
 	signoff sim benches/idle_mismatch.toml idle --corner tt --samples 10 --out build/idle-mismatch
 
-offset-300: setup
+offset-300: setup extracted
 	signoff sim $(CONFIG) mult_dc --corner fast --samples 300 --out build/offset-300
 
-crossings: setup
+crossings: setup extracted
 	$(PYTHON) benches/crossings.py
 
 clean:

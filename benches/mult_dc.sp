@@ -72,16 +72,17 @@ Xdac q qb dacp dacn ndac pdac avdd 0 dac
 * -----------------------------------------------------------------------------
 * Sense copies
 * -----------------------------------------------------------------------------
-* Extraction renames the devices of the drawn mult_core, so the deck reads
-* device figures from unloaded copies whose terminals follow the block's
+* Extraction renames the devices of the drawn blocks, so the deck reads
+* device figures from unloaded copies whose terminals follow the blocks'
 * nets: M_A segment 8 of each cell (source on vs) for the overdrive, segment
-* 1 (drain on da) for the saturation margin, and the compensator PMOS. Under
-* mismatch a copy draws its own sample, so these figures are nominal ones.
-.subckt sense_nmos d g s
+* 1 (drain on da) for the saturation margin, the compensator PMOS and the
+* tail. Under mismatch a copy draws its own sample, so these figures are
+* nominal ones.
+.subckt sense_nmos d g s w=20u l=9.75u ng=1
 Ed dc 0 d 0 1
 Eg gc 0 g 0 1
 Es sc 0 s 0 1
-XM dc gc sc 0 sg13_hv_nmos w=20u l=9.75u ng=1
+XM dc gc sc 0 sg13_hv_nmos w={w} l={l} ng={ng}
 .ends sense_nmos
 Xsb1 xdut.a1_7 xp vs sense_nmos
 Xsb2 xdut.a2_7 xn vs sense_nmos
@@ -91,6 +92,7 @@ Xst1 xdut.da1 xp xdut.a1_1 sense_nmos
 Xst2 xdut.da2 xn xdut.a2_1 sense_nmos
 Xst3 xdut.da3 xn xdut.a3_1 sense_nmos
 Xst4 xdut.da4 xp xdut.a4_1 sense_nmos
+Xstail vs ntail 0 sense_nmos w=336u l=2u ng=28
 Ecd  cd 0 vgp 0 1
 Ecg  cg 0 vcmc 0 1
 Ecs  cs 0 xdut.sp 0 1
@@ -129,8 +131,8 @@ set plotname = "$curplot"
 * the tail, and vgt of the bottom segment of M_A, whose source is vs;
 * benches/mult_dc_post.py takes the least vgt at the overdrive points.
 save all @n.xmcomp.nsg13_hv_pmos[ids] @n.xmcomp.nsg13_hv_pmos[gm]
-+ @n.xmcomp.nsg13_hv_pmos[vsat] @n.xtail.xmt.nsg13_hv_nmos[ids]
-+ @n.xtail.xmt.nsg13_hv_nmos[vsat]
++ @n.xmcomp.nsg13_hv_pmos[vsat] @n.xstail.xm.nsg13_hv_nmos[ids]
++ @n.xstail.xm.nsg13_hv_nmos[vsat]
 + @n.xsb1.xm.nsg13_hv_nmos[vgt] @n.xsb2.xm.nsg13_hv_nmos[vgt]
 + @n.xsb3.xm.nsg13_hv_nmos[vgt] @n.xsb4.xm.nsg13_hv_nmos[vgt]
 dc Vx -0.55 0.55 0.05
@@ -169,11 +171,11 @@ let routp_v           = v(routp)[z]
 let routn_v           = v(routn)[z]
 let i_avdd_ua         = -i(vavdd)[z]*1e6
 let i_ref_ua          = -i(vrefp)[z]*1e6
-let i_tail_ua         = @n.xtail.xmt.nsg13_hv_nmos[ids][z]*1e6
+let i_tail_ua         = @n.xstail.xm.nsg13_hv_nmos[ids][z]*1e6
 let i_comp_ua         = icomp*1e6
 let comp_gm_ua_per_v  = gmcomp/(1 + gmcomp*rdeg)*1e6
 let comp_sat_margin_v = @n.xmcomp.nsg13_hv_pmos[vsat][z]
-let tail_sat_margin_v = @n.xtail.xmt.nsg13_hv_nmos[vsat][z]
+let tail_sat_margin_v = @n.xstail.xm.nsg13_hv_nmos[vsat][z]
 print vs_v vcmc_v vgcm_v v1cm_v nbias_v ndac_v pdac_v ntail_v
 print vcmi_v vcmo_v routp_v routn_v i_avdd_ua i_ref_ua i_tail_ua
 print i_comp_ua comp_gm_ua_per_v comp_sat_margin_v tail_sat_margin_v
