@@ -72,11 +72,12 @@ Xdac q qb dacp dacn ndac pdac avdd 0 dac
 * -----------------------------------------------------------------------------
 * Sense copies
 * -----------------------------------------------------------------------------
-* Extraction renames the devices of the drawn mult_core, so the deck reads
-* device figures from unloaded copies whose terminals follow the block's
-* nets: M_A segment 8 of each cell (source on vs) for the overdrive, segment
-* 1 (drain on da) for the saturation margin, and the compensator PMOS. Under
-* mismatch a copy draws its own sample, so these figures are nominal ones.
+* Extraction renames the devices of the drawn mult_core and mult_tail, so
+* the deck reads device figures from unloaded copies whose terminals follow
+* the blocks' nets: M_A segment 8 of each cell (source on vs) for the
+* overdrive, segment 1 (drain on da) for the saturation margin, the
+* compensator PMOS and the tail. Under mismatch a copy draws its own
+* sample, so these figures are nominal ones.
 .subckt sense_nmos d g s
 Ed dc 0 d 0 1
 Eg gc 0 g 0 1
@@ -96,6 +97,10 @@ Ecg  cg 0 vcmc 0 1
 Ecs  cs 0 xdut.sp 0 1
 Ecb  cb 0 avdd 0 1
 XMcomp cd cg cs cb sg13_hv_pmos w=1200u l=5u ng=24
+
+Etd  td 0 vs 0 1
+Etg  tg 0 ntail 0 1
+XMtail td tg 0 0 sg13_hv_nmos w=336u l=2u ng=28
 
 .control
 set num_threads=1
@@ -129,8 +134,8 @@ set plotname = "$curplot"
 * the tail, and vgt of the bottom segment of M_A, whose source is vs;
 * benches/mult_dc_post.py takes the least vgt at the overdrive points.
 save all @n.xmcomp.nsg13_hv_pmos[ids] @n.xmcomp.nsg13_hv_pmos[gm]
-+ @n.xmcomp.nsg13_hv_pmos[vsat] @n.xtail.xmt.nsg13_hv_nmos[ids]
-+ @n.xtail.xmt.nsg13_hv_nmos[vsat]
++ @n.xmcomp.nsg13_hv_pmos[vsat] @n.xmtail.nsg13_hv_nmos[ids]
++ @n.xmtail.nsg13_hv_nmos[vsat]
 + @n.xsb1.xm.nsg13_hv_nmos[vgt] @n.xsb2.xm.nsg13_hv_nmos[vgt]
 + @n.xsb3.xm.nsg13_hv_nmos[vgt] @n.xsb4.xm.nsg13_hv_nmos[vgt]
 dc Vx -0.55 0.55 0.05
@@ -169,11 +174,11 @@ let routp_v           = v(routp)[z]
 let routn_v           = v(routn)[z]
 let i_avdd_ua         = -i(vavdd)[z]*1e6
 let i_ref_ua          = -i(vrefp)[z]*1e6
-let i_tail_ua         = @n.xtail.xmt.nsg13_hv_nmos[ids][z]*1e6
+let i_tail_ua         = @n.xmtail.nsg13_hv_nmos[ids][z]*1e6
 let i_comp_ua         = icomp*1e6
 let comp_gm_ua_per_v  = gmcomp/(1 + gmcomp*rdeg)*1e6
 let comp_sat_margin_v = @n.xmcomp.nsg13_hv_pmos[vsat][z]
-let tail_sat_margin_v = @n.xtail.xmt.nsg13_hv_nmos[vsat][z]
+let tail_sat_margin_v = @n.xmtail.nsg13_hv_nmos[vsat][z]
 print vs_v vcmc_v vgcm_v v1cm_v nbias_v ndac_v pdac_v ntail_v
 print vcmi_v vcmo_v routp_v routn_v i_avdd_ua i_ref_ua i_tail_ua
 print i_comp_ua comp_gm_ua_per_v comp_sat_margin_v tail_sat_margin_v

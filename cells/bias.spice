@@ -111,21 +111,4 @@ XMU4 u3   avss su   avdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2
 XMUS su   nbias avss avss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMUI avdd su   ntail avss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* -----------------------------------------------------------------------------
-* Wire load
-* -----------------------------------------------------------------------------
-XCs1 s1    avss cparasitic c=5f
-XCs2 s2    avss cparasitic c=5f
-XCsu su    avss cparasitic c=3f
-XCnb nbias avss cparasitic c=10f
-XCpb pbias avss cparasitic c=10f
-XCnd ndac  avss cparasitic c=5f
-XCpd pdac  avss cparasitic c=5f
-XCsn snd   avss cparasitic c=3f
-XCs6 s6d   avss cparasitic c=3f
-XCsp spd   avss cparasitic c=3f
-XCnt ntail avss cparasitic c=10f
-XCrp routp avss cparasitic c=5f
-XCrn routn avss cparasitic c=5f
-
 .ends bias

@@ -2,6 +2,7 @@
 # draw.py : layers, shapes and device placement shared by the layout scripts
 # =============================================================================
 
+import math
 import os
 
 import gdstk
@@ -146,3 +147,244 @@ def strips(cell):
 def gates(cell):
     fingers = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == POLY]
     return min(b[0][0] for b in fingers), max(b[1][0] for b in fingers)
+
+
+# -----------------------------------------------------------------------------
+# Board
+# -----------------------------------------------------------------------------
+# A leaf drawn in rows. Every net shared between rows, or a port, gets a
+# Metal3 column at the left. Inside a row each net gets one Metal2 level
+# above the devices (strips, resistor heads) or below them (gates), shared
+# by nets whose spans do not overlap.
+
+ACTIV    = (1, 0)
+TOPVIA   = (125, 0)
+TOPMETAL = (126, 0)
+LEVEL    = 1.2          # pitch of Metal2 levels
+TAP_GAP  = 1.0          # active to vertical tap
+
+
+def extent(cell, layer):
+    boxes = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
+    return min(b[0][0] for b in boxes), max(b[1][0] for b in boxes)
+
+
+class Board(Sheet):
+    def __init__(self, name, ports, shared=(), right=-12.0, pitch=3.0):
+        super().__init__(name)
+        nets = list(ports) + [n for n in shared if n not in ports]
+        self.ports = list(ports)
+        self.column = {net: right - pitch * i for i, net in enumerate(nets)}
+        self.reach = {net: [] for net in nets}
+        self.cells = {}
+        self.ties = {}
+
+    def cell(self, pcell, name, **params):
+        """Kit PCell drawn once per size and kept by name."""
+        from devices import device
+        if name not in self.cells:
+            self.cells[name] = device(pcell, name, **params)
+        return self.cells[name]
+
+    def track(self, net, y, x0, x1):
+        """Metal2 level from x0 to x1, run on to the net's column if it has one."""
+        if net in self.column:
+            x0 = self.column[net]
+            self.via(2, x0, y, width=1.0)
+            self.reach[net].append(y)
+        self.rect(METAL[2], x0 - 0.3, y - TRACK / 2, x1 + 0.3, y + TRACK / 2)
+
+    def levels(self, pins, start, step):
+        """Give every net of pins (net, x) a level from start on, draw it and return the ys."""
+        spans = {}
+        for net, x in pins:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        for net in spans:
+            if net in self.column:
+                spans[net] = (self.column[net], spans[net][1])
+        ends, level = [], {}
+        for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+            low, high = spans[net]
+            free = [k for k, end in enumerate(ends) if end + 2.0 < low]
+            if free:
+                level[net] = free[0]
+                ends[free[0]] = high
+            else:
+                level[net] = len(ends)
+                ends.append(high)
+        ys = {net: start + step * k for net, k in level.items()}
+        for net, (low, high) in spans.items():
+            self.track(net, ys[net], low, high)
+        return ys, len(ends)
+
+    def drop(self, x, y, level_y):
+        """Via1 from a source or drain strip at x up or down to a Metal2 level."""
+        self.rect(METAL[1], x - STRIP / 2, min(y, level_y - 0.3), x + STRIP / 2, max(y, level_y + 0.3))
+        return self.cuts(1, x - STRIP / 2, level_y - TRACK / 2, x + STRIP / 2, level_y + TRACK / 2)
+
+    def stub(self, x, y, level_y):
+        """Metal1 stub from a gate bar or resistor head at y to a Metal2 level."""
+        self.rect(METAL[1], x - 0.3, min(y, level_y), x + 0.3, max(y, level_y))
+        self.via(1, x, level_y)
+
+    def tie(self, x0, x1, y, net, kind="ptap1"):
+        """Tap strip one micron tall, its Metal1 run out to the column of net.
+
+        Taps are drawn by columns(). Two rows that share a tap row ask for it
+        twice, and two overlapping PCells of different widths merge their
+        contacts into bars, so requests at one y become one tap.
+        """
+        key = (round(y, 3), net, kind)
+        low, high = self.ties.get(key, (x0, x1))
+        self.ties[key] = (min(low, x0), max(high, x1))
+
+    def draw_tie(self, x0, x1, y, net, kind):
+        # whole half microns, since other widths give the PCell broken contact bars
+        size = 500 * math.ceil((x1 - x0) / 0.5 - 1e-6)
+        self.place(self.cell(kind, f"{kind}_{size}", w=f"{size / 1000:.3f}u", l="1u"), x0, y)
+        x = self.column[net]
+        self.rect(METAL[1], x - 0.5, y + 0.1, x0 + 0.5, y + 0.9)
+        self.via(1, x, y + 0.5, width=1.0, height=0.8)
+        self.via(2, x, y + 0.5, width=1.0, height=0.8)
+        self.reach[net].append(y + 0.5)
+
+    # -------------------------------------------------------------------------
+    # MOS row
+    # -------------------------------------------------------------------------
+
+    def mos_row(self, floor, devices, pmos=False, x=0.0, tie="avss"):
+        """Devices (cell, strip nets, gate net) left to right between tap rows.
+
+        The row's bottom tap sits at floor. A vertical tap stands in every gap
+        and at both ends, so no active lies far from a tie whatever the depth
+        of the levels. Returns the y of the top tap row and the row's right end.
+        """
+        kind = "ntap1" if pmos else "ptap1"
+        seats, gate_pins, strip_pins = [], [], []
+        tap_x = [x]
+        x += 1.0 + TAP_GAP
+        for cell, nets, gate in devices:
+            left, right = extent(cell, ACTIV)
+            x -= left
+            seats.append((cell, x, nets, gate))
+            x += right + TAP_GAP
+            tap_x.append(x)
+            x += 1.0 + TAP_GAP
+        end = tap_x[-1] + 1.0
+        height = max(strips(cell)[1] for cell, _, _, _ in seats)
+
+        # levels below for the gates, counted before the row is placed
+        dry = [(gate, x0 + gates(cell)[0] + 0.6) for cell, x0, _, gate in seats]
+        count = len({g for g, _ in dry}) if dry else 0
+        base = floor + 2.2 + LEVEL * max(count - 1, 0) + 1.6
+
+        for cell, x0, nets, gate in seats:
+            centres, width, (g0, g1) = self.mos(cell, x0, base, pmos=pmos)
+            gate_pins.append((gate, g0 + 0.6))
+            strip_pins += [(net, c, width) for net, c in zip(nets, centres)]
+        gate_y, used = self.levels(gate_pins, base - 1.6, -LEVEL)
+        for gate, gx in gate_pins:
+            self.stub(gx, base - 0.54, gate_y[gate])
+        top = base + height
+        strip_y, used = self.levels([(n, c) for n, c, _ in strip_pins], top + 1.5, LEVEL)
+        for net, c, width in strip_pins:
+            self.drop(c, base + width, strip_y[net])
+        ceiling = top + 1.5 + LEVEL * (used - 1) + 1.0
+
+        bottom_tap = floor
+        vertical = self.cell(kind, f"{kind}_v{int(round(height * 1000))}", w="1u", l=f"{height:.3f}u")
+        for tx in tap_x:
+            self.place(vertical, tx, base)
+            self.rect(METAL[1], tx + 0.1, bottom_tap + 0.5, tx + 0.9, ceiling + 0.5)
+        self.tie(tap_x[0], end, bottom_tap, tie, kind)
+        self.tie(tap_x[0], end, ceiling, tie, kind)
+        self.rect(TGO, tap_x[0] - 0.5, base - 1.3, end + 0.5, top + 0.62)
+        return ceiling, end
+
+    # -------------------------------------------------------------------------
+    # Resistor row
+    # -------------------------------------------------------------------------
+
+    def resistor_row(self, floor, resistors, x=0.0, gap=1.6, tie="avss"):
+        """rppd cells (cell, bottom net, top net) side by side between ptap rows."""
+        seats = []
+        for cell, low, high in resistors:
+            (bx0, _), (bx1, _) = cell.bounding_box()
+            width, length = extent(cell, (128, 0))[1], cell.bounding_box()[1][1] - 0.61
+            seats.append((cell, x - bx0, width, length, low, high))
+            x += bx1 - bx0 + gap
+        end = x
+        count = len({s[4] for s in seats})
+        base = floor + 2.2 + LEVEL * max(count - 1, 0) + 1.6
+        bottom, top = [], []
+        for cell, x0, width, length, low, high in seats:
+            self.place(cell, x0, base)
+            bottom.append((low, x0 + width / 2))
+            top.append((high, x0 + width / 2, base + length + 0.28))
+        low_y, _ = self.levels(bottom, base - 1.6, -LEVEL)
+        for net, hx in bottom:
+            self.stub(hx, base - 0.28, low_y[net])
+        highest = max(t[2] for t in top)
+        high_y, used = self.levels([(n, hx) for n, hx, _ in top], highest + 1.6, LEVEL)
+        for net, hx, hy in top:
+            self.stub(hx, hy, high_y[net])
+        ceiling = highest + 1.6 + LEVEL * (used - 1) + 1.0
+        self.tie(-3.0, end, floor, tie)
+        self.tie(-3.0, end, ceiling, tie)
+        return ceiling, end
+
+    # -------------------------------------------------------------------------
+    # MIM bank
+    # -------------------------------------------------------------------------
+
+    def mim_bank(self, floor, cell, count, top_net, bottom_net, x=0.0):
+        """MIM units in a row on one Metal5 plate, their top plates joined on TopMetal1.
+
+        Both plates leave through a tab below the bank to a via stack and a
+        Metal2 level, the top plate through TopVia1 on a Metal5 island.
+        """
+        size = cell.bounding_box()[1][0] - 0.6
+        pitch = size + 3.0
+        base = floor + 8.0
+        for i in range(count):
+            self.place(cell, x + i * pitch, base)
+        right = x + (count - 1) * pitch + size
+        self.rect(METAL[5], x - 0.6, base - 0.6, right + 0.6, base + size + 0.6)
+        self.rect(TOPMETAL, x + 0.09, base + 0.09, right - 0.09, base + size - 0.09)
+
+        # top plate tab, TopVia1 onto a Metal5 island left of the plate
+        island = x - 6.0
+        self.rect(TOPMETAL, island - 1.5, base + 0.09, x + 0.09 + 2.0, base + 3.09)
+        self.rect(METAL[5], island - 1.5, base + 0.09, island + 1.5, base + 3.09)
+        for dx in (-0.42, 0.42):
+            for dy in (1.17, 2.01):
+                self.rect(TOPVIA, island + dx - 0.21, base + dy - 0.21, island + dx + 0.21, base + dy + 0.21)
+        stack_y = base - 3.0
+        self.rect(METAL[5], island - 1.5, stack_y - 0.6, island + 1.5, base + 3.09)
+
+        # bottom plate tab
+        tab = x + 10.0
+        self.rect(METAL[5], tab - 1.5, stack_y - 0.6, tab + 1.5, base)
+        for level in (4, 3, 2):
+            for sx in (island, tab):
+                self.via(level, sx, stack_y, width=1.2, height=1.2)
+        self.track(top_net, stack_y, island, island)
+        self.track(bottom_net, stack_y - LEVEL * 1.5, tab, tab)
+        self.rect(METAL[2], tab - 0.6, stack_y - LEVEL * 1.5 - 0.3, tab + 0.6, stack_y + 0.6)
+        return base + size + 0.6, right + 0.6
+
+    # -------------------------------------------------------------------------
+    # Columns and pins
+    # -------------------------------------------------------------------------
+
+    def columns(self):
+        for (y, net, kind), (x0, x1) in self.ties.items():
+            self.draw_tie(x0, x1, y, net, kind)
+        for net, ys in self.reach.items():
+            if not ys:
+                continue
+            x = self.column[net]
+            self.rect(METAL[3], x - 0.5, min(ys) - 0.5, x + 0.5, max(ys) + 0.5)
+            if net in self.ports:
+                self.pin(net, 3, x, max(ys))
