@@ -38,7 +38,7 @@ gds:
 	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py || exit 1; done
 
 extracted: gds
-	signoff extract signoff/dapwatt.toml $(DRAWN)
+	signoff extract -D merged= signoff/dapwatt.toml $(DRAWN)
 	mkdir -p build/merged
 	for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 

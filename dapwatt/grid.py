@@ -29,7 +29,11 @@ FILES = {
     "yline": ("mult_dc_yline.dat", SWEEP_COLUMNS, 3),
     "dac":   ("mult_dc_dac.dat", DAC_COLUMNS, 2),
     "sat":   ("mult_dc_sat.dat", ["xin", "yin"] + VSAT_COLUMNS, 9),
+    "zero":  ("mult_dc_zero.dat", SWEEP_COLUMNS, 1),
 }
+# the five sweeps of mult_dc.sp; mult_offset.sp writes the zero point and grid
+FULL = ("grid", "xline", "yline", "dac", "sat")
+OFFSET = ("zero", "grid")
 
 HALF_SCALE_NAMES = [measure.point_name(*point)
                     for sign in (+1, -1) for point in measure.HALF_SCALE_POINTS[sign]]
@@ -163,25 +167,37 @@ def dac_current(sweep):
     return current
 
 
-def figures(folder):
-    """Every grid figure of one mult_dc run from the files in folder."""
+def figures(folder, sweeps=FULL):
+    """Every figure that the sweeps of one run give, from the files in folder.
+
+    Each named sweep must be there. The grid gives the gain, and the offset
+    comes from the x line or from a zero point of its own.
+    """
     folder = pathlib.Path(folder)
-    data = {key: load_sweep(folder / name, columns, rows)
-            for key, (name, columns, rows) in FILES.items()}
+    unknown = [key for key in sweeps if key not in FILES]
+    if unknown or "grid" not in sweeps or not {"xline", "zero"} & set(sweeps):
+        raise MeasureError(f"no figures from the sweeps {', '.join(sweeps)}")
+    data = {key: load_sweep(folder / FILES[key][0], FILES[key][1], FILES[key][2])
+            for key in sweeps}
     grid = snap_grid(data["grid"])
 
     gain, deviation = measure.fit_gain(grid["xin"], grid["yin"], grid["idiff"])
-    i_dac = dac_current(data["dac"])
+    zero = data["xline"] if "xline" in data else data["zero"]
     result = {
         "k_ua_per_v2":     gain * 1e6,
-        "offset_pct":      offset_pct(point_current(data["xline"], 0.0, 0.0), gain),
-        "feedthrough_pct": feedthrough_pct([data["xline"], data["yline"]], gain),
+        "offset_pct":      offset_pct(point_current(zero, 0.0, 0.0), gain),
         "deviation_pct":   deviation,
-        "i_dac_ua":        i_dac * 1e6,
-        "dac_mapping":     full_scale(gain) / i_dac,
-        "ma_overdrive_v":  least_at(data["xline"], VGT_COLUMNS, OVERDRIVE_POINTS),
-        "ma_sat_margin_v": least_at(data["sat"], VSAT_COLUMNS, SATURATION_POINTS),
     }
+    if "yline" in data and "xline" in data:
+        result["feedthrough_pct"] = feedthrough_pct([data["xline"], data["yline"]], gain)
+    if "dac" in data:
+        i_dac = dac_current(data["dac"])
+        result["i_dac_ua"] = i_dac * 1e6
+        result["dac_mapping"] = full_scale(gain) / i_dac
+    if "xline" in data:
+        result["ma_overdrive_v"] = least_at(data["xline"], VGT_COLUMNS, OVERDRIVE_POINTS)
+    if "sat" in data:
+        result["ma_sat_margin_v"] = least_at(data["sat"], VSAT_COLUMNS, SATURATION_POINTS)
     result.update(half_scale_deviations(grid, gain))
     for name, value in result.items():
         if not math.isfinite(value):

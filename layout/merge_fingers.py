@@ -101,9 +101,9 @@ def main(source, target):
         lines = handle.readlines()
     if any(line.startswith("+") for line in lines):
         raise ValueError(f"{source}: continuation lines are not read")
+    if not any(line[:1] in "Xx" for line in lines):
+        raise ValueError(f"{source}: no device found")
     text, fingers, devices, dropped = merge(lines)
-    if devices == 0:
-        raise ValueError(f"{source}: no MOS device found")
     with open(target, "w") as handle:
         handle.writelines(text)
     print(f"{source}: {fingers} MOS fingers into {devices} devices, "

@@ -73,6 +73,8 @@ def write_run(folder, i_dac=10e-6, vgt=overdrive, vsat=saturation, **terms):
                 zip(0 * line, line, multiplier(0 * line, line, **terms)))
     write_sweep(folder / "mult_dc_dac.dat", grid.DAC_COLUMNS,
                 [(0.0, -i_dac / 2, i_dac / 2), (1.0, i_dac / 2, -i_dac / 2)])
+    write_sweep(folder / "mult_dc_zero.dat", grid.SWEEP_COLUMNS,
+                [(0.0, 0.0, multiplier(0.0, 0.0, **terms))])
 
 
 # ----------------------------------------------------------------------------
@@ -202,6 +204,31 @@ def test_device_figure_without_its_point_raises():
 # ----------------------------------------------------------------------------
 # Missing, short and garbled input
 # ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset_pct", [0.4, -0.6])
+def test_offset_deck_gives_the_same_offset_and_gain(tmp_path, offset_pct):
+    write_run(tmp_path, offset=offset_pct / 100 * FS, square=0.02 * FS)
+    full = grid.figures(tmp_path)
+    lean = grid.figures(tmp_path, grid.OFFSET)
+    assert lean["offset_pct"] == pytest.approx(offset_pct, rel=1e-6)
+    for name in ("offset_pct", "k_ua_per_v2", "deviation_pct"):
+        assert lean[name] == pytest.approx(full[name], rel=1e-12)
+    assert "feedthrough_pct" not in lean and "dac_mapping" not in lean
+
+
+def test_offset_deck_without_its_zero_point_raises(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "mult_dc_zero.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        grid.figures(tmp_path, grid.OFFSET)
+
+
+def test_sweeps_without_grid_or_zero_are_refused(tmp_path):
+    write_run(tmp_path)
+    for sweeps in (("zero",), ("grid", "dac"), ("grid", "zero", "line")):
+        with pytest.raises(measure.MeasureError):
+            grid.figures(tmp_path, sweeps)
+
 
 def test_missing_file_raises(tmp_path):
     write_run(tmp_path)

@@ -76,8 +76,16 @@ def test_garbled_mos_line_fails(tmp_path):
         merge_fingers.main(bad, tmp_path / "out.spice")
 
 
-def test_netlist_without_mos_fails(tmp_path):
+def test_netlist_without_devices_fails(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text(".subckt x a b\nCw0 a b 1e-15\n.ends x\n")
     with pytest.raises(ValueError):
         merge_fingers.main(empty, tmp_path / "out.spice")
+
+
+def test_capacitor_leaf_is_copied(tmp_path):
+    plates = tmp_path / "plates.spice"
+    text = ".subckt x a b\nX0 a b cap_cmim w=57.7u l=57.7u\nCw0 a b 1e-15\n.ends x\n"
+    plates.write_text(text)
+    merge_fingers.main(plates, tmp_path / "out.spice")
+    assert (tmp_path / "out.spice").read_text() == text
