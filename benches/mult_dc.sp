@@ -13,9 +13,9 @@ set num_threads=1
 * kit's MOS then need a longer transient operating point than the default
 * 10 us of 100 ns steps to reach the grid's points. The design's own
 * operating points fail the direct iteration and are found by gmin stepping,
-* about 2 s each, so the deck runs five analyses, each a sweep whose later
-* points start from the one before: the x line, the y line, the DAC, the grid
-* and the saturation corners.
+* several seconds each, so the deck runs four analyses, each a sweep whose
+* later points start from the one before: the x line, the y line, the DAC and
+* the grid. The nominal deck mult_sat.sp takes the device margins.
 optran 1 1 1 1u 500u 0
 
 set wr_singlescale
@@ -30,19 +30,14 @@ set wr_vecnames
 set plotname = "$curplot"
 
 * ---------------------------------------------------------------------------
-* x line on 1 MOhm: zero inputs, feedthrough in x and M_A overdrive
+* x line on 1 MOhm: zero inputs and feedthrough in x
 * ---------------------------------------------------------------------------
-* y = 0 and x in 50 mV steps from -0.55 to 0.55 V holds the zero-input point
-* (row 11), the feedthrough points x = +-0.5 V and the overdrive points
-* x = +-0.55 V. Device figures are saved at every point: the compensator and
-* the tail, and vgt of the bottom segment of M_A, whose source is vs;
-* benches/mult_dc_post.py takes the least vgt at the overdrive points.
+* y = 0 and x at -0.5, 0 and 0.5 V. The compensator and the tail are saved
+* for the readouts at the zero point (row 1).
 save all @n.xmcomp.nsg13_hv_pmos[ids] @n.xmcomp.nsg13_hv_pmos[gm]
 + @n.xmcomp.nsg13_hv_pmos[vsat] @n.xstail.xm.nsg13_hv_nmos[ids]
 + @n.xstail.xm.nsg13_hv_nmos[vsat]
-+ @n.xsb1.xm.nsg13_hv_nmos[vgt] @n.xsb2.xm.nsg13_hv_nmos[vgt]
-+ @n.xsb3.xm.nsg13_hv_nmos[vgt] @n.xsb4.xm.nsg13_hv_nmos[vgt]
-dc Vx -0.55 0.55 0.05
+dc Vx -0.5 0.5 0.5
 strcmp stale "$curplot" "$plotname"
 if $stale = 0
   echo "mult_dc: x line failed"
@@ -52,15 +47,11 @@ set plotname = "$curplot"
 let xin   = v(xdiff)
 let yin   = v(ydiff)
 let idiff = i(vfp) - i(vfn)
-let vgt1  = @n.xsb1.xm.nsg13_hv_nmos[vgt]
-let vgt2  = @n.xsb2.xm.nsg13_hv_nmos[vgt]
-let vgt3  = @n.xsb3.xm.nsg13_hv_nmos[vgt]
-let vgt4  = @n.xsb4.xm.nsg13_hv_nmos[vgt]
-wrdata mult_dc_xline.dat xin yin idiff vgt1 vgt2 vgt3 vgt4
+wrdata mult_dc_xline.dat xin yin idiff
 
 * bias outputs and compensator point at zero inputs, printed for the joining
 * of the blocks
-let z                 = 11
+let z                 = 1
 let icomp             = @n.xmcomp.nsg13_hv_pmos[ids][z]
 let gmcomp            = @n.xmcomp.nsg13_hv_pmos[gm][z]
 let rdeg              = (v(avdd)[z] - v(xdut.sp)[z])/icomp
@@ -137,27 +128,5 @@ let yin   = v(ydiff)
 let idiff = i(vfp) - i(vfn)
 wrdata mult_dc_grid.dat xin yin idiff
 
-* ---------------------------------------------------------------------------
-* M_A saturation margin at x = y = +-0.55 V
-* ---------------------------------------------------------------------------
-* VDS - VDSAT of the top segment, which pinches off first and so carries the
-* margin of the whole stack. x and y step by 0.55 V, and the four corners of
-* the 3 by 3 sweep are the points; benches/mult_dc_post.py takes the least.
-save all @n.xst1.xm.nsg13_hv_nmos[vsat] @n.xst2.xm.nsg13_hv_nmos[vsat]
-+ @n.xst3.xm.nsg13_hv_nmos[vsat] @n.xst4.xm.nsg13_hv_nmos[vsat]
-dc Vx -0.55 0.55 0.55 Vy -0.55 0.55 0.55
-strcmp stale "$curplot" "$plotname"
-if $stale = 0
-  echo "mult_dc: saturation sweep failed"
-  quit 1
-end
-set plotname = "$curplot"
-let xin   = v(xdiff)
-let yin   = v(ydiff)
-let vsat1 = @n.xst1.xm.nsg13_hv_nmos[vsat]
-let vsat2 = @n.xst2.xm.nsg13_hv_nmos[vsat]
-let vsat3 = @n.xst3.xm.nsg13_hv_nmos[vsat]
-let vsat4 = @n.xst4.xm.nsg13_hv_nmos[vsat]
-wrdata mult_dc_sat.dat xin yin vsat1 vsat2 vsat3 vsat4
 .endc
 .end

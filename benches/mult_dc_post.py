@@ -10,9 +10,15 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from dapwatt import grid, spice  # noqa: E402
 
-# mult_offset.sp writes only the zero point and the grid (--offset)
+# mult_offset.sp writes the zero point and the grid alone (--offset), and
+# mult_sat.sp the device sweeps (--device)
 if __name__ == "__main__":
-    sweeps = grid.OFFSET if sys.argv[1:] == ["--offset"] else grid.FULL
-    if sys.argv[1:] not in ([], ["--offset"]):
-        sys.exit("usage: mult_dc_post.py [--offset]")
-    spice.report("mult_dc", lambda: grid.figures(spice.environment("SIGNOFF_DIR"), sweeps))
+    folder = spice.environment("SIGNOFF_DIR")
+    if sys.argv[1:] == []:
+        spice.report("mult_dc", lambda: grid.figures(folder))
+    elif sys.argv[1:] == ["--offset"]:
+        spice.report("mult_dc", lambda: grid.figures(folder, grid.OFFSET))
+    elif sys.argv[1:] == ["--device"]:
+        spice.report("mult_sat", lambda: grid.device_figures(folder))
+    else:
+        sys.exit("usage: mult_dc_post.py [--offset | --device]")

@@ -25,15 +25,18 @@ SWEEP_COLUMNS = ["xin", "yin", "idiff"]
 DAC_COLUMNS = ["bitin", "ioutp", "ioutn"]
 FILES = {
     "grid":  ("mult_dc_grid.dat", SWEEP_COLUMNS, 81),
-    "xline": ("mult_dc_xline.dat", SWEEP_COLUMNS + VGT_COLUMNS, 23),
+    "xline": ("mult_dc_xline.dat", SWEEP_COLUMNS, 3),
     "yline": ("mult_dc_yline.dat", SWEEP_COLUMNS, 3),
     "dac":   ("mult_dc_dac.dat", DAC_COLUMNS, 2),
-    "sat":   ("mult_dc_sat.dat", ["xin", "yin"] + VSAT_COLUMNS, 9),
     "zero":  ("mult_dc_zero.dat", SWEEP_COLUMNS, 1),
+    "overdrive": ("mult_dc_overdrive.dat", ["xin", "yin"] + VGT_COLUMNS, 2),
+    "sat":   ("mult_dc_sat.dat", ["xin", "yin"] + VSAT_COLUMNS, 9),
 }
-# the five sweeps of mult_dc.sp; mult_offset.sp writes the zero point and grid
-FULL = ("grid", "xline", "yline", "dac", "sat")
+# sweeps of mult_dc.sp, of the offset deck mult_offset.sp and of the nominal
+# device deck mult_sat.sp
+FULL = ("grid", "xline", "yline", "dac")
 OFFSET = ("zero", "grid")
+DEVICE = ("overdrive", "sat")
 
 HALF_SCALE_NAMES = [measure.point_name(*point)
                     for sign in (+1, -1) for point in measure.HALF_SCALE_POINTS[sign]]
@@ -174,11 +177,10 @@ def figures(folder, sweeps=FULL):
     comes from the x line or from a zero point of its own.
     """
     folder = pathlib.Path(folder)
-    unknown = [key for key in sweeps if key not in FILES]
-    if unknown or "grid" not in sweeps or not {"xline", "zero"} & set(sweeps):
+    if (any(key not in FULL + OFFSET for key in sweeps) or "grid" not in sweeps
+            or not {"xline", "zero"} & set(sweeps)):
         raise MeasureError(f"no figures from the sweeps {', '.join(sweeps)}")
-    data = {key: load_sweep(folder / FILES[key][0], FILES[key][1], FILES[key][2])
-            for key in sweeps}
+    data = {key: load(folder, key) for key in sweeps}
     grid = snap_grid(data["grid"])
 
     gain, deviation = measure.fit_gain(grid["xin"], grid["yin"], grid["idiff"])
@@ -194,11 +196,25 @@ def figures(folder, sweeps=FULL):
         i_dac = dac_current(data["dac"])
         result["i_dac_ua"] = i_dac * 1e6
         result["dac_mapping"] = full_scale(gain) / i_dac
-    if "xline" in data:
-        result["ma_overdrive_v"] = least_at(data["xline"], VGT_COLUMNS, OVERDRIVE_POINTS)
-    if "sat" in data:
-        result["ma_sat_margin_v"] = least_at(data["sat"], VSAT_COLUMNS, SATURATION_POINTS)
     result.update(half_scale_deviations(grid, gain))
+    return finite(result)
+
+
+def device_figures(folder):
+    """Least M_A overdrive and saturation margin from the sweeps of mult_sat.sp."""
+    folder = pathlib.Path(folder)
+    return finite({
+        "ma_overdrive_v":  least_at(load(folder, "overdrive"), VGT_COLUMNS, OVERDRIVE_POINTS),
+        "ma_sat_margin_v": least_at(load(folder, "sat"), VSAT_COLUMNS, SATURATION_POINTS),
+    })
+
+
+def load(folder, key):
+    name, columns, rows = FILES[key]
+    return load_sweep(pathlib.Path(folder) / name, columns, rows)
+
+
+def finite(result):
     for name, value in result.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")

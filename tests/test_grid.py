@@ -29,10 +29,7 @@ def multiplier(x, y, offset=0.0, square=0.0, feedthrough=(0.0, 0.0)):
 
 
 def overdrive(x):
-    """Known answer: vgt of the four cells, least in cell 3 at x = -0.55 V.
-
-    The rows inside the line hold lower values, which the figure must not read.
-    """
+    """Known answer: vgt of the four cells, least in cell 3 at x = -0.55 V."""
     vgt = np.full((x.size, 4), 0.05)
     vgt[np.isclose(x, -0.55)] = [0.26, 0.25, 0.21, 0.24]
     vgt[np.isclose(x, 0.55)] = [0.23, 0.27, 0.28, 0.22]
@@ -58,13 +55,14 @@ def write_run(folder, i_dac=10e-6, vgt=overdrive, vsat=saturation, **terms):
     x, y = x.ravel(), y.ravel()
     write_sweep(folder / "mult_dc_grid.dat", grid.SWEEP_COLUMNS,
                 zip(x, y, multiplier(x, y, **terms)))
-    # the bench's x line runs from -0.55 to 0.55 V in 50 mV steps, its y line
-    # holds -0.5, 0 and 0.5 V
-    xline = np.arange(-11, 12) * 0.05
+    # the x and y lines hold -0.5, 0 and 0.5 V; mult_sat.sp's overdrive
+    # points are x = -0.55 and 0.55 V
     line = np.array([-0.5, 0.0, 0.5])
-    write_sweep(folder / "mult_dc_xline.dat", grid.SWEEP_COLUMNS + grid.VGT_COLUMNS,
-                [(*row, *cells) for row, cells in
-                 zip(zip(xline, 0 * xline, multiplier(xline, 0 * xline, **terms)), vgt(xline))])
+    write_sweep(folder / "mult_dc_xline.dat", grid.SWEEP_COLUMNS,
+                zip(line, 0 * line, multiplier(line, 0 * line, **terms)))
+    edge = np.array([-0.55, 0.55])
+    write_sweep(folder / "mult_dc_overdrive.dat", ["xin", "yin"] + grid.VGT_COLUMNS,
+                [(a, 0.0, *cells) for a, cells in zip(edge, vgt(edge))])
     sx, sy = np.meshgrid([-0.55, 0.0, 0.55], [-0.55, 0.0, 0.55])
     sx, sy = sx.ravel(), sy.ravel()
     write_sweep(folder / "mult_dc_sat.dat", ["xin", "yin"] + grid.VSAT_COLUMNS,
@@ -172,7 +170,7 @@ def test_feedthrough_against_own_line_zero():
 
 def test_device_figures_take_the_least_cell_at_their_points(tmp_path):
     write_run(tmp_path)
-    result = grid.figures(tmp_path)
+    result = grid.device_figures(tmp_path)
     assert result["ma_overdrive_v"] == pytest.approx(0.21)
     assert result["ma_sat_margin_v"] == pytest.approx(0.12)
 
@@ -180,7 +178,7 @@ def test_device_figures_take_the_least_cell_at_their_points(tmp_path):
 def test_device_figures_follow_a_doubled_value(tmp_path):
     write_run(tmp_path, vgt=lambda x: 2 * overdrive(x),
               vsat=lambda x, y: 2 * saturation(x, y))
-    result = grid.figures(tmp_path)
+    result = grid.device_figures(tmp_path)
     assert result["ma_overdrive_v"] == pytest.approx(0.42)
     assert result["ma_sat_margin_v"] == pytest.approx(0.24)
 
@@ -191,7 +189,14 @@ def test_triode_margin_keeps_its_sign(tmp_path):
         vsat[np.isclose(x, -0.55) & np.isclose(y, 0.55), 3] = -0.02
         return vsat
     write_run(tmp_path, vsat=triode)
-    assert grid.figures(tmp_path)["ma_sat_margin_v"] == pytest.approx(-0.02)
+    assert grid.device_figures(tmp_path)["ma_sat_margin_v"] == pytest.approx(-0.02)
+
+
+def test_device_sweep_missing_raises(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "mult_dc_sat.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        grid.device_figures(tmp_path)
 
 
 def test_device_figure_without_its_point_raises():

@@ -187,13 +187,37 @@ mismatch samples at tt, the multiplier offset over 300 samples at the fast
 corner, and the shortest bench of each block at the crossings of the ranges. The limits in signoff/dapwatt.limits.toml are a locked copy and are
 never edited.
 
-## 5 Layout of the multiplier block
+## 5 Layout
 
-The four VCCS cells and the two compensators are drawn as one leaf,
-`mult_core`, by the script layout/mult_core.py (gdstk for placement and wires,
-the kit's PCells for single devices). `make gds` runs it and writes
-build/gds/mult_core.gds, which is not committed, and the picture below. The
-block measures 524.5 um by 497.1 um.
+Every leaf of the analog path up to the first integrator is drawn by a short
+gdstk script in layout/ that places the kit's PCells one at a time and wires
+that leaf only. `make gds` runs the scripts and writes build/gds/CELL.gds,
+which is not committed, and the pictures below. `make extracted` then takes
+Magic's extraction of each leaf (`signoff extract`) and merges the parallel
+fingers of every MOS into one device of the summed width with its finger
+count, as the schematic writes it, keeping every capacitor and resistor
+(layout/merge_fingers.py). The benches of every configuration simulate these
+netlists (capacitance only), and signoff checks each against its schematic.
+The comparator and its level shifters are not drawn yet and stay schematics.
+
+The table gives each leaf, its size and the matching that sets a figure.
+
+| Leaf | Script | Size (um) | Matching |
+|---|---|---|---|
+| mult_core | mult_core.py | 524.5 x 497.1 | four VCCS cells in one common centroid, compensator PMOS and rppd P N N P with dummies |
+| mult_replica | mult_replica.py | 302.5 x 241.1 | the same four-cell array as mult_core, without compensators |
+| mult_tail | mult_tail.py | 89.9 x 20.6 | one device of 28 fingers |
+| bias | bias.py | 379.1 x 502.8 | reference string in 25 um units interleaved along one row; subtractor PMOS and rppd A B B A; master diode and its four copies on one centroid |
+| dac | dac.py | 129.7 x 391.2 | unit source and sink in the device forms of the pdac and ndac diodes; each switch pair side by side about one centre line |
+| ota | ota.py | 244.1 x 264.7 | input pair A B B A; loads, second stage and sinks P N N P; Miller capacitors, nulling and sense resistors mirrored |
+| icmfb | icmfb.py | 130.7 x 106.1 | four sense devices in one row; both proportional capacitors wired alike |
+| int1_cap | int1_cap.py | 270.9 x 151.4 | the eight C1 plates in a 4 x 2 checkerboard of the two sides |
+
+### 5.1 Multiplier block
+
+The four VCCS cells and the two compensators of `mult_core` measure 524.5 um
+by 497.1 um. The replica `mult_replica` in the bias loop draws the same array
+(layout/mult_array.py) without the compensators.
 
 ![mult_core layout](layout/mult_core.png)
 
@@ -220,10 +244,41 @@ tree with the same metal lengths and via counts in every branch. The script
 computes each branch from the typical sheet and via resistances of the kit's
 Magic extraction rules and prints 20.813 Ohm for all eight, a largest
 difference of 0 Ohm and so no offset from the source wiring (at about 63 uS
-per cell, 6.4 Ohm of difference would cost 0.1% FS). The drawn block passes
-the kit's DRC deck and LVS against cells/mult_core.spice in
-`signoff run signoff/mult_core.toml`, whose row `offset_extracted` simulates
-the extracted block in `mult_dc` beside the undrawn cells on their schematics.
+per cell, 6.4 Ohm of difference would cost 0.1% FS). The replica prints the
+same.
+
+### 5.2 Bias, DAC and first integrator
+
+![bias layout](layout/bias.png)
+
+The reference string is cut into units of 25 um and a remainder, 28 segments
+spread along one row with a dummy at each end, so a gradient moves every tap
+ratio alike. Each cut adds the head resistance of two contacts, which moves
+the replica product x_r*y_r by about 0.004%. The four 72 um MIM plates on
+routp share one Metal5 and one TopMetal1 plate.
+
+![mult_replica layout](layout/mult_replica.png)
+![dac layout](layout/dac.png)
+![mult_tail layout](layout/mult_tail.png)
+![ota layout](layout/ota.png)
+![icmfb layout](layout/icmfb.png)
+![int1_cap layout](layout/int1_cap.png)
+
+Each drawn block has a configuration of kind analog with its own limits
+file and one row on that block, beside the locked `mult_core.toml`:
+
+| Configuration | Leaves | Row | Bench |
+|---|---|---|---|
+| mult_core.toml | mult_core (and every cell of its bench) | `offset_extracted`, locked, 30 samples | `mult_dc` (deck benches/mult_offset.sp) |
+| bias.toml | bias, mult_replica, mult_tail | `bias_mapping`, 0.679 to 0.721 | `mult_dc` |
+| dac.toml | dac | `dac_source_saturation_drawn`, at most 1.0% | `dac_op` |
+| int1.toml | ota, icmfb, int1_cap | `int1_pm_drawn`, at least 55 deg | `int1_loop` |
+
+Each configuration lists every cell that its bench holds, so DRC and LVS run
+on all of them. The benches of bias.toml, dac.toml and mult_core.toml hold
+drawn cells only, and their rows are judged extracted. int1_loop also holds
+the comparator, so `int1_pm_drawn` is judged on the schematic and stands in
+signoff/pending.
 
 ## 6 Behavioural model
 
@@ -288,7 +343,7 @@ the script below the layout (layout/picture.py).
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells, one hand-written SPICE subcircuit a file |
-| layout/ | layout script of the multiplier block, its picture, and the caption helper of both layout pictures |
+| layout/ | layout scripts of the drawn leaves with their shared shapes, the finger merge of the extracted netlists, and the pictures |
 | rtl/ | sinc3 decimator in SystemVerilog and its testbenches |
 | flow/ | OpenROAD flow script and settings of the decimator |
 | levels/ | int1, int2 and the top level dapwatt |
