@@ -69,6 +69,12 @@ Iin    vgn vgp dc 0 ac 1
 .control
 set num_threads=1
 
+* With the drawn leaves extracted, gmin and source stepping fail at the slow
+* corner and the default transient operating point of 10 us ends with the
+* master loop at zero current, before the start-up injector has acted. A
+* transient operating point of 500 us, as in mult_dc, gives it the time.
+optran 0 1 1 1u 500u 0
+
 op
 let v1_dc_v   = v(v1p) - v(v1n)
 let v2_dc_v   = v(v2p) - v(v2n)

@@ -95,54 +95,9 @@ failing case, its severity, the fix and the run that covers it.
      - Core devices of about 50 um exceed the characterised length.
      - risks model accuracy
      - Devices longer than 10 um are series stacks of L at most 10 um.
-     - The netlists of ``vccs`` and ``mult_core``.
+     - The netlists of ``mult_core`` and ``mult_replica``.
 
-2 Second review
-===============
-
-A second reading of the plan and the specification raised the cases below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 12 28 20
-
-   * - Case
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - S1
-     - A bias loop resting at zero current leaves every common-mode node
-       still, so a loose settling test and an upper power limit both pass on a
-       dead circuit.
-     - blocks startup
-     - ``startup`` counts the loops settled only with the common modes at
-       their targets, the unit bias current within 5% of its operating-point
-       value and the bitstream mean at its design value, after a 10 us supply
-       ramp. Own rows bound the unit current and the mean.
-     - ``startup`` rows ``startup_unit_current`` and ``startup_bit_mean``;
-       ``tests/test_startup.py`` judges a dead record, which must not settle.
-   * - S2
-     - Offset and feedthrough are asked on the extracted core, but one models
-       configuration would judge them on the schematic.
-     - blocks offset and feedthrough
-     - The drawn core gets an analog configuration of its own with DRC, LVS
-       and the extracted offset and feedthrough rows; linearity stays on the
-       schematic. Until then both rows are judged on the schematic, and the
-       drawn core with its configuration stands in the pending list.
-     - Pending list, ``mult_core_layout``.
-   * - S3
-     - Input and reference levels were given at the typical corner only, so a
-       bench could retune them per corner, and no tolerance was stated.
-     - risks linearity and saturation margin
-     - The levels are fixed at every corner and supply, with a tolerance of
-       +-50 mV on each input common mode. ``mult_dc`` runs at the tolerance
-       limits, including the smallest gap between y and x. There M_A sat
-       22 mV in triode at tt, so M_AS was widened to W/L 72, which leaves at
-       least 56 mV at every corner.
-     - Own rows ``linearity_cm_tolerance`` and ``margin_cm_tolerance``.
-
-3 Review of the first cut
+2 Review of the first cut
 =========================
 
 The first cut, every block on transistors as a schematic at three corners,
@@ -241,8 +196,9 @@ commit 396832e, with the window read of the C1 voltage for ``idle`` and
        30 samples (row ``dac_mapping``).
    * - F10
      - CI missed its 30-minute aim through the cold modulator transient.
-     - ``pivtol=1e-20``; see the run-time record.
-     - Run-time record.
+     - ``pivtol=1e-20`` removed the cold reorder; see the run-time record.
+     - Not covered: the whole run still exceeds 30 minutes on 8 cores, and
+       the aim stands in the pending list as ``ci_time_aim``.
    * - F11
      - The bias master loop was a feedback loop that no bench showed.
      - ``bias_loop`` breaks it at rvs with double injection.
@@ -264,3 +220,86 @@ commit 396832e, with the window read of the C1 voltage for ``idle`` and
      - ``mult_dc`` allows a transient operating point of 500 us.
      - The fault check of the sign-off run. Single runs of the faulted copy:
        linearity 7.43, 12.49 and 13.27% FS at tt, slow and fast.
+
+3 Review of the built specification
+===================================
+
+With every binding row met at three corners, the IP was read and run again as
+a designer at a tape-out review, as a new integrator and as a fresh sign-off
+run would. The two findings below are answered. The others of that review
+(start-up at the fs crossing, the stop at a clock edge at sf, the skewed
+crossings, the bandwidth, full scale and overload, and the interface items of
+the datasheet) are not answered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Finding
+     - Change
+     - Covered by
+   * - G6
+     - ``make modulator`` stopped on a fresh clone because no target built
+       the layout, ran 25 CPU minutes in silence and left its summary in a
+       log.
+     - Every target that simulates depends on ``make extracted``, which
+       draws every leaf and merges its extraction; ``make gds`` says what to
+       set when the kit's Python is missing. ``make modulator`` prints the
+       bench's summary at the end. The README gives the CPU time of each main
+       target.
+     - ``make test`` in ``.ci/run`` on commit CIRUN, which builds the layouts
+       through the same targets; the README's table of target times.
+   * - G7
+     - Documents stated figures that no longer held: a saturation margin of
+       at least 56 mV, a common-mode mapping of 0.677 and 2.4%, a pending row
+       that did not exist, review sections with no source, F10 marked
+       covered, a run-time table older than the extracted core, and a node
+       shunt that the options no longer hold.
+     - The margin statement and the review section without a source are
+       removed, the pending row of the common-mode mapping and the run-time
+       tables are read again from the run below, F10 names its open aim, and
+       the records name the options as they stand.
+     - ``.ci/run`` on commit CIRUN: the README and datasheet tables name it.
+
+4 Review of the plan for the drawn blocks
+========================================
+
+The plan for the drawn blocks and the two modes was read against the
+specification, the circuits and the sign-off rules. The findings below concern
+the drawn blocks; those on the chopped mode and power-down belong to those
+modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Finding
+     - Change
+     - Covered by
+   * - P1
+     - A lean offset bench with ideal virtual grounds and a servo would bring
+       back the stand-ins that F1 removed.
+     - ``mult_dc`` and its lean deck ``mult_offset.sp`` keep the real first
+       integrator, DAC and bias, and the offset is judged extracted once all
+       of them are drawn.
+     - ``signoff run signoff/mult_core.toml`` in ``.ci/run`` on commit
+       CIRUN: every cell of the bench drawn and extracted, OFFSETFIG.
+   * - P4
+     - The run time of the drawn neighbourhood was not measured, and CI on 2
+       cores had about 35 CPU minutes left.
+     - The drawn leaves are simulated from their extractions with parallel
+       fingers merged, the mult_core configuration runs the lean offset deck,
+       and the device margins of ``mult_dc`` run in the nominal bench
+       ``mult_sat``. Each step is measured in the run-time record.
+     - Run-time record, section 4: CPUFIG CPU minutes for the whole
+       ``.ci/run`` on commit CIRUN.
+   * - P5
+     - The drawing order left vccs under mult_replica and the comparator's
+       children as undrawn cells under drawn parents.
+     - mult_replica is drawn flat, so vccs leaves the cell list. The
+       comparator is not drawn yet and keeps its children listed.
+     - The cell lists of every configuration; pending rows
+       ``comparator_leaves`` and ``int1:spec:int1_pm_drawn``.
+

@@ -14,10 +14,8 @@ as ``offset_pct``. The charge is read from the voltage across C1 where the
 DAC switches after each window edge. ``make idle-mismatch`` runs it on 10
 fixed-seed mismatch samples at tt with the row that benches/idle_mismatch.toml
 holds (``signoff sim benches/idle_mismatch.toml idle --corner tt --samples
-10``). It ran on the circuits of commit 396832e with the window read above,
-before the 1 TOhm node shunt joined the spice options, which moves the
-nominal figure at tt by 0.00004% FS. It took 12.6 min wall and 45.4 CPU min
-on four cores.
+10``). It ran on the circuits of commit 396832e with the window read above
+and took 12.6 min wall and 45.4 CPU min on four cores.
 
 .. list-table::
    :header-rows: 1
