@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from dapwatt import measure, model, model_fit, spice  # noqa: E402
+from dapwatt import model, model_fit, spice  # noqa: E402
 
 
 def summary(fitted, figures):
@@ -16,8 +16,8 @@ def summary(fitted, figures):
     band_low, band_high = (bin_ * 1e6 / model.SNDR_CLOCKS for bin_ in model.BAND_BINS)
     return "\n".join([
         "",
-        "Model summary (parameters from block simulations at this corner: multiplier",
-        "core extracted, the other blocks on the schematic)",
+        "Model summary (parameters from block simulations at this corner: drawn",
+        "cells as extracted, the others as schematics)",
         f"  x {model.SINE_X_V} V sine at {model.SIGNAL_BIN * 1e6 / model.SNDR_CLOCKS:.1f} Hz"
         f" (bin {model.SIGNAL_BIN}), y {model.HELD_Y_V} V, {model.SNDR_CLOCKS} clocks after"
         f" {model.SETTLE_CLOCKS}, Hann window, band {band_low:.1f} to {band_high:.1f} Hz",
@@ -40,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SimulationError, OSError, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.guarded("model", main)

@@ -53,8 +53,8 @@ def model_means(fitted, points, figures):
 
 def summary(figures):
     """A short table of the two windows, the model and the power, for the reader."""
-    lines = ["", "Modulator summary (multiplier core extracted, the other blocks on the"
-             " schematic, this corner)",
+    lines = ["", "Modulator summary (drawn cells as extracted, the others as schematics,"
+             " this corner)",
              f"  full-scale mean {figures['fs_mean']:.4f}, k {figures['k_ua_per_v2']:.2f} uA/V2,"
              f" I_DAC {figures['i_dac_ua']:.3f} uA, C1 {figures['c1_pf']:.2f} pF",
              "  phase      x       y      mean   predicted   error   corrected  corrected error"
@@ -98,8 +98,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SimulationError, OSError, ValueError) as error:
-        print(f"modulator: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.guarded("modulator", main)

@@ -64,18 +64,19 @@ def run(deck, name, params=None):
     return output
 
 
-def report(bench, compute):
-    """Print the figures that compute() returns as name = value lines.
-
-    A failed simulation or read prints its reason and exits 1, so that the
-    bench gives no figure.
-    """
+def guarded(bench, action):
+    """Run action; a failed simulation or read prints its reason and exits 1,
+    so that the bench gives no figure."""
     try:
-        figures = compute()
+        return action()
     except (measure.MeasureError, SimulationError, OSError, ValueError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         sys.exit(1)
-    for name, value in figures.items():
+
+
+def report(bench, compute):
+    """Print the figures that compute() returns as name = value lines."""
+    for name, value in guarded(bench, compute).items():
         print(f"{name} = {value:.6g}")
 
 
