@@ -89,3 +89,58 @@ def test_capacitor_leaf_is_copied(tmp_path):
     plates.write_text(text)
     merge_fingers.main(plates, tmp_path / "out.spice")
     assert (tmp_path / "out.spice").read_text() == text
+
+
+# ----------------------------------------------------------------------------
+# Series rppd segments
+# ----------------------------------------------------------------------------
+
+def resistors(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and "rppd" in words:
+            found[words[0]] = (words[1], words[2], merge_fingers.number(words[5][2:]))
+    return found
+
+
+def capacitors(path):
+    return {w[0]: (w[1], w[2], float(w[3])) for w in
+            (line.split() for line in path.read_text().splitlines()) if w and w[0].startswith("Cw")}
+
+
+@pytest.fixture
+def joined(tmp_path):
+    out = tmp_path / "joined.spice"
+    merge_fingers.main(CASES / "segments.spice", out)
+    return out
+
+
+def test_three_segments_become_one_of_the_summed_length(joined):
+    found = resistors(joined)
+    assert found["X0"][:2] == ("top", "mid")
+    assert found["X0"][2] == pytest.approx(100e-6)
+    assert "X1" not in found and "X2" not in found
+
+
+def test_other_width_port_or_device_node_keeps_segments_apart(joined):
+    found = resistors(joined)
+    assert {"X3", "X4", "X6", "X7"} <= set(found)
+
+
+def test_inner_node_capacitor_shared_by_place(joined):
+    caps = capacitors(joined)
+    # n1 lies 10 of 100 um from top: 0.9 of its capacitor to top, 0.1 to mid
+    assert caps["Cw0_0"] == ("top", "avss", pytest.approx(3.6e-15))
+    assert caps["Cw0_1"] == ("mid", "avss", pytest.approx(0.4e-15))
+    # n2 lies 40 um from top; its share to top itself is dropped
+    assert caps["Cw1_0"] == ("mid", "top", pytest.approx(0.4e-15))
+    assert caps["Cw2"] == ("n3", "avss", 2e-15)
+    assert "Rfloat0 net_1 0 1e15" in joined.read_text().splitlines()
+
+
+def test_rppd_line_without_length_fails(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt x a b avss\nX0 a n avss rppd w=1u\nX1 n b avss rppd l=1u w=1u\n.ends x\n")
+    with pytest.raises(ValueError):
+        merge_fingers.main(bad, tmp_path / "out.spice")
