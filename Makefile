@@ -15,7 +15,7 @@ export PDK := ihp-sg13g2
 # drawn leaves, each made by layout/CELL.py and simulated from build/merged
 DRAWN := mult_core mult_replica mult_tail bias dac ota icmfb int1_cap
 
-.PHONY: all setup build sizing gds extracted test pytest signoff pending bench modulator model decimator flow datasheet idle-mismatch offset-300 crossings clean
+.PHONY: all setup build sizing gds extracted test pytest signoff pending bench modulator model decimator flow datasheet outside-ci idle-mismatch offset-300 crossings clean
 
 all: build
 
@@ -109,6 +109,14 @@ RUN ?= build/signoff/dapwatt
 
 datasheet:
 	$(PYTHON) doc/datasheet_plots.py $(RUN)
+
+# Own rows that CI cannot hold within its CPU budget: the loop offset at zero
+# inputs and the DAC current scatter at the three corners.
+outside-ci: setup extracted
+	for corner in tt slow fast; do \
+	  signoff sim benches/outside_ci.toml idle --corner $$corner --out build/outside-ci/idle-$$corner || exit 1; \
+	  signoff sim benches/outside_ci.toml dac_op --corner $$corner --out build/outside-ci/dac_op-$$corner || exit 1; \
+	done
 
 # Records kept in doc/, outside CI: the loop offset at zero inputs over 10
 # mismatch samples at tt, the multiplier offset over 300 samples at its worst

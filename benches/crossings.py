@@ -11,6 +11,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "dapwatt.toml"
+OUTSIDE = ROOT / "benches" / "outside_ci.toml"
 FOLDER = ROOT / "build" / "crossings"
 
 # name, MOS process, supply, temperature, passive corner, dvdd
@@ -48,10 +49,11 @@ def configuration():
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
                   f"temp = {temp}", f'res = "{passive}"', f'cap = "{passive}"',
                   f'hbt = "{passive}"', f"params = {{ dvdd = {dvdd} }}"]
-    for bench in design["bench"]:
+    benches = design["bench"] + tomllib.loads(OUTSIDE.read_text())["bench"]
+    for bench in benches:
         lines.append("[[bench]]")
         lines += [f"{key} = {value(item)}" for key, item in bench.items()]
-    return "\n".join(lines) + "\n", {bench["name"] for bench in design["bench"]}
+    return "\n".join(lines) + "\n", {bench["name"] for bench in benches}
 
 
 def main():
