@@ -27,7 +27,8 @@ from dapwatt.measure import MeasureError  # noqa: E402
 CORNERS               = ("tt", "slow", "fast")
 TYPICAL               = "tt"
 
-TRANSISTORS           = "extracted core, other cells schematic"
+EXTRACTED             = "extracted, every cell drawn"
+TRANSISTORS           = "leaves extracted, comparator schematic"
 MODEL                 = "model"
 
 DESIGN_MAPPING        = 0.70
@@ -200,7 +201,7 @@ def plot_multiplier(run, output):
         axes.tick_params(labelsize=7)
     figure.suptitle(f"Multiplier over the 9 by 9 grid at {TYPICAL} (bench mult_dc)", fontsize=10)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, output / "multiplier_grid.png", source_note(run, TRANSISTORS, TYPICAL))
+    save(figure, output / "multiplier_grid.png", source_note(run, EXTRACTED, TYPICAL))
 
 
 # ----------------------------------------------------------------------------

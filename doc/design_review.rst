@@ -248,7 +248,7 @@ the datasheet) are not answered yet.
        set when the kit's Python is missing. ``make modulator`` prints the
        bench's summary at the end. The README gives the CPU time of each main
        target.
-     - ``make test`` in ``.ci/run`` on commit CIRUN, which builds the layouts
+     - ``make test`` in ``.ci/run`` on commit 4451b2b, which builds the layouts
        through the same targets; the README's table of target times.
    * - G7
      - Documents stated figures that no longer held: a saturation margin of
@@ -260,7 +260,7 @@ the datasheet) are not answered yet.
        removed, the pending row of the common-mode mapping and the run-time
        tables are read again from the run below, F10 names its open aim, and
        the records name the options as they stand.
-     - ``.ci/run`` on commit CIRUN: the README and datasheet tables name it.
+     - ``.ci/run`` on commit 4451b2b: the README and datasheet tables name it.
 
 4 Review of the plan for the drawn blocks
 ========================================
@@ -285,16 +285,21 @@ modes.
        integrator, DAC and bias, and the offset is judged extracted once all
        of them are drawn.
      - ``signoff run signoff/mult_core.toml`` in ``.ci/run`` on commit
-       CIRUN: every cell of the bench drawn and extracted, OFFSETFIG.
+       4451b2b: every cell of the bench drawn and extracted, |mean| + 3 sigma 0.44, 0.41
+       and 0.50% FS at tt, slow and fast over 30 samples.
    * - P4
      - The run time of the drawn neighbourhood was not measured, and CI on 2
        cores had about 35 CPU minutes left.
      - The drawn leaves are simulated from their extractions with parallel
        fingers merged, the mult_core configuration runs the lean offset deck,
-       and the device margins of ``mult_dc`` run in the nominal bench
-       ``mult_sat``. Each step is measured in the run-time record.
-     - Run-time record, section 4: CPUFIG CPU minutes for the whole
-       ``.ci/run`` on commit CIRUN.
+       the device margins of ``mult_dc`` run in the nominal bench
+       ``mult_sat``, series resistor segments are joined in the netlists,
+       and the loop offset at zero inputs and the DAC current scatter run
+       outside CI (``make outside-ci``). Each step is measured in the
+       run-time record.
+     - Run-time record, sections 2 and 4: 204.9 CPU minutes for the whole
+       ``.ci/run`` on commit 4451b2b, above the 200 of the budget, which
+       stands in the pending list as ``ci_cpu_budget``.
    * - P5
      - The drawing order left vccs under mult_replica and the comparator's
        children as undrawn cells under drawn parents.

@@ -5,31 +5,35 @@ Dapwatt run-time record
 1 Modulator bench
 =================
 
-The modulator bench runs the multiplier grid, the DAC operating point and one
-440 us transient of the whole modulator, each on one ngspice thread. Its CPU
-time was read as the user time of ``signoff sim signoff/dapwatt.toml modulator
---corner C`` on the 8-core development machine, while other simulations shared
-the cores. The table gives the figures and the run behind each.
+The modulator bench runs the multiplier grid, the DAC operating point, the
+model's block simulations and one 440 us transient of the whole modulator,
+each on one ngspice thread. The table gives its time at each corner in the
+``.ci/run`` of commit 4451b2b, read as the span of its bench folder's files,
+with every drawn leaf extracted and eight simulations sharing the 8 cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - CPU time
+     - Time
      - Run
    * - tt
-     - 11 min 24 s
-     - ``signoff sim signoff/dapwatt.toml modulator --corner tt``, bench with
-       the integrators started at their common mode
+     - 36.0 min
+     - ``.ci/run`` of commit 4451b2b, leaves extracted, comparator schematic
    * - slow
-     - 36 min 22 s
-     - ``signoff sim signoff/dapwatt.toml modulator --corner slow``, same bench
+     - 36.0 min
+     - same run
    * - fast
-     - 11 min 28 s
-     - ``signoff sim signoff/dapwatt.toml modulator --corner fast``, same bench
+     - 34.7 min
+     - same run
 
-The slow corner exceeds the 15 minute budget of the plan and uses most of the
-bench allowance of 45 minutes. It is slower because of its temperature, not its process. A
+The paragraphs below record the first runs on the schematic, where the slow
+corner took 36 min 22 s against 11 min 24 s at tt and 11 min 28 s at fast
+(``signoff sim signoff/dapwatt.toml modulator --corner C``, schematic, before
+the pivot tolerance below).
+
+That slow corner exceeded the 15 minute budget of the plan. It was slower
+because of its temperature, not its process. A
 20 us excerpt of the same transient took 35 s at tt and 27 C, 31 s at ss and
 27 C, and 94 to 96 s at -40 C with either process, with about the same number
 of time points (7,300 to 8,400) in each. The cost of each time point is what
@@ -96,7 +100,46 @@ adds this record.
 2 Whole sign-off
 ================
 
-The latest ``.ci/run``, on a fresh clone of commit d3a7309 with HOME empty,
+The latest ``.ci/run``, on a fresh clone of commit 4451b2b with HOME empty,
+ran on the 8 cores of the development machine with nothing else running. It
+ended with exit code 0 in 47.2 min of wall time and 204.9 min of CPU time
+(user 203.0 min, system 1.9 min, read with ``/usr/bin/time`` around
+``bash .ci/run``). That is 4.9 min above the 200 CPU minutes that keep a
+2-core machine within CI's 120 minutes, and no run pinned to 2 cores was
+made; at the ratio of the 2-core run of b81f2eb below (101.3 min for
+192.7 CPU min), it would take about 108 min there. Every leaf up to the first integrator is
+drawn and simulated extracted in every configuration, and the loop offset at
+zero inputs and the DAC current scatter run outside CI (``make outside-ci``).
+The table gives each configuration's share, read from its log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Checks and time
+   * - bias
+     - DRC, LVS and extraction of its 8 leaves in 50, 14 and 14 s, spec 26 s (``mult_dc`` at three corners), SIGNOFF PASS
+   * - dac
+     - DRC, LVS and extraction of its 3 leaves in 28, 8 and 7 s, spec 11 s, SIGNOFF PASS
+   * - dapwatt
+     - spec 32 of 32 items in 2334 s, faults 3 of 3 caught in 170 s, SIGNOFF PASS
+   * - int1
+     - DRC, LVS and extraction of 8 leaves in 43, 17 and 17 s, spec 39 s with ``int1_pm_drawn`` open as listed, layout fault caught in 16 s, SIGNOFF OPEN
+   * - mult_core
+     - DRC, LVS and extraction of 8 leaves in 56, 15 and 15 s, spec 100 s (93 runs of the lean offset deck), layout fault caught in 38 s, SIGNOFF PASS
+
+The ``.ci/run`` before it, on a fresh clone of commit 0fc3138, still ran the
+idle bench and the DAC current scatter in CI. It ended with exit code 0 in
+51.3 min of wall time and 241.9 min of CPU time (user 239.6, system 2.2),
+with every configuration at its final verdict: bias, dac, dapwatt and
+mult_core SIGNOFF PASS, int1 SIGNOFF OPEN with its one row listed. Its three
+idle transients took 8.1, 8.5 and 8.0 min and the 90 samples of ``dac_op``
+4.8 min. The run before that, on commit f76959d, was stopped after 70 min:
+its model blocks lost the bias at the slow corner (design-failure note on the
+first integrator's DC gain at slow), and its simulations shared the cores
+with single runs made beside it, so its time is not a measure.
+
+The ``.ci/run`` before the drawn leaves, on a fresh clone of commit d3a7309 with HOME empty,
 ran on the 8 cores of the development machine with nothing else running. It
 ended with exit code 0 in 37.2 min of wall time and 190.9 min of user CPU
 time. The modulator configuration's spec check took 1874 s and its fault
@@ -258,3 +301,62 @@ fast (``signoff sim signoff/dapwatt.toml mult_dc --corner C --samples 0`` in
 the copy), and the faulted grid at slow is the same with the old deck and the
 new one. The model bench, which reads the same grid, gives the same SNDR at
 tt (53.695 dB).
+
+4 Drawn leaves
+==============
+
+Drawing bias, mult_replica, mult_tail, dac, ota, icmfb and int1_cap beside
+mult_core multiplies the devices and nodes that every bench simulates. The
+remedies of Dapwatt Architecture, section 6.1, were taken as the table
+records. The merged netlists came first, because Magic's netlists keep every
+finger apart, which had made the transients 1.7 times as slow with mult_core
+alone. Single runs were made on the 8-core development machine with other
+runs beside them, so their times compare only within a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - Before
+     - After
+   * - 1, parallel fingers merged into one device (layout/merge_fingers.py)
+     - ``idle`` at tt, ``signoff sim ... --samples 0``, user time, both side
+       by side: before, mult_core as Magic's netlist and the other leaves on
+       the schematic (commit 03aa1cf); after, every leaf merged
+     - 872 s
+     - 681 s
+   * - same
+     - ``startup`` at tt, same pair
+     - 935 s
+     - 741 s
+   * - same
+     - first 20 us of the ``modulator`` transient at tt, ngspice alone
+       (``rusage``), same pair
+     - 170 s, 8,159 time points
+     - 134 s, 8,174 time points
+   * - 2, a lean ``mult_dc`` deck for mult_core.toml (zero point and grid,
+       benches/mult_offset.sp)
+     - one run at tt, ngspice alone, leaves merged, segments apart
+     - 17.1 s (four sweeps)
+     - 13.7 s
+   * - 3, the device margins of ``mult_dc`` in a nominal bench ``mult_sat``
+     - one run at tt, ngspice alone, same netlists
+     - 24.5 s (five sweeps)
+     - 17.1 s (four sweeps) and 9.3 s for ``mult_sat``, nominal only
+   * - 4, series rppd segments joined
+     - one run of ``mult_dc`` at tt, ngspice alone
+     - 17.1 s
+     - 10.3 s
+
+With the leaves extracted and the segments apart, one ``mult_dc`` run needed
+about twice the Newton iterations of the schematic run, because the OTA's
+sense divider is drawn as 20 segments a side (design-failure note on
+``mult_dc`` with the drawn leaves). Joining the segments in the netlist brings
+the DC benches back to about the schematic's time. The whole run still
+exceeds 200 CPU minutes, set by the three ``modulator`` transients (about
+107 min together), the three ``startup`` transients (31 min) and
+the 93 ``mult_dc`` runs of each of the dapwatt and mult_core configurations.
+A transient that costs less per time point at the same tolerances is the
+step that remains; the pending list holds the budget as ``ci_cpu_budget``.
+

@@ -23,11 +23,15 @@ def devices(path):
     return found
 
 
+def merge_case(tmp_path, case):
+    out = tmp_path / "out.spice"
+    merge_fingers.main(CASES / case, out)
+    return out
+
+
 @pytest.fixture
 def merged(tmp_path):
-    out = tmp_path / "merged.spice"
-    merge_fingers.main(CASES / "fingers.spice", out)
-    return out
+    return merge_case(tmp_path, "fingers.spice")
 
 
 def test_three_fingers_become_one_device_of_summed_width(merged):
@@ -111,9 +115,7 @@ def capacitors(path):
 
 @pytest.fixture
 def joined(tmp_path):
-    out = tmp_path / "joined.spice"
-    merge_fingers.main(CASES / "segments.spice", out)
-    return out
+    return merge_case(tmp_path, "segments.spice")
 
 
 def test_three_segments_become_one_of_the_summed_length(joined):

@@ -77,54 +77,49 @@ Xpm avdd avss dvdd xp xn yp yn refp refn clk bit dapwatt
 ## 3 Results
 
 Every figure below comes from one `signoff run signoff/dapwatt.toml` as
-`make test` calls it in `.ci/run` on a fresh clone of commit 889c4a3, at the
+`make test` calls it in `.ci/run` on a fresh clone of commit 4451b2b, at the
 corners of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and
-fast (ff, 3.6 V, 125 C). Every bench there simulates the multiplier block
-mult_core as extracted from its layout (section 5, capacitance only) and the
-other cells as schematics, with junction areas and estimated wire loads.
-Because those cells are not drawn, the sign-off table marks each row "met on
-the schematic". The multiplier rows come from the bench `mult_dc`, which loads
-the multiplier with the real first integrator, offset and feedthrough over its
-30 fixed-seed mismatch samples at each corner; the bitstream rows from
-`modulator`, the loop offset from `idle`, the stability rows from
-`int1_loop`, `int2_loop` and `bias_loop`, and power and start-up from
-`startup` and `modulator`. The charge-corrected rows read the voltage across
-C1, (v1p - vgn) - (v1n - vgp), where the DAC switches after each window edge.
+fast (ff, 3.6 V, 125 C). Every bench there simulates the drawn leaves
+(mult_core, mult_replica, mult_tail, bias, dac, ota, icmfb and int1_cap) as
+extracted from their layouts (section 5, capacitance only) and the comparator,
+its level shifters and the second integrator's passives as schematics, with
+junction areas and estimated wire loads. The multiplier rows come from the
+bench `mult_dc`, which loads the multiplier with the real first integrator,
+DAC and bias, all drawn, so the sign-off table marks them "met" on the
+extracted netlists; offset and feedthrough are taken over its 30 fixed-seed
+mismatch samples at each corner. The bitstream rows come from `modulator`,
+the stability rows from `int1_loop`, `int2_loop` and `bias_loop`, and power
+and start-up from `startup`. These benches hold the comparator, so the table
+marks their rows "met on the schematic". The charge-corrected rows read the
+voltage across C1, (v1p - vgn) - (v1n - vgp), where the DAC switches after
+each window edge.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Offset, worst of mean +- 3 sigma, 30 samples (extracted core) | +-1.0 | 0.54 | 0.50 | 0.60 | % FS |
-| Feedthrough, worst of 30 samples (extracted core) | 1.0 | 0.15 | 0.15 | 0.15 | % FS |
-| Deviation from best-fit k*x*y, 9 by 9 grid | 1.5 | 0.70 | 0.91 | 0.56 | % FS |
-| Bitstream-mean error at +-0.5 FS | 3.0 | 1.25 | 1.19 | 1.49 | % FS |
-| Same, corrected by the first integrator's charge | +-1.0 | +0.24 | +0.29 | +0.20 | % FS |
-| Loop offset at zero inputs, corrected (bench idle) | +-0.1 | +0.018 | -0.014 | -0.0005 | % FS |
-| int1 phase margin, differential | >= 55 | 77.4 | 90.3 | 66.1 | deg |
-| int1 phase margin, worst common mode | >= 55 | 70.4 | 67.2 | 68.6 | deg |
-| int2 phase margin, differential | >= 55 | 75.0 | 78.2 | 73.3 | deg |
-| int2 phase margin, worst common mode | >= 55 | 82.8 | 90.3 | 74.9 | deg |
-| Bias master loop, largest loop gain | 0.5 | 0.32 | 0.37 | 0.32 | |
-| Start-up, supplies at 90% to settled | 100 | 50.4 | 58.4 | 57.4 | us |
+| Offset, worst of mean +- 3 sigma, 30 samples (extracted) | +-1.0 | 0.44 | 0.41 | 0.50 | % FS |
+| Feedthrough, worst of 30 samples (extracted) | 1.0 | 0.18 | 0.17 | 0.18 | % FS |
+| Deviation from best-fit k*x*y, 9 by 9 grid (extracted) | 1.5 | 0.70 | 0.91 | 0.56 | % FS |
+| Bitstream-mean error at +-0.5 FS | 3.0 | 1.25 | 1.19 | 1.36 | % FS |
+| Same, corrected by the first integrator's charge | +-1.0 | +0.24 | +0.29 | +0.21 | % FS |
+| int1 phase margin, differential | >= 55 | 74.8 | 87.5 | 63.5 | deg |
+| int1 phase margin, worst common mode | >= 55 | 70.4 | 67.2 | 66.0 | deg |
+| int2 phase margin, differential | >= 55 | 73.4 | 76.6 | 71.7 | deg |
+| int2 phase margin, worst common mode | >= 55 | 80.9 | 88.5 | 72.7 | deg |
+| Bias master loop, largest loop gain | 0.5 | 0.34 | 0.39 | 0.33 | |
+| Start-up, supplies at 90% to settled | 100 | 50.4 | 59.4 | 50.4 | us |
 | Power of the running modulator | 3.0 | 1.32 | | | mW |
 
-The circuits are those of commit 40f11d2, whose run gave the same figures in
-every row of this table. The full-scale mapping of the modulator bench is
-0.702, 0.703 and 0.701 at tt, slow and fast, against the design value 0.70. The offsets read the same in
-`signoff run signoff/mult_core.toml` of the same job. On the schematic of the
-core, in the run of commit 38acb73, they read 0.49, 0.47 and 0.54% FS; the
-300-sample record in doc/records.rst (schematic) gives the better estimate of
-the spread. Other corners, the crossings of the ranges, are recorded in
+The full-scale mapping of the modulator bench is 0.703, 0.703 and 0.701 at
+tt, slow and fast, against the design value 0.70. The loop offset at zero
+inputs (bench `idle`, limit +-0.1% FS) runs outside CI (`make outside-ci`,
+section 4); in the run of commit 0fc3138, whose circuits are the same, it
+read -0.0005, -0.0004 and +0.0024% FS. The offset reads the same in
+`signoff run signoff/mult_core.toml`, which ends in SIGNOFF PASS with every
+cell of its bench drawn, and so do the full-scale mapping of bias.toml and
+the DAC row of dac.toml (section 5.2). The 300-sample record in
+doc/records.rst (schematic) gives the better estimate of the offset's
+spread. Other corners, the crossings of the ranges, are recorded in
 doc/crossings.rst, and the mismatch records in doc/records.rst.
-
-The later `.ci/run` on a fresh clone of commit b81f2eb, which runs `mult_dc`
-as five sweeps in place of twelve operating points and captions the layout
-pictures, gave the same figures in every row of both tables to the digits
-printed here, and the run of commit d3a7309, which takes the overdrive and
-saturation margin of `mult_dc` in Python, wrote the same values file as that
-of b81f2eb (run-time record, section 2). In each of these runs
-`signoff run signoff/dapwatt.toml` ends in SIGNOFF PASS and
-`signoff run signoff/mult_core.toml` in SIGNOFF OPEN, its one open row,
-`offset_extracted`, standing in signoff/pending.
 
 The behavioural model and the decimator give the rows in the table below,
 from the same run, where `signoff run signoff/dapwatt.toml` ends in SIGNOFF
@@ -135,8 +130,8 @@ transistor corner and are run once.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Model SNDR in a 2 kHz band, x a 500 Hz sine at 0.7 FS, y at FS (stretch 50) | >= 40 | 53.70 | 52.12 | 54.78 | dB |
-| Largest difference of model and corrected transistor means | 2.0 | 0.24 | 0.22 | 0.26 | % FS |
+| Model SNDR in a 2 kHz band, x a 500 Hz sine at 0.7 FS, y at FS (stretch 50) | >= 40 | 53.69 | 52.12 | 54.77 | dB |
+| Largest difference of model and corrected transistor means | 2.0 | 0.25 | 0.22 | 0.27 | % FS |
 | Failed checks of the decimator's cocotb bench | 0 | 0 | | | |
 | Unknown output bits after reset in Icarus | 0 | 0 | | | |
 | Worst setup slack of the routed decimator, slow and fast cells | >= 0 | 798.76 (slow) | | | ns |
@@ -181,11 +176,32 @@ make test
 
 `make bench BENCH=mult_dc CORNER=slow` runs one bench at one corner while
 designing, and `make model`, `make decimator` and `make flow` run the model,
-the decimator's benches and its flow. `make idle-mismatch`, `make offset-300` and `make crossings`
-make the records kept in doc/: the loop offset at zero inputs over 10
-mismatch samples at tt, the multiplier offset over 300 samples at the fast
-corner, and the shortest bench of each block at the crossings of the ranges. The limits in signoff/dapwatt.limits.toml are a locked copy and are
-never edited.
+the decimator's benches and its flow. Every target that simulates first draws
+the leaves and merges their extractions (`make extracted`), and stops with a
+message when `$PYTHON_EXE` does not name the kit's Python. `make modulator`
+prints the bench's summary on the console at the end. `make outside-ci` runs
+the two own rows that CI cannot hold within its CPU budget, the loop offset
+at zero inputs and the DAC current scatter, at the three corners.
+`make idle-mismatch`, `make offset-300` and `make crossings` make the records
+kept in doc/: the loop offset at zero inputs over 10 mismatch samples at tt,
+the multiplier offset over 300 samples at the fast corner, and the shortest
+bench of each block at the crossings of the ranges. The limits in
+signoff/dapwatt.limits.toml and signoff/mult_core.limits.toml are locked
+copies and are never edited.
+
+The table gives the CPU time of the main targets, read from the bench folders
+of the CI run of commit 4451b2b on the 8-core development machine, where
+eight simulations shared the cores.
+
+| Target | Runs | CPU time |
+|---|---|---|
+| `make extracted` | eight layout scripts, Magic's extraction, the merge | about 1 min |
+| `make modulator` (one corner) | grid, DAC and model blocks, the 440 us transient | 35 to 36 min |
+| `make model` (one corner) | model blocks and 2^17 model clocks | 1.3 to 2.0 min |
+| `make bench BENCH=mult_dc` (one corner) | nominal run, four common-mode points, 30 mismatch samples | about 7 min |
+| `make bench BENCH=startup` (one corner) | 150 us supply ramp and start-up | 10 to 11 min |
+| `make outside-ci` | idle and dac_op at three corners, 30 samples of dac_op each | about 30 min (bench folders of the CI run of commit 0fc3138, which ran them) |
+| `make test` | the whole `.ci/run` | 204.9 min, 47.2 min of wall time on 8 cores |
 
 ## 5 Layout
 
@@ -195,9 +211,12 @@ that leaf only. `make gds` runs the scripts and writes build/gds/CELL.gds,
 which is not committed, and the pictures below. `make extracted` then takes
 Magic's extraction of each leaf (`signoff extract`) and merges the parallel
 fingers of every MOS into one device of the summed width with its finger
-count, as the schematic writes it, keeping every capacitor and resistor
-(layout/merge_fingers.py). The benches of every configuration simulate these
-netlists (capacitance only), and signoff checks each against its schematic.
+count, as the schematic writes it, and the series segments of every long
+rppd into one resistor, sharing each inner node's capacitors between its ends
+(layout/merge_fingers.py). The joined resistors leave out the contact heads
+of their inner joints, about 0.27 um of body each. The benches of every
+configuration simulate these netlists (capacitance only), and signoff checks
+each against its schematic and Magic's capacitance.
 The comparator and its level shifters are not drawn yet and stay schematics.
 
 The table gives each leaf, its size and the matching that sets a figure.

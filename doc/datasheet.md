@@ -112,21 +112,25 @@ ones than zeros. For example, x = -0.5 V and y = -0.25 V give a product of
 % FS is referred to k*0.25 V^2 with k the measured best-fit gain of the same
 run.
 
-In the start-up testbench the block settles within 58.4 us of the supplies
+In the start-up testbench the block settles within 59.4 us of the supplies
 reaching 90% (section 5.2). Bits before that point must be discarded.
 
 ## 5 Electrical characteristics
 
 Every transistor and model figure in the tables of this section comes from
-one CI run, `.ci/run` on a fresh clone of commit 889c4a3, written
-"CI 889c4a3" in the tables. The circuits are those of commit 40f11d2, whose
-run gave the same figures in every row of the sign-off table, and so did the
-later CI run of commit b81f2eb, to the digits printed here. That run simulates the multiplier block mult_core as extracted from
-its layout (capacitance only) and every other cell as a schematic with
-junction areas and estimated wire loads. Min and max are the least and greatest figures
-over the three corners, and over the 30 fixed-seed mismatch samples of each
-corner where the conditions say so. Typ is the figure at tt. The Limit
-column gives the bound of the sign-off row that judges the figure.
+one CI run, `.ci/run` on a fresh clone of commit 4451b2b, written "CI 4451b2b"
+in the tables. Two rows that run outside CI (`make outside-ci`) come from the
+run of commit 0fc3138 ("CI 0fc3138"), whose circuits and netlists are the
+same. Every leaf up to the first integrator (mult_core, mult_replica,
+mult_tail, bias, dac, ota, icmfb and int1_cap) is simulated as extracted from
+its layout (capacitance only), with parallel fingers and series resistor
+segments merged. The comparator with its level shifters and the passives of
+the second integrator are schematics with junction areas and estimated wire
+loads. A figure marked "extracted" comes from a testbench whose cells are all
+drawn. Min and max are the least and greatest figures over the three corners,
+and over the 30 fixed-seed mismatch samples of each corner where the
+conditions say so. Typ is the figure at tt. The Limit column gives the bound
+of the sign-off row that judges the figure.
 
 ### 5.1 Multiplier
 
@@ -135,16 +139,16 @@ real first integrator.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 |-----------|------------|-----|-----|-----|-------|------|--------|-----|
-| Gain k, best fit of k*x*y | 9 by 9 grid of x, y in steps of 0.125 V | 18.96 | 28.29 | 38.40 | none | uA/V^2 | extracted core, other cells schematic | CI 889c4a3 |
-| Offset at zero inputs | mean +- 3 sigma of 30 samples, typ is the mean | -0.58 | +0.01 | +0.60 | \|mean\| + 3 sigma at most 1.0 | % FS | extracted core, other cells schematic | CI 889c4a3 |
-| Feedthrough, one input at +-FS and the other at zero, less the output at zero inputs | every one of 30 samples, typ is the mean | 0.008 | 0.063 | 0.153 | at most 1.0 | % FS | extracted core, other cells schematic | CI 889c4a3 |
-| Deviation from the best-fit k*x*y | largest over the 9 by 9 grid | 0.56 | 0.70 | 0.91 | at most 1.5 | % FS | extracted core, other cells schematic | CI 889c4a3 |
-| Deviation from the best-fit k*x*y | each input common mode 50 mV off its level, largest of four points | 0.69 | 0.83 | 1.04 | at most 1.5 | % FS | extracted core, other cells schematic | CI 889c4a3 |
-| Full-scale mapping k*0.25 V^2 / I_DAC | nominal devices | 0.701 | 0.702 | 0.703 | 0.679 to 0.721 | | extracted core, other cells schematic | CI 889c4a3 |
-| Full-scale mapping k*0.25 V^2 / I_DAC | mean +- 3 sigma of 30 samples, typ is the mean | 0.692 | 0.703 | 0.711 | 0.679 to 0.721 | | extracted core, other cells schematic | CI 889c4a3 |
-| Full-scale mapping k*0.25 V^2 / I_DAC | each input common mode 50 mV off its level, four points, typ at the nominal levels | 0.67899 | 0.702 | 0.719 | none | | extracted core, other cells schematic | CI 889c4a3 |
-| DAC current I_DAC, differential | nominal devices | 6.76 | 10.07 | 13.65 | none | uA | extracted core, other cells schematic | CI 889c4a3 |
-| DAC current scatter | sigma/mean of 30 samples | 0.43 | 0.45 | 0.49 | at most 0.6 | % | extracted core, other cells schematic | CI 889c4a3 |
+| Gain k, best fit of k*x*y | 9 by 9 grid of x, y in steps of 0.125 V | 18.96 | 28.29 | 38.40 | none | uA/V^2 | extracted | CI 4451b2b |
+| Offset at zero inputs | mean +- 3 sigma of 30 samples, typ is the mean | -0.46 | +0.02 | +0.50 | \|mean\| + 3 sigma at most 1.0 | % FS | extracted | CI 4451b2b |
+| Feedthrough, one input at +-FS and the other at zero, less the output at zero inputs | every one of 30 samples, typ is the mean | 0.022 | 0.060 | 0.181 | at most 1.0 | % FS | extracted | CI 4451b2b |
+| Deviation from the best-fit k*x*y | largest over the 9 by 9 grid | 0.56 | 0.70 | 0.91 | at most 1.5 | % FS | extracted | CI 4451b2b |
+| Deviation from the best-fit k*x*y | each input common mode 50 mV off its level, largest of four points | 0.69 | 0.83 | 1.04 | at most 1.5 | % FS | extracted | CI 4451b2b |
+| Full-scale mapping k*0.25 V^2 / I_DAC | nominal devices | 0.701 | 0.702 | 0.703 | 0.679 to 0.721 | | extracted | CI 4451b2b |
+| Full-scale mapping k*0.25 V^2 / I_DAC | mean +- 3 sigma of 30 samples, typ is the mean | 0.693 | 0.704 | 0.712 | 0.679 to 0.721 | | extracted | CI 4451b2b |
+| Full-scale mapping k*0.25 V^2 / I_DAC | each input common mode 50 mV off its level, four points, typ at the nominal levels | 0.6790 | 0.7025 | 0.7187 | none | | extracted | CI 4451b2b |
+| DAC current I_DAC, differential | nominal devices | 6.76 | 10.07 | 13.65 | none | uA | extracted | CI 4451b2b |
+| DAC current scatter | sigma/mean of 30 samples | 0.44 | 0.47 | 0.51 | at most 0.6 | % | extracted | CI 0fc3138 |
 
 The offset stretch goal of 0.3% FS is not met at any corner. Two records
 outside CI give more samples, both on the schematic of every cell at commit
@@ -153,10 +157,10 @@ outside CI give more samples, both on the schematic of every cell at commit
 loop at zero inputs is 0.67% FS as |mean| + 3 sigma.
 
 The full-scale mapping moves with the input common modes. Within the
-+-50 mV tolerance it lies 3.3% below to 2.3% above its value at the nominal
-levels at tt. At the fast corner, with the x common mode at 1.50 V and the y
-common mode at 2.35 V, it reads 0.67899, just below the 0.679 bound of the
-mapping rows. No sign-off row judges the mapping at these points.
++-50 mV tolerance it lies 3.3% below to 2.5% above its value at the nominal
+levels over the three corners. At the fast corner, with the x common mode at
+1.50 V and the y common mode at 2.35 V, it reads 0.6790, at the 0.679 bound
+of the mapping rows. No sign-off row judges the mapping at these points.
 
 ### 5.2 Modulator and model
 
@@ -168,14 +172,14 @@ first integrator's capacitor C1 over the window.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 |-----------|------------|-----|-----|-----|-------|------|--------|-----|
-| Bitstream-mean error against k*x*y/I_DAC | worse of +0.5 FS and -0.5 FS | 1.19 | 1.25 | 1.49 | at most 3.0 | % FS | extracted core, other cells schematic | CI 889c4a3 |
-| Bitstream-mean error, corrected by the charge of C1 | worse of the two, sign kept | +0.20 | +0.24 | +0.29 | -1.0 to +1.0 | % FS | extracted core, other cells schematic | CI 889c4a3 |
-| Loop offset at zero inputs, corrected | 80 clocks after 20, nominal devices | -0.014 | +0.018 | +0.018 | -0.1 to +0.1 | % FS | extracted core, other cells schematic | CI 889c4a3 |
-| Start-up time, supplies at 90% to settled | 10 us supply ramp, clock from 20 us after it, +0.5 FS | 50.4 | 50.4 | 58.4 | at most 100 | us | extracted core, other cells schematic | CI 889c4a3 |
-| Supply power | last 20 clocks of the start-up record, +0.5 FS | 0.98 | 1.32 | 1.61 | at most 3.0 at tt | mW | extracted core, other cells schematic | CI 889c4a3 |
-| avdd current | same window | 272 | 400 | 537 | none | uA | extracted core, other cells schematic | CI 889c4a3 |
-| SNDR in a 2 kHz band | x a 495.9 Hz sine at 0.7 FS, y at FS, 2^17 clocks, Hann window, noise estimate included | 52.12 | 53.70 | 54.78 | at least 40 (stretch 50) | dB | model | CI 889c4a3 |
-| Agreement of model and transistor bitstream means | larger difference at +-0.5 FS, both corrected by the charge of C1 | 0.22 | 0.24 | 0.26 | at most 2.0 | % FS | model; extracted core, other cells schematic | CI 889c4a3 |
+| Bitstream-mean error against k*x*y/I_DAC | worse of +0.5 FS and -0.5 FS | 1.19 | 1.25 | 1.36 | at most 3.0 | % FS | leaves extracted, comparator schematic | CI 4451b2b |
+| Bitstream-mean error, corrected by the charge of C1 | worse of the two, sign kept | +0.21 | +0.24 | +0.29 | -1.0 to +1.0 | % FS | leaves extracted, comparator schematic | CI 4451b2b |
+| Loop offset at zero inputs, corrected | 80 clocks after 20, nominal devices | -0.0005 | -0.0005 | +0.0024 | -0.1 to +0.1 | % FS | leaves extracted, comparator schematic | CI 0fc3138 |
+| Start-up time, supplies at 90% to settled | 10 us supply ramp, clock from 20 us after it, +0.5 FS | 50.4 | 50.4 | 59.4 | at most 100 | us | leaves extracted, comparator schematic | CI 4451b2b |
+| Supply power | last 20 clocks of the start-up record, +0.5 FS | 0.98 | 1.32 | 1.61 | at most 3.0 at tt | mW | leaves extracted, comparator schematic | CI 4451b2b |
+| avdd current | same window | 272 | 400 | 537 | none | uA | leaves extracted, comparator schematic | CI 4451b2b |
+| SNDR in a 2 kHz band | x a 495.9 Hz sine at 0.7 FS, y at FS, 2^17 clocks, Hann window, noise estimate included | 52.12 | 53.69 | 54.77 | at least 40 (stretch 50) | dB | model | CI 4451b2b |
+| Agreement of model and transistor bitstream means | larger difference at +-0.5 FS, both corrected by the charge of C1 | 0.22 | 0.25 | 0.27 | at most 2.0 | % FS | model; leaves extracted, comparator schematic | CI 4451b2b |
 
 The model takes the parameters below from block simulations at each corner
 in the testbench `model`, with nominal devices. Its gain differs from the
@@ -185,13 +189,13 @@ steps.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |-----------|------------|-----|-----|-----|------|--------|-----|
-| Multiplier gain k | fit with offset, feedthrough and cubic terms over the 9 by 9 grid | 19.25 | 28.84 | 39.37 | uA/V^2 | extracted core, other cells schematic | CI 889c4a3 |
-| DAC current I_DAC | differential | 6.76 | 10.07 | 13.65 | uA | extracted core, other cells schematic | CI 889c4a3 |
-| DC gain of the first integrator's OTA | loaded by the multiplier, the DAC and int2 | 4819 | 7422 | 9090 | | extracted core, other cells schematic | CI 889c4a3 |
-| Zero of the second integrator, Rz*C2/T | fit of v2/v1 from 1 kHz to 300 kHz | 1.24 | 1.50 | 1.80 | clocks | schematic | CI 889c4a3 |
-| Parasitic pole of the second integrator | same fit, time constant over T | 0.029 | 0.035 | 0.050 | clocks | schematic | CI 889c4a3 |
-| Comparator offset | rising and falling staircase, nominal devices | 0 | 0 | 0 | mV, within 0.5 | schematic | CI 889c4a3 |
-| Input current noise | multiplier, DAC and first integrator at the virtual ground, 15.3 Hz to 2 kHz, an estimate from .noise | 5.38 | 5.64 | 8.33 | pA/rtHz | extracted core, other cells schematic | CI 889c4a3 |
+| Multiplier gain k | fit with offset, feedthrough and cubic terms over the 9 by 9 grid | 19.25 | 28.84 | 39.37 | uA/V^2 | leaves extracted, comparator schematic | CI 4451b2b |
+| DAC current I_DAC | differential | 6.76 | 10.07 | 13.65 | uA | leaves extracted, comparator schematic | CI 4451b2b |
+| DC gain of the first integrator's OTA | loaded by the multiplier, the DAC and int2 | 4819 | 7422 | 9090 | | leaves extracted, comparator schematic | CI 4451b2b |
+| Zero of the second integrator, Rz*C2/T | fit of v2/v1 from 1 kHz to 300 kHz | 1.24 | 1.50 | 1.80 | clocks | leaves extracted, int2 passives schematic | CI 4451b2b |
+| Parasitic pole of the second integrator | same fit, time constant over T | 0.029 | 0.035 | 0.050 | clocks | leaves extracted, int2 passives schematic | CI 4451b2b |
+| Comparator offset | rising and falling staircase, nominal devices | 0 | 0 | 0 | mV, within 0.5 | schematic | CI 4451b2b |
+| Input current noise | multiplier, DAC and first integrator at the virtual ground, 15.3 Hz to 2 kHz, an estimate from .noise | 5.38 | 5.64 | 8.27 | pA/rtHz | leaves extracted, comparator schematic | CI 4451b2b |
 
 Each 200-clock mean moves in steps of 0.01, which is 1.43% FS, and carries
 the change of the integrator state over the window. The plain error is
@@ -207,17 +211,17 @@ the multiplier devices keep their region of operation.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 |-----------|------------|-----|-----|-----|-------|------|--------|-----|
-| int1 phase margin, differential | loop broken in place, real int2 load | 66.1 | 77.4 | 90.3 | at least 55 | deg | extracted core, other cells schematic | CI 889c4a3 |
-| int1 phase margin, common mode | worst of the common-mode loops | 67.2 | 70.4 | 70.4 | at least 55 | deg | extracted core, other cells schematic | CI 889c4a3 |
-| int2 phase margin, differential | real comparator load, clock low and high | 73.3 | 75.0 | 78.2 | at least 55 | deg | extracted core, other cells schematic | CI 889c4a3 |
-| int2 phase margin, common mode | worst of the common-mode loops | 74.9 | 82.8 | 90.3 | at least 55 | deg | extracted core, other cells schematic | CI 889c4a3 |
-| Bias master loop, largest \|T\| | broken at rvs | 0.316 | 0.316 | 0.371 | at most 0.5 | | extracted core, other cells schematic | CI 889c4a3 |
-| Comparator clock to q and qb | half swing | 2.34 | 2.89 | 4.06 | at most 50 | ns | extracted core, other cells schematic | CI 889c4a3 |
-| Overdrive of M_A | x = +-0.55 V | 0.225 | 0.253 | 0.281 | at least 0.12 | V | extracted core, other cells schematic | CI 889c4a3 |
-| Saturation margin of M_A, worst cell | x = y = +-0.55 V | 0.127 | 0.131 | 0.133 | at least 0.025 | V | extracted core, other cells schematic | CI 889c4a3 |
-| Saturation margin of M_A, worst cell | each input common mode 50 mV off its level, least of four points | 0.045 | 0.049 | 0.052 | at least 0.025 | V | extracted core, other cells schematic | CI 889c4a3 |
-| Loss of DAC current | both outputs 0.3 V above the virtual-ground level | 0.003 | 0.003 | 0.014 | at most 1.0 | % | extracted core, other cells schematic | CI 889c4a3 |
-| Unit bias current | start-up operating point | 3.43 | 5.07 | 6.85 | at least 2.0 | uA | extracted core, other cells schematic | CI 889c4a3 |
+| int1 phase margin, differential | loop broken in place, real int2 load | 63.5 | 74.8 | 87.5 | at least 55 | deg | leaves extracted, comparator schematic | CI 4451b2b |
+| int1 phase margin, common mode | worst of the common-mode loops | 66.0 | 70.4 | 70.4 | at least 55 | deg | leaves extracted, comparator schematic | CI 4451b2b |
+| int2 phase margin, differential | real comparator load, clock low and high | 71.7 | 73.4 | 76.6 | at least 55 | deg | leaves extracted, comparator schematic | CI 4451b2b |
+| int2 phase margin, common mode | worst of the common-mode loops | 72.7 | 80.9 | 88.5 | at least 55 | deg | leaves extracted, comparator schematic | CI 4451b2b |
+| Bias master loop, largest \|T\| | broken at rvs | 0.333 | 0.335 | 0.393 | at most 0.5 | | leaves extracted, comparator schematic | CI 4451b2b |
+| Comparator clock to q and qb | half swing | 2.36 | 2.90 | 4.08 | at most 50 | ns | leaves extracted, comparator schematic | CI 4451b2b |
+| Overdrive of M_A | x = +-0.55 V | 0.225 | 0.253 | 0.281 | at least 0.12 | V | extracted | CI 4451b2b |
+| Saturation margin of M_A, worst cell | x = y = +-0.55 V | 0.127 | 0.131 | 0.133 | at least 0.025 | V | extracted | CI 4451b2b |
+| Saturation margin of M_A, worst cell | each input common mode 50 mV off its level, least of four points | 0.045 | 0.049 | 0.052 | at least 0.025 | V | extracted | CI 4451b2b |
+| Loss of DAC current | both outputs 0.3 V above the virtual-ground level | 0.003 | 0.003 | 0.014 | at most 1.0 | % | extracted | CI 4451b2b |
+| Unit bias current | start-up operating point | 3.43 | 5.07 | 6.85 | at least 2.0 | uA | leaves extracted, comparator schematic | CI 4451b2b |
 
 ### 5.4 Not characterised
 
@@ -245,52 +249,66 @@ exits with an error when a figure cannot be made in full.
 
 Figure 1. Output current of the multiplier and its deviation from the
 best-fit k*x*y over the 9 by 9 grid at tt, testbench `mult_dc`, nominal
-devices. Extracted core, other cells schematic, CI 889c4a3.
+devices. Extracted (every cell of the testbench drawn), CI 4451b2b.
 
 ![Bitstream means against the product](datasheet/bitstream_means.png)
 
 Figure 2. Window means of the testbench `modulator` at its two test points
 at each corner, plain and corrected by the charge of C1, against the ideal
-mapping 0.70*x*y/0.25 V^2. Extracted core, other cells schematic,
-CI 889c4a3. The model means at the same points come from 2^16 clocks of the
+mapping 0.70*x*y/0.25 V^2. Leaves extracted, comparator schematic,
+CI 4451b2b. The model means at the same points come from 2^16 clocks of the
 model with the parameters that the same testbench fits from its own block
-simulations, as its agreement row reads them. Model and extracted core,
-other cells schematic, CI 889c4a3.
+simulations, as its agreement row reads them. Model, and leaves extracted
+with the comparator schematic, CI 4451b2b.
 
 ![Model output spectrum](datasheet/model_spectrum.png)
 
 Figure 3. Output spectrum of the model at tt, with x a 495.9 Hz sine at
 0.35 V and y = 0.5 V over 2^17 clocks after 1024 with a Hann window, from the
 parameters that the testbench `model` printed. The input noise is the
-estimate from .noise. Model, CI 889c4a3.
+estimate from .noise. Model, CI 4451b2b.
 
 ![Start-up](datasheet/startup.png)
 
 Figure 4. Start-up at tt with the product at +0.5 FS, testbench `startup`.
 The supplies ramp in 10 us and the clock starts at 30 us. The dotted line
 marks the supplies at 90% and the dash-dot line the settled point.
-Extracted core, other cells schematic, CI 889c4a3.
+Leaves extracted, comparator schematic, CI 4451b2b.
 
 ## 7 Layout
 
-The four VCCS cells and the two compensators of the multiplier are drawn as
-one common-centroid leaf, mult_core, of 524.5 um by 497.1 um. The product
-cells and the cross cells share one centroid in four rows of eighteen
-segments, and the compensator devices and resistors are interleaved the
-same way. The shared source reaches the eight bottom sources of the core
-through a symmetric tree of 20.813 Ohm in every branch, a drawn figure. In
-CI 889c4a3 the drawn block passes the kit's DRC deck with no violation and
-LVS with 90 devices and 10 ports matched, and extraction adds 11.6 pF of
-wiring capacitance in all and no wire resistance.
+Every leaf of the analog path up to the first integrator is drawn. The table
+gives each leaf's size, as its layout script prints it. In CI 4451b2b every
+leaf passes the kit's DRC deck with no violation and LVS against its
+schematic, in each configuration that lists it.
+
+| Leaf | Contents | Size (um) |
+|---|---|---|
+| mult_core | four VCCS cells and the two compensators, one common centroid | 524.5 x 497.1 |
+| mult_replica | the replica's four VCCS cells in the same array | 302.5 x 241.1 |
+| mult_tail | tail of the main core | 89.9 x 20.6 |
+| bias | reference string, replica tail, subtractor, master mirror, DAC diodes, start-up | 379.1 x 502.8 |
+| dac | unit source and sink with their rppd, switches | 129.7 x 391.2 |
+| ota | two-stage OTA with its output CMFB, used in both integrators | 244.1 x 264.7 |
+| icmfb | virtual-ground common-mode control of int1 | 130.7 x 106.1 |
+| int1_cap | the eight C1 plates | 270.9 x 151.4 |
+
+The product cells and the cross cells of mult_core share one centroid in
+four rows of eighteen segments, and the compensator devices and resistors
+are interleaved the same way. The shared source reaches the eight bottom
+sources of the core through a symmetric tree of 20.813 Ohm in every branch,
+a drawn figure. The reference string of bias is cut into 25 um units spread
+along one row, the subtractor and the master mirror are common-centroid, and
+the C1 plates of both sides are interleaved in a checkerboard.
 
 ![Layout of mult_core](../layout/mult_core.png)
 
 Figure 5. Layout of mult_core, drawn by its layout script, which names
-itself in the caption below the layout. `make gds` in the CI run of commit
-b81f2eb drew the same file byte for byte.
+itself in the caption below the layout. The other leaves' pictures are in
+layout/ beside their scripts.
 
-The other cells of the modulator are not drawn yet, so the area of the
-whole block is not known.
+The comparator, its level shifters and the passives of the second
+integrator are not drawn yet, so the area of the whole block is not known.
 
 ## 8 Decimator
 
@@ -346,11 +364,11 @@ reset test in Icarus and the kit's OpenROAD flow, as the table shows.
 
 | Parameter | Conditions | Value | Limit | Unit | Source | Run |
 |-----------|------------|-------|-------|------|--------|-----|
-| Failed checks of the self-checking testbench | words and valid against an independent sinc3 of a model bitstream | 0 | 0 | | RTL, Icarus | CI 889c4a3 |
-| Unknown output bits after reset | reset test | 0 | 0 | | RTL, Icarus | CI 889c4a3 |
-| Worst setup slack | slow and fast standard-cell corners, 5% derate, 1 MHz clock | 798.76 | at least 0 | ns | routed layout | CI 889c4a3 |
-| Worst hold slack | slow and fast standard-cell corners, 5% derate, 0.1 ns margin in the flow's repair | 0.115 | at least 0 | ns | routed layout | CI 889c4a3 |
-| Routing and DRC violations | router, final DRC, antennas, the kit's DRC deck and electrical checks; the deck's 15 global density and 800 um window coverage rules judge a filled chip and are left out | 0 | 0 | | routed layout | CI 889c4a3 |
+| Failed checks of the self-checking testbench | words and valid against an independent sinc3 of a model bitstream | 0 | 0 | | RTL, Icarus | CI 4451b2b |
+| Unknown output bits after reset | reset test | 0 | 0 | | RTL, Icarus | CI 4451b2b |
+| Worst setup slack | slow and fast standard-cell corners, 5% derate, 1 MHz clock | 798.76 | at least 0 | ns | routed layout | CI 4451b2b |
+| Worst hold slack | slow and fast standard-cell corners, 5% derate, 0.1 ns margin in the flow's repair | 0.115 | at least 0 | ns | routed layout | CI 4451b2b |
+| Routing and DRC violations | router, final DRC, antennas, the kit's DRC deck and electrical checks; the deck's 15 global density and 800 um window coverage rules judge a filled chip and are left out | 0 | 0 | | routed layout | CI 4451b2b |
 
 ### 8.4 Layout
 
