@@ -308,7 +308,7 @@ i_m = k*x*y + I_os + g_x*x + g_y*y + c1*x^3 + c2*x^2*y + c3*x*y^2 + c4*y^3 + c5*
 ```
 
 with the terms fitted by least squares on the 9 by 9 grid of the extracted
-core. The first integrator loses charge through the finite DC gain of its
+multiplier. The first integrator loses charge through the finite DC gain of its
 OTA, the second has its zero Rz*C2 and a parasitic pole, the comparator has
 its offset, and the NRZ DAC returns +-I_DAC for the whole clock. The states
 advance by the matrix exponential of these equations over one clock
