@@ -299,8 +299,8 @@ def gates(cell):
 # by nets whose spans do not overlap.
 
 ACTIV    = (1, 0)
-TOPVIA   = (125, 0)
-TOPMETAL = (126, 0)
+TOPVIA   = CUT[5]
+TOPMETAL = METAL[6]
 LEVEL    = 1.2          # pitch of Metal2 levels
 TAP_GAP  = 1.0          # active to vertical tap
 
@@ -322,7 +322,6 @@ class Board(Sheet):
 
     def cell(self, pcell, name, **params):
         """Kit PCell drawn once per size and kept by name."""
-        from devices import device
         if name not in self.cells:
             self.cells[name] = device(pcell, name, **params)
         return self.cells[name]
