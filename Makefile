@@ -111,11 +111,14 @@ datasheet:
 	$(PYTHON) doc/datasheet_plots.py $(RUN)
 
 # Own rows that CI cannot hold within its CPU budget: the loop offset at zero
-# inputs and the DAC current scatter at the three corners.
+# inputs, the DAC current scatter and the common-mode tolerance rows at the
+# three corners.
 outside-ci: setup extracted
 	for corner in tt slow fast; do \
 	  signoff sim benches/outside_ci.toml idle --corner $$corner --out build/outside-ci/idle-$$corner || exit 1; \
 	  signoff sim benches/outside_ci.toml dac_op --corner $$corner --out build/outside-ci/dac_op-$$corner || exit 1; \
+	  signoff sim benches/outside_ci.toml mult_dc --corner $$corner --samples 0 --out build/outside-ci/mult_dc-$$corner || exit 1; \
+	  signoff sim benches/outside_ci.toml mult_sat --corner $$corner --out build/outside-ci/mult_sat-$$corner || exit 1; \
 	done
 
 # Records kept in doc/, outside CI: the loop offset at zero inputs over 10
