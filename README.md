@@ -180,8 +180,9 @@ the decimator's benches and its flow. Every target that simulates first draws
 the leaves and merges their extractions (`make extracted`), and stops with a
 message when `$PYTHON_EXE` does not name the kit's Python. `make modulator`
 prints the bench's summary on the console at the end. `make outside-ci` runs
-the two own rows that CI cannot hold within its CPU budget, the loop offset
-at zero inputs and the DAC current scatter, at the three corners.
+the own rows that CI cannot hold within its CPU budget, the loop offset at
+zero inputs, the DAC current scatter and the two common-mode tolerance rows,
+at the three corners.
 `make idle-mismatch`, `make offset-300` and `make crossings` make the records
 kept in doc/: the loop offset at zero inputs over 10 mismatch samples at tt,
 the multiplier offset over 300 samples at the fast corner, and the shortest
@@ -200,7 +201,7 @@ eight simulations shared the cores.
 | `make model` (one corner) | model blocks and 2^17 model clocks | 1.3 to 2.0 min |
 | `make bench BENCH=mult_dc` (one corner) | nominal run, four common-mode points, 30 mismatch samples | about 7 min |
 | `make bench BENCH=startup` (one corner) | 150 us supply ramp and start-up | 10 to 11 min |
-| `make outside-ci` | idle and dac_op at three corners, 30 samples of dac_op each | about 30 min (bench folders of the CI run of commit 0fc3138, which ran them) |
+| `make outside-ci` | idle, dac_op with 30 samples, and the common-mode points of mult_dc and mult_sat, at three corners | about 34 min (bench folders of the CI runs of commits 0fc3138 and 4451b2b, which ran them) |
 | `make test` | the whole `.ci/run` | 204.9 min, 47.2 min of wall time on 8 cores |
 
 ## 5 Layout
@@ -293,11 +294,12 @@ file and one row on that block, beside the locked `mult_core.toml`:
 | dac.toml | dac | `dac_source_saturation_drawn`, at most 1.0% | `dac_op` |
 | int1.toml | ota, icmfb, int1_cap | `int1_pm_drawn`, at least 55 deg | `int1_loop` |
 
-Each configuration lists every cell that its bench holds, so DRC and LVS run
-on all of them. The benches of bias.toml, dac.toml and mult_core.toml hold
-drawn cells only, and their rows are judged extracted. int1_loop also holds
-the comparator, so `int1_pm_drawn` is judged on the schematic and stands in
-signoff/pending.
+bias.toml, dac.toml and mult_core.toml give every cell of their bench its
+layout, so DRC and LVS run on all of them and their rows are judged
+extracted. int1_loop also holds the comparator, so `int1_pm_drawn` is judged
+on the schematic and stands in signoff/pending, and int1.toml checks only its
+own three leaves, leaving the other cells of the bench to the configurations
+that draw them.
 
 ## 6 Behavioural model
 
