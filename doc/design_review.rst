@@ -294,9 +294,9 @@ modes.
        fingers merged, the mult_core configuration runs the lean offset deck,
        the device margins of ``mult_dc`` run in the nominal bench
        ``mult_sat``, series resistor segments are joined in the netlists,
-       and the loop offset at zero inputs and the DAC current scatter run
-       outside CI (``make outside-ci``). Each step is measured in the
-       run-time record.
+       and the loop offset at zero inputs, the DAC current scatter and the
+       common-mode tolerance rows run outside CI (``make outside-ci``). Each
+       step is measured in the run-time record.
      - Run-time record, sections 2 and 4: 204.9 CPU minutes for the whole
        ``.ci/run`` on commit 4451b2b, above the 200 of the budget, which
        stands in the pending list as ``ci_cpu_budget``.
