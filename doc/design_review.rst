@@ -297,9 +297,8 @@ modes.
        and the loop offset at zero inputs, the DAC current scatter and the
        common-mode tolerance rows run outside CI (``make outside-ci``). Each
        step is measured in the run-time record.
-     - Run-time record, sections 2 and 4: 204.9 CPU minutes for the whole
-       ``.ci/run`` on commit 4451b2b, above the 200 of the budget, which
-       stands in the pending list as ``ci_cpu_budget``.
+     - Run-time record, sections 2 and 4: 191.4 CPU minutes for the whole
+       ``.ci/run`` on commit b07c698, within the budget of 200.
    * - P5
      - The drawing order left vccs under mult_replica and the comparator's
        children as undrawn cells under drawn parents.
