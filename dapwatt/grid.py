@@ -32,11 +32,10 @@ FILES = {
     "overdrive": ("mult_dc_overdrive.dat", ["xin", "yin"] + VGT_COLUMNS, 2),
     "sat":   ("mult_dc_sat.dat", ["xin", "yin"] + VSAT_COLUMNS, 9),
 }
-# sweeps of mult_dc.sp, of the offset deck mult_offset.sp and of the nominal
-# device deck mult_sat.sp
+# sweeps of mult_dc.sp and of the offset deck mult_offset.sp; the nominal
+# device deck mult_sat.sp writes overdrive and sat (device_figures)
 FULL = ("grid", "xline", "yline", "dac")
 OFFSET = ("zero", "grid")
-DEVICE = ("overdrive", "sat")
 
 HALF_SCALE_NAMES = [measure.point_name(*point)
                     for sign in (+1, -1) for point in measure.HALF_SCALE_POINTS[sign]]

@@ -25,7 +25,6 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
 SUMMED = ("w", "as", "ad", "ps", "pd")
 
 
-
 def number(text):
     """A SPICE number with an optional scale suffix."""
     lower = text.lower()
@@ -155,8 +154,6 @@ def merge_series(lines):
             continue
         end = two if inner(two) else one
         start = one if end == two else two
-        if inner(start):
-            continue
         chain, node, current = [index], end, index
         seen.add(index)
         while inner(node):
