@@ -72,7 +72,9 @@ meas tran vdd_end avg v(avdd) from=129.5u to=149.5u
 meas tran dvdd_end avg v(dvdd) from=129.5u to=149.5u
 let power_mw = -(iavdd * vdd_end + idvdd * dvdd_end) * 1e3
 let iavdd_ua = -iavdd * 1e6
+let idvdd_ua = -idvdd * 1e6
 echo "power_mw = $&power_mw"
 echo "iavdd_ua = $&iavdd_ua"
+echo "idvdd_ua = $&idvdd_ua"
 .endc
 .end
