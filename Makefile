@@ -15,7 +15,7 @@ export PDK := ihp-sg13g2
 # drawn leaves, each made by layout/CELL.py and simulated from build/merged
 DRAWN := mult_core mult_replica mult_tail bias dac ota icmfb int1_cap
 
-.PHONY: all setup build sizing gds extracted test pytest signoff pending bench modulator model decimator flow datasheet outside-ci idle-mismatch offset-300 crossings clean
+.PHONY: all setup build sizing gds extracted test pytest signoff pending bench modulator model decimator flow datasheet outside-ci idle-mismatch offset-300 crossings ref-span clean
 
 all: build
 
@@ -132,6 +132,13 @@ offset-300: setup extracted
 
 crossings: setup extracted
 	$(PYTHON) benches/crossings.py
+
+# Full-scale mapping at reference spans of 1.188 V and 1.212 V, and its
+# sensitivity to the span, at the three corners.
+ref-span: setup extracted
+	for corner in tt slow fast; do \
+	  signoff sim benches/ref_span.toml ref_span --corner $$corner --samples 0 -j 1 --out build/ref-span/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

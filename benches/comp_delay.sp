@@ -1,4 +1,4 @@
-* comp_delay.sp : comparator clock-to-q delay, decisions and supply current
+* comp_delay.sp : comparator clock-to-q and clock-to-bit delays, decisions and supply current
 
 * ---------------------------------------------------------------------------
 * Supplies and clock
@@ -36,7 +36,8 @@ Rinn   inn_s  inn 1k
 * Device under test and its loads
 * ---------------------------------------------------------------------------
 Xdut   inp inn clk q qb bit avdd dvdd 0 comp
-XCbit  bit    0 cparasitic c=5f
+* decimator input
+XCbit  bit    0 cparasitic c=10f
 
 * DAC as the q/qb load, outputs held at the int1 virtual-ground level. Ideal
 * 5 uA into diode-connected unit devices stands in for the bias cell.

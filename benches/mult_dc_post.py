@@ -10,8 +10,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from dapwatt import grid, spice  # noqa: E402
 
-# mult_offset.sp writes the zero point and the grid alone (--offset), and
-# mult_sat.sp the device sweeps (--device)
+# mult_offset.sp writes the zero point and the grid alone (--offset),
+# mult_sat.sp the device sweeps (--device) and ref_span.sp a grid and a DAC
+# sweep at each of two reference spans (--reference)
 if __name__ == "__main__":
     folder = spice.environment("SIGNOFF_DIR")
     if sys.argv[1:] == []:
@@ -20,5 +21,7 @@ if __name__ == "__main__":
         spice.report("mult_dc", lambda: grid.figures(folder, grid.OFFSET))
     elif sys.argv[1:] == ["--device"]:
         spice.report("mult_sat", lambda: grid.device_figures(folder))
+    elif sys.argv[1:] == ["--reference"]:
+        spice.report("ref_span", lambda: grid.reference_figures(folder))
     else:
-        sys.exit("usage: mult_dc_post.py [--offset | --device]")
+        sys.exit("usage: mult_dc_post.py [--offset | --device | --reference]")

@@ -1,5 +1,5 @@
 # ============================================================================
-# comparator.py : clock-to-q and decision figures of comp_delay
+# comparator.py : clock-to-q, clock-to-bit and decision figures of comp_delay
 # ============================================================================
 
 import math
@@ -121,6 +121,31 @@ def edge_delays(record):
     return delays
 
 
+def bit_delays(record):
+    """Clock to bit of clocks 2 to 7, in s, as (rising, delay) pairs.
+
+    Both are taken at dvdd/2, the clock on its rise and the bit in the
+    direction of the clock's decision. A delay that is missing or negative is
+    None. Every clock of the deck changes the bit.
+    """
+    check_record(record)
+    _, dvdd = supplies(record)
+    delays = []
+    for clock in DELAY_CLOCKS:
+        start = edge_time(clock) - SEARCH_LEAD
+        trigger = crossing(record["time"], record["clk"], dvdd / 2, start, rising=True)
+        if trigger is None or trigger > edge_time(clock) + PERIOD / 2:
+            raise MeasureError(f"the clock does not rise near {edge_time(clock):.6g} s")
+        rising = bool(DECISIONS[clock])
+        target = crossing(record["time"], record["bit"], dvdd / 2, start)
+        if target is not None:
+            after = int(np.searchsorted(record["time"], target, side="right"))
+            if after >= len(record["time"]) or (record["bit"][after] > dvdd / 2) != rising:
+                target = None
+        delays.append((rising, None if target is None or target < trigger else target - trigger))
+    return delays
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -179,11 +204,32 @@ def i_avg_ua(record):
     return float(-total * 1e6)
 
 
+def bit_delay_ns(record):
+    """Largest and smallest clock-to-bit delay of clocks 2 to 7, and the
+    largest of each direction, in ns.
+
+    A missing edge moves each figure to its own worst side, infinity for the
+    largest and minus infinity for the smallest, so no timing can pass on it.
+    """
+    found = bit_delays(record)
+    if any(delay is None for _, delay in found):
+        return {"bit_delay_max_ns": math.inf, "bit_delay_min_ns": -math.inf,
+                "bit_rise_delay_ns": math.inf, "bit_fall_delay_ns": math.inf}
+    return {
+        "bit_delay_max_ns":  max(delay for _, delay in found) * 1e9,
+        "bit_delay_min_ns":  min(delay for _, delay in found) * 1e9,
+        "bit_rise_delay_ns": max(delay for rising, delay in found if rising) * 1e9,
+        "bit_fall_delay_ns": max(delay for rising, delay in found if not rising) * 1e9,
+    }
+
+
 def figures(folder):
-    """delay_ns, decisions_ok and i_avg_ua of one comp_delay run in folder."""
+    """Delay, decision, clock-to-bit and current figures of one comp_delay
+    run in folder."""
     record = load_record(pathlib.Path(folder) / RECORD)
     return {
         "delay_ns":     delay_ns(record),
         "decisions_ok": decisions_ok(record),
         "i_avg_ua":     i_avg_ua(record),
+        **bit_delay_ns(record),
     }

@@ -37,6 +37,9 @@ FILES = {
 FULL = ("grid", "xline", "yline", "dac")
 OFFSET = ("zero", "grid")
 
+# reference spans of ref_span.sp, 1.20 V +-1% about the 1.95 V mid level
+REFERENCE_SPANS_V = {"low": 1.188, "high": 1.212}
+
 HALF_SCALE_NAMES = [measure.point_name(*point)
                     for sign in (+1, -1) for point in measure.HALF_SCALE_POINTS[sign]]
 
@@ -196,6 +199,31 @@ def figures(folder, sweeps=FULL):
         result["i_dac_ua"] = i_dac * 1e6
         result["dac_mapping"] = full_scale(gain) / i_dac
     result.update(half_scale_deviations(grid, gain))
+    return finite(result)
+
+
+def span_figures(folder, span):
+    """Gain k, I_DAC and mapping from the grid and DAC sweeps of one reference span."""
+    folder = pathlib.Path(folder)
+    grid = snap_grid(load_sweep(folder / f"ref_{span}_grid.dat", SWEEP_COLUMNS, 81))
+    gain, _ = measure.fit_gain(grid["xin"], grid["yin"], grid["idiff"])
+    i_dac = dac_current(load_sweep(folder / f"ref_{span}_dac.dat", DAC_COLUMNS, 2))
+    return gain, i_dac, full_scale(gain) / i_dac
+
+
+def reference_figures(folder):
+    """Gain, I_DAC and mapping at both spans of ref_span.sp, and the
+    sensitivity of each to the span, d ln(figure) / d ln(span) between them."""
+    found = {span: span_figures(folder, span) for span in ("low", "high")}
+    span_log = math.log(REFERENCE_SPANS_V["high"] / REFERENCE_SPANS_V["low"])
+    result = {}
+    for span, (gain, i_dac, mapping) in found.items():
+        result[f"k_span_{span}_ua_per_v2"] = gain * 1e6
+        result[f"i_dac_span_{span}_ua"] = i_dac * 1e6
+        result[f"mapping_span_{span}"] = mapping
+    for index, name in enumerate(("k", "i_dac", "ref")):
+        ratio = found["high"][index] / found["low"][index]
+        result[f"{name}_sensitivity"] = math.log(ratio) / span_log
     return finite(result)
 
 

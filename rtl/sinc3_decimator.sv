@@ -16,13 +16,21 @@ module sinc3_decimator #(
 
   // input register and +-1 sample
   logic                    bit_q;
+  logic                    primed;
   logic signed [WIDTH-1:0] sample;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) bit_q <= 1'b0;
-    else        bit_q <= bit_in;
+    if (!rst_n) begin
+      bit_q  <= 1'b0;
+      primed <= 1'b0;
+    end else begin
+      bit_q  <= bit_in;
+      primed <= 1'b1;
+    end
 
-  assign sample = bit_q ? WIDTH'(1) : -WIDTH'(1);
+  // Take a zero sample at the first edge after reset, while bit_q still
+  // holds its reset value and no sampled bit.
+  assign sample = !primed ? '0 : bit_q ? WIDTH'(1) : -WIDTH'(1);
 
   // integrators, which wrap by design
   logic signed [WIDTH-1:0] integ1, integ2, integ3;

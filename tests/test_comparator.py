@@ -20,6 +20,13 @@ DELAYS_Q  = [40.0, 2.0, 2.5, 3.0, 2.2, 2.8, 2.1]
 DELAYS_QB = [40.0, 2.4, 2.4, 2.4, 3.6, 2.4, 2.4]
 WORST_NS = 3.6
 
+# the record's bit follows q by 1 ns; clocks 2, 4 and 6 raise it
+BIT_LAG_NS = 1.0
+BIT_MAX_NS = 4.0
+BIT_MIN_NS = 3.0
+BIT_RISE_NS = 3.5
+BIT_FALL_NS = 4.0
+
 
 def ramps(time, start_level, steps):
     """Piecewise-linear wave that moves to each level of steps, centred on its time."""
@@ -117,12 +124,27 @@ def test_current_over_whole_clocks():
     assert comparator.i_avg_ua(record) == pytest.approx(0.9, rel=1e-6)
 
 
+def test_known_bit_delays():
+    record = make_record()
+    delays = comparator.bit_delays(record)
+    assert [rising for rising, _ in delays] == [bool(level) for level in comparator.DECISIONS[1:]]
+    assert [delay * 1e9 for _, delay in delays] == pytest.approx(
+        [delay + BIT_LAG_NS for delay in DELAYS_Q[1:]], abs=1e-6)
+    figures = comparator.bit_delay_ns(record)
+    assert figures["bit_delay_max_ns"] == pytest.approx(BIT_MAX_NS, abs=1e-6)
+    assert figures["bit_delay_min_ns"] == pytest.approx(BIT_MIN_NS, abs=1e-6)
+    assert figures["bit_rise_delay_ns"] == pytest.approx(BIT_RISE_NS, abs=1e-6)
+    assert figures["bit_fall_delay_ns"] == pytest.approx(BIT_FALL_NS, abs=1e-6)
+
+
 def test_figures_from_file(tmp_path):
     write_record(tmp_path / comparator.RECORD, make_record())
     figures = comparator.figures(tmp_path)
     assert figures["delay_ns"] == pytest.approx(WORST_NS, abs=1e-6)
     assert figures["decisions_ok"] == 1
     assert figures["i_avg_ua"] == pytest.approx(0.85, rel=1e-9)
+    assert figures["bit_delay_max_ns"] == pytest.approx(BIT_MAX_NS, abs=1e-6)
+    assert figures["bit_delay_min_ns"] == pytest.approx(BIT_MIN_NS, abs=1e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -138,6 +160,34 @@ def test_missing_q_edge():
     assert last[1] * 1e9 == pytest.approx(DELAYS_QB[-1], abs=1e-6)
     assert comparator.delay_ns(record) == math.inf
     assert comparator.decisions_ok(record) == 0
+
+
+def test_missing_bit_edge_goes_to_both_worst_sides():
+    # the bit stays low through the last clock, which wants it high
+    record = make_record()
+    record["bit"] = make_record(levels=comparator.DECISIONS[:-1] + [0])["bit"]
+    assert comparator.bit_delays(record)[-1][1] is None
+    figures = comparator.bit_delay_ns(record)
+    assert figures["bit_delay_max_ns"] == math.inf
+    assert figures["bit_delay_min_ns"] == -math.inf
+
+
+def test_bit_in_the_wrong_direction_is_no_delay():
+    # an inverted bit crosses half swing at every edge, but the wrong way
+    record = make_record()
+    record["bit"] = DVDD - record["bit"]
+    assert all(delay is None for _, delay in comparator.bit_delays(record))
+    assert comparator.bit_delay_ns(record)["bit_delay_max_ns"] == math.inf
+
+
+def test_bit_before_its_clock_is_no_delay():
+    # the bit settles 20 ns ahead of clock 5
+    delays = list(DELAYS_Q)
+    delays[4] = -22.5
+    record = make_record()
+    record["bit"] = make_record(delays_q=delays)["bit"]
+    assert comparator.bit_delays(record)[3][1] is None
+    assert comparator.bit_delay_ns(record)["bit_delay_min_ns"] == -math.inf
 
 
 def test_q_before_its_clock_is_no_delay():
@@ -181,7 +231,7 @@ def test_swapped_outputs():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("figure", [comparator.delay_ns, comparator.decisions_ok,
-                                    comparator.i_avg_ua])
+                                    comparator.i_avg_ua, comparator.bit_delay_ns])
 def test_record_cut_short_raises(figure):
     record = make_record(stop=6.0e-6)
     with pytest.raises(MeasureError):

@@ -26,7 +26,7 @@ def cic_words(bits, width=26):
         value &= (1 << width) - 1
         return value - (1 << width) if value >> (width - 1) else value
 
-    bit_q = count = 0
+    bit_q = primed = count = 0
     integrators = [0, 0, 0]
     delays = [0, 0, 0]
     received = {}
@@ -37,11 +37,11 @@ def cic_words(bits, width=26):
         if count == reference.RATIO - 1:
             delays = [integrators[2], combs[0], combs[1]]
             received[edge] = combs[2]
-        sample = 1 if bit_q else -1
+        sample = (1 if bit_q else -1) if primed else 0
         integrators = [wrap(integrators[0] + sample), wrap(integrators[1] + integrators[0]),
                        wrap(integrators[2] + integrators[1])]
         count = (count + 1) % reference.RATIO
-        bit_q = int(bit)
+        bit_q, primed = int(bit), 1
     return received
 
 
@@ -74,11 +74,12 @@ def test_constant_mean_gives_constant_word_after_start_up(pattern, word):
     assert list(words[reference.ORDER:]) == [word] * 5
 
 
-def test_first_word_holds_the_reset_sample_and_the_latency():
-    # ones from edge 1 give the kernel summed over 252 taps, less the tap
-    # that meets the -1 of the reset bit register
+def test_first_word_holds_a_zero_reset_sample_and_the_latency():
+    # ones from edge 1 give the kernel summed over the 252 taps that meet
+    # them; the zero sample of the first edge adds nothing
     words = reference.words(np.ones(4 * reference.RATIO, dtype=int))
-    assert words[0] == math.comb(254, 3) - math.comb(254, 2)
+    assert words[0] == math.comb(254, 3)
+    assert words[reference.ORDER] == FULL_SCALE
 
 
 def test_mean_words_follow_a_constant_mean():

@@ -35,14 +35,18 @@ FULL_SCALE_V2    = 0.25
 MEAN_BOUND       = 0.01
 
 
+RESET_WORDS      = 4            # of each level after each reset
+
+
 # ----------------------------------------------------------------------------
 # Drive and record
 # ----------------------------------------------------------------------------
 
-async def reset(dut):
+async def reset(dut, running=False):
     dut.rst_n.value = 0
     dut.bit_in.value = 0
-    cocotb.start_soon(Clock(dut.clk, PERIOD_US, unit="us").start())
+    if not running:
+        cocotb.start_soon(Clock(dut.clk, PERIOD_US, unit="us").start())
     for _ in range(RESET_CLOCKS):
         await FallingEdge(dut.clk)
 
@@ -133,3 +137,34 @@ async def full_scale_words(dut):
     failures = reference.word_failures(received, expected) + reference.valid_failures(levels)
     checks = len(expected) + len(levels) // reference.RATIO
     record(dut, "full_scale_words", checks, failures)
+
+
+@cocotb.test()
+async def words_after_reset(dut):
+    """Constant bits after reset, once from power-up and once mid-stream.
+
+    The first edge after reset must add nothing to the first integrator, so
+    a run of ones gives words of +sum(kernel[:E - 4]) at edge E, and the
+    fourth word on is exactly +-2^24. The expected words are summed from the
+    kernel here, apart from the reference's words().
+    """
+    partial = np.cumsum(reference.kernel())
+    edges = reference.word_edges(RESET_WORDS)
+    checks = failures = 0
+    running = False
+    for level in (1, 0, 1):
+        await reset(dut, running)
+        running = True
+        levels, received = await drive(dut, np.full(RESET_WORDS * reference.RATIO, level))
+        sign = 1 if level else -1
+        for edge in edges:
+            expected = sign * int(partial[min(edge - reference.LATENCY, partial.size) - 1])
+            got = received.get(int(edge))
+            checks += 1
+            if got != expected:
+                failures += 1
+                dut._log.error("level %d, word at edge %d after reset: %s, expected %d",
+                               level, edge, got, expected)
+        failures += reference.valid_failures(levels)
+        checks += len(levels) // reference.RATIO
+    record(dut, "words_after_reset", checks, failures)

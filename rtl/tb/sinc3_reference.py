@@ -12,9 +12,10 @@ GAIN = RATIO ** ORDER
 # that registers the word: input register, three integrators, then the word.
 LATENCY = 4
 
-# The bit register resets to 0, so the first integrator takes one -1 at the
-# first edge after reset is released, before any bit of the stream.
-RESET_SAMPLE = -1
+# The first integrator takes a zero at the first edge after reset is
+# released, before any bit of the stream, while the input register still
+# holds its reset value.
+RESET_SAMPLE = 0
 
 
 # ----------------------------------------------------------------------------
