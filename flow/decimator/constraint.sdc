@@ -27,13 +27,16 @@ set_load 0.010 [all_outputs]
 # -----------------------------------------------------------------------------
 # Inputs
 # -----------------------------------------------------------------------------
-# Delays count from the clock edge at the clk port, which also clocks the
-# comparator. The bit leaves the comparator 1.8 to 4.4 ns after that edge and
-# crosses the output shifter. The maximum takes the loop's own 50 ns bound on
-# the comparator plus 10 ns for the shifter and the wire.
+# Delays count from the clock edge at the clk port, which is driven by the
+# same net as the modulator's clk pin, with no skew between the two. The bit
+# pin follows that edge by 1.98 to 4.62 ns (bench comp_delay, 50% of clk to
+# 50% of bit on 10 fF, both edges, tt, slow and fast). Each bound takes the
+# worst of the three corners for its check, since the standard-cell corners
+# are not tied to the modulator's: the largest for setup and the smallest for
+# hold, rounded outward.
 
-set_input_delay -clock clk -min 1.0  [get_ports bit_in]
-set_input_delay -clock clk -max 60.0 [get_ports bit_in]
+set_input_delay -clock clk -min 1.9 [get_ports bit_in]
+set_input_delay -clock clk -max 4.7 [get_ports bit_in]
 
 # rst_n is released by a reset synchroniser on the same clock elsewhere in
 # the chip.
