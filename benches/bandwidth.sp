@@ -66,12 +66,17 @@ set num_threads=1
 * The operating point needs the transient start of mult_dc.
 optran 1 1 1 1u 500u 0
 
+* Each path's gain is the core's differential current per volt of its input
+* at the sources, taken over its value at 1 Hz, which is its DC gain. The pin
+* capacitance is read at 100 kHz under the differential drive.
+
 * ---------------------------------------------------------------------------
 * x path
 * ---------------------------------------------------------------------------
 alter @Vx[acmag] = 1
 ac dec 20 1 10meg
-let hx    = mag(i(Vmp) - i(Vmn)) / mag(i(Vmp)[0] - i(Vmn)[0])
+let hxc   = (i(Vmp) - i(Vmn)) / (i(Vmp)[0] - i(Vmn)[0])
+let hx    = mag(hxc)
 let cxp   = imag((v(xsp) - v(xp)) / 10k / v(xp)) / (2 * pi * frequency)
 let cxn   = imag((v(xsn) - v(xn)) / 10k / v(xn)) / (2 * pi * frequency)
 let x_dc_ua_per_v = mag(i(Vmp)[0] - i(Vmn)[0]) * 1e6
@@ -87,17 +92,25 @@ meas ac c_xn     find cxn at=100k
 alter @Vx[acmag] = 0
 alter @Vy[acmag] = 1
 ac dec 20 1 10meg
-let hy    = mag(i(Vmp) - i(Vmn)) / mag(i(Vmp)[0] - i(Vmn)[0])
+let hyc   = (i(Vmp) - i(Vmn)) / (i(Vmp)[0] - i(Vmn)[0])
+let hy    = mag(hyc)
 let cyp   = imag((v(ysp) - v(yp)) / 10k / v(yp)) / (2 * pi * frequency)
 let cyn   = imag((v(ysn) - v(yn)) / 10k / v(yn)) / (2 * pi * frequency)
 let y_dc_ua_per_v = mag(i(Vmp)[0] - i(Vmn)[0]) * 1e6
 let product = hy * ac1.hx
+
+* Ripple in phase on x and y at f adds a mean of |Hx*Hy|*cos(phase of Hx less
+* that of Hy) times its power.
+let ripple  = product * cos(ph(ac1.hxc) - ph(hyc))
 meas ac hy_100k  find hy  at=100k
 meas ac hy_500k  find hy  at=500k
 meas ac hy_1meg  find hy  at=1meg
 meas ac c_yp     find cyp at=100k
 meas ac c_yn     find cyn at=100k
 meas ac product_3db_hz when product=0.70711 fall=1
+meas ac ripple_100k find ripple at=100k
+meas ac ripple_500k find ripple at=500k
+meas ac ripple_1meg find ripple at=1meg
 
 * ---------------------------------------------------------------------------
 * Figures
@@ -122,6 +135,9 @@ echo "product_100k = $&product_100k"
 echo "product_500k = $&product_500k"
 echo "product_1meg = $&product_1meg"
 echo "product_3db_khz = $&product_3db_khz"
+echo "ripple_power_100k = $&ripple_100k"
+echo "ripple_power_500k = $&ripple_500k"
+echo "ripple_power_1meg = $&ripple_1meg"
 echo "loss_100k_pct = $&loss_100k_pct"
 .endc
 .end
