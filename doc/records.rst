@@ -3,7 +3,8 @@ Dapwatt mismatch records
 =============================
 
 Runs outside CI that hold the offset over more mismatch samples than the
-sign-off rows. Every figure comes from the schematic.
+sign-off rows, and the mapping's dependence on the reference. Each section
+says whether its figures come from the schematic or the extracted leaves.
 
 1 Loop offset at zero inputs, 10 samples at tt
 ==============================================
@@ -116,3 +117,55 @@ branch. ``$PYTHON_EXE layout/mult_core.py`` printed the figures below.
 Each cell's current moves about 63 uS per volt of its own source potential, so
 6.4 Ohm of unmatched source wiring would cost 0.1% FS. The figures are drawn
 values, not extracted ones, because extraction is capacitance only.
+
+4 Full-scale mapping against the reference span
+================================================
+
+I_DAC is taken from the replica core at fixed fractions of the reference
+span refp - refn, so it goes as the square of the span while the main core's
+gain k does not. The mapping k*0.25 V^2/I_DAC therefore goes as about the
+inverse square of the span. ``make ref-span`` runs the bench ``ref_span``
+(benches/ref_span.sp on the blocks of mult_dc) at each corner with nominal
+devices, as ``signoff sim benches/ref_span.toml ref_span --corner C
+--samples 0``. The bench moves refp and refn symmetrically about their mid
+level of 1.95 V to spans of 1.188 V and 1.212 V (1.20 V -1% and +1%), and at
+each span it takes the DAC sweep and the 9 by 9 grid of mult_dc. The
+sensitivity is d ln(figure) / d ln(span) between the two spans. Every cell
+of the bench is drawn, so the figures come from the extracted leaves. They
+come from commit a567dce.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Mapping at 1.188 V
+     - 0.7149
+     - 0.7159
+     - 0.7134
+   * - Mapping at 1.212 V
+     - 0.6904
+     - 0.6910
+     - 0.6889
+   * - Sensitivity of the mapping
+     - -1.75
+     - -1.77
+     - -1.75
+   * - Sensitivity of I_DAC
+     - +1.90
+     - +1.93
+     - +1.91
+   * - Sensitivity of k
+     - +0.15
+     - +0.16
+     - +0.16
+
+The mapping falls short of the inverse square because k also rises with the
+span, by about 0.15% for each 1%. The tail of the main core is mirrored from
+the bias cell, whose current follows the reference. A reference span that
+is 1% low therefore raises the mapping, and the full-scale reading, by about
+1.75%. ``make ref-span`` took 175 CPU s over the three corners, of which
+ngspice takes 12.2, 14.0 and 9.3 s at tt, slow and fast (each rerun alone
+on the deck that signoff composed). The rest is the set-up of each run.

@@ -280,3 +280,38 @@ def test_clear_removes_earlier_sweeps(tmp_path):
     assert not list(tmp_path.glob("mult_dc_*.dat"))
     with pytest.raises(measure.MeasureError):
         grid.figures(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Reference span
+# ----------------------------------------------------------------------------
+
+def write_span(folder, span, gain, i_dac):
+    x, y = np.meshgrid(STEPS, STEPS)
+    x, y = x.ravel(), y.ravel()
+    write_sweep(folder / f"ref_{span}_grid.dat", grid.SWEEP_COLUMNS,
+                zip(x, y, 1e-9 + gain * x * y))
+    write_sweep(folder / f"ref_{span}_dac.dat", grid.DAC_COLUMNS,
+                [(0.0, -i_dac / 2, i_dac / 2), (1.0, i_dac / 2, -i_dac / 2)])
+
+
+def test_inverse_square_of_the_span_gives_minus_two(tmp_path):
+    for span, volts in grid.REFERENCE_SPANS_V.items():
+        write_span(tmp_path, span, GAIN, 10e-6 * (volts / 1.2) ** 2)
+    figures = grid.reference_figures(tmp_path)
+    assert figures["ref_sensitivity"] == pytest.approx(-2.0, abs=1e-9)
+    assert figures["i_dac_sensitivity"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["k_sensitivity"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["mapping_span_low"] == pytest.approx(FS / (10e-6 * (1.188 / 1.2) ** 2))
+
+
+def test_gain_that_follows_the_span_lowers_the_sensitivity(tmp_path):
+    for span, volts in grid.REFERENCE_SPANS_V.items():
+        write_span(tmp_path, span, GAIN * (volts / 1.2) ** 0.25, 10e-6 * (volts / 1.2) ** 2)
+    assert grid.reference_figures(tmp_path)["ref_sensitivity"] == pytest.approx(-1.75, abs=1e-9)
+
+
+def test_missing_span_raises(tmp_path):
+    write_span(tmp_path, "low", GAIN, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        grid.reference_figures(tmp_path)
