@@ -168,4 +168,5 @@ the bias cell, whose current follows the reference. A reference span that
 is 1% low therefore raises the mapping, and the full-scale reading, by about
 1.75%. ``make ref-span`` took 175 CPU s over the three corners, of which
 ngspice takes 12.2, 14.0 and 9.3 s at tt, slow and fast (each rerun alone
-on the deck that signoff composed). The rest is the set-up of each run.
+on the deck that signoff composed). The rest is the set-up of each run and
+the rebuild of the extracted leaves, on which the target depends.

@@ -5,7 +5,9 @@ continuous-time delta-sigma modulator whose input stage is a four-quadrant
 multiplier of two sensed voltages, the rail voltage x and the load-current
 voltage y, so the mean of its bitstream is the instantaneous power. One channel
 replaces the two converters and the digital multiplier of a conventional
-design, and power at ripple frequencies is kept.
+design, and ripple power is kept up to about 100 kHz, where the product
+response behind the sensors' 10 kOhm reads 0.988 (0.76 at 500 kHz and 0.46 at
+1 MHz, bench `bandwidth` at tt on the extracted leaves, datasheet section 5.4).
 
 It is built in IHP SG13G2 with sg13_hv MOS on a 3.3 V supply (3.0 to 3.6 V,
 -40 to 125 C). The bitstream leaves on the 1.2 V domain for a sinc3 decimator
