@@ -4,9 +4,10 @@ Dapwatt is a power-telemetry block for a power-management chip. A
 four-quadrant multiplier takes two sensed voltages, the rail voltage x and
 the load-current voltage y, and feeds the product as a current into a
 second-order continuous-time delta-sigma modulator. The mean of the
-bitstream is therefore the instantaneous power, and power at ripple
-frequencies is kept. One channel replaces the two converters and the digital
-multiplier of a conventional design. The offset and feedthrough are
+bitstream is therefore the instantaneous power, and ripple power is kept up
+to about 100 kHz, where the sensors' 10 kOhm and the input capacitance take
+1.2% of it (section 5.4). One channel replaces the two converters and the
+digital multiplier of a conventional design. The offset and feedthrough are
 untrimmed.
 
 The block is built in IHP SG13G2 with sg13_hv MOS on a 3.3 V supply. The
@@ -132,6 +133,13 @@ and over the 30 fixed-seed mismatch samples of each corner where the
 conditions say so. Typ is the figure at tt. The Limit column gives the bound
 of the sign-off row that judges the figure.
 
+The rows of section 5.4 and the dvdd current come from single runs of their
+testbench at each corner with nominal devices, `signoff sim
+signoff/dapwatt.toml BENCH --corner C` on the commit named in the Run column
+("sim" and the commit), or from the make target named there. Their circuits
+are those of CI 4451b2b, apart from the 10 fF bit load of the comparator
+testbench.
+
 ### 5.1 Multiplier
 
 The multiplier is characterised in the testbench `mult_dc`, loaded by the
@@ -178,6 +186,7 @@ first integrator's capacitor C1 over the window.
 | Start-up time, supplies at 90% to settled | 10 us supply ramp, clock from 20 us after it, +0.5 FS | 50.4 | 50.4 | 59.4 | at most 100 | us | leaves extracted, comparator schematic | CI 4451b2b |
 | Supply power | last 20 clocks of the start-up record, +0.5 FS | 0.98 | 1.32 | 1.61 | at most 3.0 at tt | mW | leaves extracted, comparator schematic | CI 4451b2b |
 | avdd current | same window | 272 | 400 | 537 | none | uA | leaves extracted, comparator schematic | CI 4451b2b |
+| dvdd current | same window, bit on 10 fF, clock driven from its own source | 55.0 | 65.5 | 103.1 | none | nA | leaves extracted, comparator schematic | sim 86ef18d |
 | SNDR in a 2 kHz band | x a 495.9 Hz sine at 0.7 FS, y at FS, 2^17 clocks, Hann window, noise estimate included | 52.12 | 53.69 | 54.77 | at least 40 (stretch 50) | dB | model | CI 4451b2b |
 | Agreement of model and transistor bitstream means | larger difference at +-0.5 FS, both corrected by the charge of C1 | 0.22 | 0.25 | 0.27 | at most 2.0 | % FS | model; leaves extracted, comparator schematic | CI 4451b2b |
 
@@ -202,7 +211,9 @@ the change of the integrator state over the window. The plain error is
 therefore larger than the corrected one. Settled means that every
 common-mode loop, both integrator outputs, the unit bias current and the
 bitstream have reached their operating values and stay there. The power
-limit applies at tt alone.
+limit applies at tt alone. On dvdd sit only the clock's input inverters and
+the two output shifters, so its current is the charge that they and the
+bit's load take at each edge. The clock's own driver is outside the block.
 
 ### 5.3 Internal loops and margins
 
@@ -223,19 +234,78 @@ the multiplier devices keep their region of operation.
 | Loss of DAC current | both outputs 0.3 V above the virtual-ground level | 0.003 | 0.003 | 0.014 | at most 1.0 | % | extracted | CI 4451b2b |
 | Unit bias current | start-up operating point | 3.43 | 5.07 | 6.85 | at least 2.0 | uA | leaves extracted, comparator schematic | CI 4451b2b |
 
-### 5.4 Not characterised
+### 5.4 Interface
+
+Each input pin drives the gates of the multiplier directly, so the sensors'
+source resistance and the pin capacitance set the bandwidth of the product.
+The testbench `bandwidth` drives each input through 10 kOhm into the real
+multiplier, loaded by the real first integrator as in `mult_dc`, at
+x = y = 0.25 V. Hx is the differential output current of the multiplier per
+volt of x at the sources, over its value at 1 Hz, with y held, and Hy the
+same for y. The ripple power is the mean of the product of x and y ripple
+in phase at one frequency, over its value at DC, which is |Hx*Hy| times the
+cosine of the phase between Hx and Hy. The pin capacitance is read at
+100 kHz while its input is driven differentially. Every cell of the
+testbench is drawn.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
+|-----------|------------|-----|-----|-----|-------|------|--------|-----|
+| Input capacitance of xp | x driven, 100 kHz | 17.63 | 17.69 | 17.71 | none | pF | extracted | sim 126f476 |
+| Input capacitance of xn | x driven, 100 kHz | 18.37 | 18.53 | 18.58 | none | pF | extracted | sim 126f476 |
+| Input capacitance of yp | y driven, 100 kHz | 14.17 | 14.57 | 14.93 | none | pF | extracted | sim 126f476 |
+| Input capacitance of yn | y driven, 100 kHz | 13.77 | 14.15 | 14.48 | none | pF | extracted | sim 126f476 |
+| Product response \|Hx*Hy\| | 100 kHz | 0.9865 | 0.9876 | 0.9883 | at least 0.98 | | extracted | sim 126f476 |
+| Product response \|Hx*Hy\| | 500 kHz | 0.748 | 0.762 | 0.772 | none | | extracted | sim 126f476 |
+| Product response \|Hx*Hy\| | 1 MHz | 0.458 | 0.464 | 0.473 | none | | extracted | sim 126f476 |
+| Product response, -3 dB | | 558 | 579 | 595 | none | kHz | extracted | sim 126f476 |
+| Ripple power read, over its DC value | x and y in phase, 500 kHz | 0.747 | 0.762 | 0.771 | none | | extracted | sim 126f476 |
+| Ripple power read, over its DC value | x and y in phase, 1 MHz | 0.445 | 0.462 | 0.473 | none | | extracted | sim 126f476 |
+| Sensitivity of the mapping to the reference span | d ln(mapping) / d ln(refp - refn), spans 1.188 and 1.212 V | -1.773 | -1.745 | -1.745 | none | | extracted | make ref-span, a567dce |
+| Clock to bit, bit rising | 50% of clk to 50% of bit, bit on 10 fF, largest of three edges | 2.22 | 2.78 | 3.96 | none | ns | DAC extracted, comparator schematic | sim a567dce |
+| Clock to bit, bit falling | same, largest of three edges | 2.57 | 3.19 | 4.62 | none | ns | DAC extracted, comparator schematic | sim a567dce |
+| Clock to bit, smallest | same, smallest of all six edges | 1.98 | 2.58 | 3.78 | none | ns | DAC extracted, comparator schematic | sim a567dce |
+
+The x pins carry more capacitance than the y pins, and the x path is the
+slower one (0.62 against 0.75 at 1 MHz at tt). The loss at 100 kHz, 1.2%,
+is held by the own row `product_bandwidth` to at most 2%. Ripple power well
+above 100 kHz is read low. The ripple of a buck converter switching at
+500 kHz loses about a quarter of its power in the reading, and at 1 MHz more
+than half. The difference in phase between the two paths takes a further
+0.4% of the reading at 1 MHz at tt and 2.7% at fast. Other source
+resistances are not characterised.
+
+I_DAC is made by the replica core at fixed fractions of refp - refn, so the
+full-scale mapping falls with the reference span. The testbench `ref_span`
+moves refp and refn symmetrically about their mid level of 1.95 V by +-1% of
+the 1.20 V span (Dapwatt mismatch records, section 4, which also holds
+the runs outside CI of this figure). The mapping goes as
+the span to the power -1.75, not -2, because the main core's gain k also
+rises with the span, by 0.15% for each 1%. An error of 1% in the span
+therefore moves the full-scale reading by about 1.75% the other way, and
+neither the span nor the mapping is trimmed in the block.
+
+The bit changes 1.98 to 4.62 ns after the clock's 50% point at the clk pin,
+over the three corners and both edges, in the testbench `comp_delay`. The
+decimator's flow takes the largest figure for setup and the smallest for
+hold (section 8.2). The delay of the wire from the bit pin to the decimator
+beyond its 10 fF, and the skew of the clock between the block's clk pin and
+the decimator's clk port, are not characterised and must be budgeted on top
+of these figures.
+
+### 5.5 Not characterised
 
 The items below are not characterised, and no figure is given for them:
 
 - absolute maximum ratings of every pin
 - ESD robustness (the block contains no ESD structure)
-- input resistance and capacitance, and the bandwidth of the multiplier
+- input resistance, and the bandwidth with sources other than 10 kOhm
 - noise on transistors, because the simulator's devices are silent in a
   transient (the model's noise is an estimate from .noise)
 - rejection of avdd and dvdd ripple
-- the reference current and the tolerance of refp and refn
+- the reference current, and the common mode of refp and refn (only their
+  span is moved, section 5.4)
 - clock frequencies other than 1 MHz, and clock jitter
-- the delay from the rising clock edge to the bit pin
+- the skew of the clock between the clk pin and the decimator's clk port
 - inputs beyond +-0.5 V (the margins of M_A are checked to +-0.55 V)
 
 ## 6 Typical characteristics
@@ -323,7 +393,7 @@ The decimator has the ports in the table below.
 | Port | Direction | Width | Function |
 |--------|-----------|------------|----------------------------------------------------|
 | clk    | input     | 1          | the modulator's 1 MHz clock, rising edge |
-| rst_n  | input     | 1          | asynchronous reset, active low, clears every register |
+| rst_n  | input     | 1          | reset, active low, clears every register; asserted at any time, released through a synchroniser on clk |
 | bit_in | input     | 1          | the bitstream, from the modulator's bit |
 | word   | output    | 26, signed | sinc3 word in two's complement, held between updates |
 | valid  | output    | 1          | high for one clock in every 256, when a new word is registered |
@@ -348,27 +418,49 @@ The first word is registered at the 256th rising edge after rst_n is
 released, and a new word follows every 256 edges with valid high for that
 clock. The newest bit in a word was sampled four clocks before the edge that
 registers it, and the filter's group delay is 382.5 clocks, so a word is
-centred 386.5 clocks (386.5 us) before its valid edge. The first three words
-after reset carry the filter's start-up and must be discarded. To avoid
-words that hold the modulator's start-up, rst_n should be released after the
-modulator has settled (section 5.2).
+centred 386.5 clocks (386.5 us) before its valid edge.
 
 The response is 0.7 dB down at 500 Hz, 3 dB down at 1.02 kHz and 12.4 dB
 down at 2 kHz, with its first null at the word rate of 3.906 kHz. No droop
 compensation is included.
 
+The first edge after rst_n is released adds zero to the filter, because the
+input register still holds its reset value then and no sampled bit. The
+first three words after reset hold the filter's start-up, the partial sums
+of its kernel over fewer than 768 bits, and must be discarded. The fourth
+word is the first whole one. To avoid words that hold the modulator's
+start-up, rst_n should be released after the modulator has settled
+(section 5.2).
+
+rst_n clears every register asynchronously, but its release must be timed
+against clk like any input, so it must be released through a reset
+synchroniser on the decimator's clock. The flow times the release from 1.0 ns
+to 100 ns after the rising edge of clk.
+
+bit_in is timed against clk with an input delay of 1.9 ns for hold and 4.7 ns
+for setup, after the edge at the clk port. These bound the clock-to-bit
+delays of section 5.4 over the three corners, rounded outward. They assume
+that the clk port and the modulator's clk pin are driven by the same net
+without skew.
+
 ### 8.3 Characteristics
 
 The decimator is judged by a self-checking testbench around the model, a
-reset test in Icarus and the kit's OpenROAD flow, as the table shows.
+reset test in Icarus and the kit's OpenROAD flow, as the table shows. The
+rows come from single runs of the testbenches `decimator_bench` and
+`decimator_flow` on the commit named ("sim" and the commit). The slacks from
+bit_in were read from the same routed layout by the flow's timing script,
+limited to the paths that start at bit_in.
 
 | Parameter | Conditions | Value | Limit | Unit | Source | Run |
 |-----------|------------|-------|-------|------|--------|-----|
-| Failed checks of the self-checking testbench | words and valid against an independent sinc3 of a model bitstream | 0 | 0 | | RTL, Icarus | CI 4451b2b |
-| Unknown output bits after reset | reset test | 0 | 0 | | RTL, Icarus | CI 4451b2b |
-| Worst setup slack | slow and fast standard-cell corners, 5% derate, 1 MHz clock | 798.76 | at least 0 | ns | routed layout | CI 4451b2b |
-| Worst hold slack | slow and fast standard-cell corners, 5% derate, 0.1 ns margin in the flow's repair | 0.115 | at least 0 | ns | routed layout | CI 4451b2b |
-| Routing and DRC violations | router, final DRC, antennas, the kit's DRC deck and electrical checks; the deck's 15 global density and 800 um window coverage rules judge a filled chip and are left out | 0 | 0 | | routed layout | CI 4451b2b |
+| Failed checks of the self-checking testbench | words and valid against an independent sinc3 of a model bitstream, and words after reset against sums of the kernel | 0 | 0 | | RTL, Icarus | sim a567dce |
+| Unknown output bits after reset | reset test | 0 | 0 | | RTL, Icarus | sim a567dce |
+| Worst setup slack | slow and fast standard-cell corners, 5% derate, 1 MHz clock | 798.77 | at least 0 | ns | routed layout | sim 789f9c5 |
+| Worst hold slack | slow and fast standard-cell corners, 5% derate, 0.1 ns margin in the flow's repair | 0.117 | at least 0 | ns | routed layout | sim 789f9c5 |
+| Setup slack from bit_in | input delay 4.7 ns, worse of the two corners | 995.19 | none | ns | routed layout | sim 789f9c5 |
+| Hold slack from bit_in | input delay 1.9 ns, worse of the two corners | 1.453 | none | ns | routed layout | sim 789f9c5 |
+| Routing and DRC violations | router, final DRC, antennas, the kit's DRC deck and electrical checks; the deck's 15 global density and 800 um window coverage rules judge a filled chip and are left out | 0 | 0 | | routed layout | sim 789f9c5 |
 
 ### 8.4 Layout
 
@@ -377,8 +469,6 @@ The routed decimator is shown below.
 ![Layout of the decimator](decimator_layout.png)
 
 Figure 6. Routed layout of the decimator from the kit's OpenROAD flow,
-269.58 um by 269.58 um, drawn by flow/decimator_layout.py from the final GDS
+268.66 um by 268.66 um, drawn by flow/decimator_layout.py from the final GDS
 of the testbench `decimator_flow`, with the script named in a caption below
-the layout. The picture was drawn from the final GDS of `sh flow/decimator.sh`
-run on the RTL and flow settings of CI 889c4a3, which gives the same die.
-Routed layout.
+the layout, in the run of commit 789f9c5. Routed layout.
