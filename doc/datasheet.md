@@ -427,7 +427,7 @@ compensation is included.
 The first edge after rst_n is released adds zero to the filter, because the
 input register still holds its reset value then and no sampled bit. The
 first three words after reset hold the filter's start-up, the partial sums
-of its kernel over fewer than 768 bits, and must be discarded. The fourth
+of its 766-tap kernel, and must be discarded. The fourth
 word is the first whole one. To avoid words that hold the modulator's
 start-up, rst_n should be released after the modulator has settled
 (section 5.2).
