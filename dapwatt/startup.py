@@ -104,4 +104,5 @@ def evaluate(record, unit_op):
     end = max(points[index], bit_time) if settled else time[-1]
     return {"settle_us": (end - t90) * 1e6, "settled": int(settled), "bit_mean": mean,
             "bit_settle_us": (bit_time - t90) * 1e6 if bit_time is not None else (time[-1] - t90) * 1e6,
-            "vgcm_end_v": final["vgcm"], "v1cm_end_v": final["v1cm"], "v2cm_end_v": final["v2cm"]}
+            "vgcm_end_v": final["vgcm"], "v1cm_end_v": final["v1cm"], "v2cm_end_v": final["v2cm"],
+            "v1d_peak_v": float(np.abs(sample["v1d"]).max()), "v2d_peak_v": float(np.abs(sample["v2d"]).max())}

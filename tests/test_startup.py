@@ -150,3 +150,12 @@ def test_load_refuses_wrong_columns(tmp_path):
         startup.load(path)
     with pytest.raises(OSError):
         startup.load(tmp_path / "missing.dat")
+
+
+def test_swing_peaks_read_the_largest_sample():
+    rec = record()
+    rec["v1d"] = rec["v1d"] + 1.3 * (rec["time"] > 50e-6) * (rec["time"] < 60e-6)
+    rec["v2d"] = rec["v2d"] - 0.7 * (rec["time"] > 70e-6)
+    figures = startup.evaluate(rec, UNIT)
+    assert figures["v1d_peak_v"] == pytest.approx(1.3)
+    assert figures["v2d_peak_v"] == pytest.approx(0.7)
