@@ -68,7 +68,8 @@ def evaluate(record, unit_op):
     near its design mean in every 20-clock window, and the mean of the last
     50 clocks within 0.1 of the design value. The settling time is the later
     of the analog nodes and the bitstream. A record that never settles gets
-    the whole time after the ramp.
+    the whole time after the ramp. The swing peaks are the largest samples
+    of the integrator outputs over the last 50 clocks, the running loop.
     """
     time = record["time"]
     if time.size < 2 or np.any(np.diff(time) < 0):
@@ -105,4 +106,5 @@ def evaluate(record, unit_op):
     return {"settle_us": (end - t90) * 1e6, "settled": int(settled), "bit_mean": mean,
             "bit_settle_us": (bit_time - t90) * 1e6 if bit_time is not None else (time[-1] - t90) * 1e6,
             "vgcm_end_v": final["vgcm"], "v1cm_end_v": final["v1cm"], "v2cm_end_v": final["v2cm"],
-            "v1d_peak_v": float(np.abs(sample["v1d"]).max()), "v2d_peak_v": float(np.abs(sample["v2d"]).max())}
+            "v1d_peak_v": float(np.abs(sample["v1d"][-LAST_CLOCKS:]).max()),
+            "v2d_peak_v": float(np.abs(sample["v2d"][-LAST_CLOCKS:]).max())}

@@ -154,7 +154,8 @@ def test_load_refuses_wrong_columns(tmp_path):
 
 def test_swing_peaks_read_the_largest_sample():
     rec = record()
-    rec["v1d"] = rec["v1d"] + 1.3 * (rec["time"] > 50e-6) * (rec["time"] < 60e-6)
+    # a start-up excursion before the last 50 clocks is left out
+    rec["v1d"] = rec["v1d"] + 2.5 * (rec["time"] < 20e-6) + 1.3 * (rec["time"] > 110e-6) * (rec["time"] < 120e-6)
     rec["v2d"] = rec["v2d"] - 0.7 * (rec["time"] > 70e-6)
     figures = startup.evaluate(rec, UNIT)
     assert figures["v1d_peak_v"] == pytest.approx(1.3)
