@@ -21,16 +21,13 @@ XN2  b     inb   avss avss sg13_hv_nmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps
 XP1  a     b     avdd avdd sg13_hv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP2  b     a     avdd avdd sg13_hv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* output inverter, long devices for a clock edge of about a nanosecond
+* output inverter, sized for the StrongARM clock load
 * It is taken from a, whose falling edge is driven by the strong pull-down.
-* Keep it weak. With w = 2u, l = 0.4u the StrongARM clock rose in about
-* 0.1 ns at 3.6 V and fast or skewed MOS, and the whole-loop transients
-* stopped at a clock edge with a timestep too small.
-XNO  out   a     avss avss sg13_hv_nmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPO  out   a     avdd avdd sg13_hv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNO  out   a     avss avss sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPO  out   a     avdd avdd sg13_hv_pmos w=2u   l=0.4u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * same load on b keeps the two latch edges alike
-XND  outd  b     avss avss sg13_hv_nmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPD  outd  b     avdd avdd sg13_hv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XND  outd  b     avss avss sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPD  outd  b     avdd avdd sg13_hv_pmos w=2u   l=0.4u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire load
 XCinb   inb   avss cparasitic c=2f
