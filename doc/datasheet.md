@@ -90,11 +90,16 @@ through 100 Ohm, and clk at the dvdd level through 50 Ohm with 5 ns edges.
 | slow   | ss  | 3.0 V | 1.08 V | -40 C       | wcs |
 | fast   | ff  | 3.6 V | 1.32 V | 125 C       | bcs |
 
-The shortest testbench of each block was also run at five crossings of these
-ranges (schematic, nominal devices, commit 396832e), and every figure that
-it gave met its row. At the crossing of fast MOS, 3.6 V and -40 C, the whole-loop
-testbench at zero inputs stops in the simulator at a clock edge and gives no
-figure, so the loop is not shown working there.
+The shortest testbench of each block and the start-up and zero-input
+testbenches of the whole loop were also run at fifteen crossings of these
+ranges, among them the skewed processes sf and fs and the two supplies at
+opposite ends (drawn leaves extracted, nominal devices, commit ff380aa, see
+the crossing record). Every block testbench met its rows there. The start-up
+time exceeds 100 us at the four crossings at -40 C with bcs passives (117 to
+141 us), because the integrator outputs leave the start-up testbench's swing
+bounds. With avdd at 3.6 V and dvdd at 1.32 V, the whole-loop testbenches
+stop in the simulator at a clock edge at -40 C with every process, so the
+loop is not shown working there.
 
 ## 4 Transfer function
 
