@@ -705,8 +705,8 @@ The last holds the two crossings with the supplies at opposite ends.
      - -0.0009
      - -0.1 to 0.1
 
-The largest |v1| and |v2| are the once-a-clock samples of the two integrator
-outputs over the last 50 clocks of the start-up record. The bench's settling
+The largest magnitudes of v1 and v2 are taken from the once-a-clock samples
+of the two integrator outputs over the last 50 clocks of the start-up record. The bench's settling
 check bounds them at 1.2 V and 1.0 V, and their limits come from no row.
 
 3 Figures not met
@@ -719,7 +719,7 @@ time at four crossings, all at -40 C with bcs passives:
   record), fs_cold_low 134.4 us and avdd_high_dvdd_low 117.4 us, against
   100 us. The loop runs at all four, with the bitstream settled by 21 to
   28 us and a mean of 0.36, but the integrator outputs leave the bench's
-  swing bounds up to 125 to 149 us (|v1| up to 1.37 V, |v2| up to 1.23 V).
+  swing bounds up to 125 to 149 us (v1 up to 1.37 V and v2 up to 1.23 V in magnitude).
   I_DAC is 13.6 to 15.7 uA in the cold while bcs takes 10% off C1 and C2.
   The design-failure note on start-up in the cold gives the figures, and the
   mend, C1 and C2 sized for the largest I_DAC or swing bounds set from the

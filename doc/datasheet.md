@@ -93,13 +93,14 @@ through 100 Ohm, and clk at the dvdd level through 50 Ohm with 5 ns edges.
 The shortest testbench of each block and the start-up and zero-input
 testbenches of the whole loop were also run at fifteen crossings of these
 ranges, among them the skewed processes sf and fs and the two supplies at
-opposite ends (drawn leaves extracted, nominal devices, commit ff380aa, see
-the crossing record). Every block testbench met its rows there. The start-up
+opposite ends (drawn leaves extracted, nominal devices, commits ff380aa and
+140ed48 with the same circuits, see the crossing record). Every block testbench met its rows there. The start-up
 time exceeds 100 us at the four crossings at -40 C with bcs passives (117 to
 141 us), because the integrator outputs leave the start-up testbench's swing
 bounds. With avdd at 3.6 V and dvdd at 1.32 V, the whole-loop testbenches
-stop in the simulator at a clock edge at -40 C with every process, so the
-loop is not shown working there.
+stop in the simulator at a clock edge at -40 C with every process, and the
+start-up testbench also at sf, 125 C with typical passives, so the loop is
+not shown working there.
 
 ## 4 Transfer function
 
