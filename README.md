@@ -186,7 +186,7 @@ at the three corners.
 `make idle-mismatch`, `make offset-300` and `make crossings` make the records
 kept in doc/: the loop offset at zero inputs over 10 mismatch samples at tt,
 the multiplier offset over 300 samples at the fast corner, and the shortest
-bench of each block at the crossings of the ranges. The limits in
+bench of each block with start-up and idle at fifteen crossings of the ranges. The limits in
 signoff/dapwatt.limits.toml and signoff/mult_core.limits.toml are locked
 copies and are never edited.
 
@@ -202,6 +202,7 @@ eight simulations shared the cores.
 | `make bench BENCH=mult_dc` (one corner) | nominal run, four common-mode points, 30 mismatch samples | about 7 min |
 | `make bench BENCH=startup` (one corner) | 150 us supply ramp and start-up | 10 to 11 min |
 | `make outside-ci` | idle, dac_op with 30 samples, and the common-mode points of mult_dc and mult_sat, at three corners | about 34 min (bench folders of the CI runs of commits 0fc3138 and 4451b2b, which ran them) |
+| `make crossings` | nine benches at fifteen crossings, nominal | about 237 min, three simulations at a time (crossing record, commits ff380aa and 140ed48) |
 | `make test` | the whole `.ci/run` | 191.4 min, 43.1 min of wall time on 8 cores (commit b07c698) |
 
 ## 5 Layout
