@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from dapwatt import measure
+from dapwatt import measure, swing
 
 PERIOD = 1e-6
 FIRST_EDGE = 30.5e-6
@@ -63,7 +63,7 @@ def evaluate(record, unit_op):
     Each node is sampled once a clock, 50 ns before the rising edge, so that
     switching ripple inside the clock is not judged. Settled means: the three
     common modes within 20 mV of their final values, those final values at
-    their targets, both integrator outputs within their bounds, the unit
+    their targets, both integrator outputs within their OTAs' linear range, the unit
     current within 5% of its operating-point value, the bitstream running
     near its design mean in every 20-clock window, and the mean of the last
     50 clocks within 0.1 of the design value. The settling time is the later
@@ -80,8 +80,8 @@ def evaluate(record, unit_op):
     ok = np.ones(points.size, dtype=bool)
     for name in ("vgcm", "v1cm", "v2cm"):
         ok &= np.abs(sample[name] - final[name]) <= 0.02
-    ok &= np.abs(sample["v1d"]) <= 1.2
-    ok &= np.abs(sample["v2d"]) <= 1.0
+    ok &= np.abs(sample["v1d"]) <= swing.INT1_RANGE_V
+    ok &= np.abs(sample["v2d"]) <= swing.INT2_RANGE_V
     ok &= np.abs(sample["iunit"] - unit_op) <= 0.05 * abs(unit_op)
 
     dvdd = record["dvdd"][-1]

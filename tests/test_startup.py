@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from dapwatt import measure, startup
+from dapwatt import measure, startup, swing
 
 VCMI, VCMO, UNIT = 2.0, 1.5, 5e-6
 RAMP_90 = 9e-6
@@ -97,8 +97,8 @@ FAILING_ALONE = {
     "vgcm_moving": with_ripple("vgcm", 0.03),
     "v1cm_moving": with_ripple("v1cm", 0.03),
     "v2cm_moving": with_ripple("v2cm", 0.03),
-    "v1d_out_of_bound": with_offset("v1d", 1.3),
-    "v2d_out_of_bound": with_offset("v2d", 1.1),
+    "v1d_out_of_bound": with_offset("v1d", swing.INT1_RANGE_V + 0.1),
+    "v2d_out_of_bound": with_offset("v2d", swing.INT2_RANGE_V + 0.1),
     "unit_current_off": with_offset("iunit", 0.1 * UNIT),
     "vgcm_off_vcmi": with_offset("vgcm", 0.15),
     "v1cm_off_vcmo": with_offset("v1cm", 0.08),
