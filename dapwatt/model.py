@@ -48,6 +48,8 @@ class Parameters:
     comparator_offset: float = 0.0             # threshold in units of one clock's DAC charge
     comparator_hysteresis: float = 0.0         # same units
     noise_a_rthz: float = 0.0                  # input current noise, an estimate from .noise
+    int1_clip: float = math.inf                # limit of |q1|, the OTA's linear range
+    int2_clip: float = math.inf                # limit of |int2 output| in the comparator's units
 
     def __post_init__(self):
         for name in ("cubic", "product_cubic"):
@@ -57,7 +59,9 @@ class Parameters:
         for field in dataclasses.fields(self):
             values = getattr(self, field.name)
             for value in values if isinstance(values, tuple) else (values,):
-                if not isinstance(value, (int, float)) or not math.isfinite(value):
+                if not isinstance(value, (int, float)) or math.isnan(value):
+                    raise ValueError(f"parameter {field.name} is {value!r}, not a number")
+                if math.isinf(value) and field.name not in ("int1_clip", "int2_clip"):
                     raise ValueError(f"parameter {field.name} is {value!r}, not a finite number")
         if not self.gain > 0:
             raise ValueError(f"gain {self.gain} is not positive: the multiplier sign is swapped")
@@ -67,6 +71,9 @@ class Parameters:
                      "comparator_hysteresis", "noise_a_rthz"):
             if getattr(self, name) < 0:
                 raise ValueError(f"parameter {name} is negative")
+        for name in ("int1_clip", "int2_clip"):
+            if not getattr(self, name) > 0:
+                raise ValueError(f"parameter {name} is not positive")
 
     @classmethod
     def nominal(cls):
@@ -138,14 +145,18 @@ def clock_step(parameters):
     return step[:3, :3], step[:3, 3]
 
 
-def simulate(parameters, x, y, seed=1):
+def simulate(parameters, x, y, seed=1, states=False):
     """Bits (0 or 1) of the loop for inputs x and y held over each clock, in V.
 
     Each clock starts at a rising edge, where the comparator decides d from
     the state and the DAC then holds d for the clock. The input u is
     (i_m - dac_offset)/I_DAC, plus noise drawn once a clock (seeded). The
-    comparator's decision delay, about 1% of a clock, is left out, and so is
-    the swing limit of the integrators.
+    comparator's decision delay, about 1% of a clock, is left out.
+
+    Each integrator is clipped at its OTA's linear range at the end of every
+    clock: q1 at int1_clip, and q2 so that int2's output (1 - z*a2)*q2 + z*q1
+    stays within int2_clip. With states, the bits come back with q1 and that
+    output at each edge.
     """
     x, y = np.asarray(x, float), np.asarray(y, float)
     if x.shape != y.shape or x.ndim != 1 or x.size == 0:
@@ -165,18 +176,30 @@ def simulate(parameters, x, y, seed=1):
     filtered = parameters.int2_pole_clocks > 0
     offset = parameters.comparator_offset
     half = parameters.comparator_hysteresis / 2
+    limit1, limit2 = parameters.int1_clip, parameters.int2_clip
 
     bits = np.empty(u.size, dtype=np.int8)
+    q1_trace = np.empty(u.size)
+    output_trace = np.empty(u.size)
     q1 = q2 = q3 = 0.0
     d = 1.0
     for n, drive in enumerate(u.tolist()):
-        seen = q3 if filtered else weight * q2 + z * q1
+        output = weight * q2 + z * q1
+        seen = q3 if filtered else output
         d = 1.0 if seen > offset - half * d else -1.0
         bits[n] = 1 if d > 0 else 0
+        q1_trace[n] = q1
+        output_trace[n] = output
         drive -= d
         q1, q2, q3 = (p11 * q1 + p12 * q2 + p13 * q3 + g1 * drive,
                       p21 * q1 + p22 * q2 + p23 * q3 + g2 * drive,
                       p31 * q1 + p32 * q2 + p33 * q3 + g3 * drive)
+        q1 = min(max(q1, -limit1), limit1)
+        output = weight * q2 + z * q1
+        if abs(output) > limit2:
+            q2 = (math.copysign(limit2, output) - z * q1) / weight
+    if states:
+        return bits, q1_trace, output_trace
     return bits
 
 

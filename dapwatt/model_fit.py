@@ -8,7 +8,7 @@ import pathlib
 
 import numpy as np
 
-from dapwatt import comparator, grid, loop, measure, model, spice
+from dapwatt import comparator, grid, loop, measure, model, spice, swing
 from dapwatt.measure import MeasureError
 
 BENCHES = spice.ROOT / "benches"
@@ -246,8 +246,9 @@ def parameters(multiplier_terms, dac, c1, int1, int2_terms, thresholds):
     them at vc/(1 + A0) of the C1 voltage vc, so C1 leaks at g/((1 + A0)*C1).
     The comparator thresholds are referred to the model's units through the
     C1 voltage of one clock's DAC charge, I_DAC*T/C1, and the int2 gain g2*T,
-    since inp - inn = -v2 = (I_DAC*T/C1)*g2*T*(q2 + z*q1). The noise is the
-    .noise estimate spread evenly over its band.
+    since inp - inn = -v2 = (I_DAC*T/C1)*g2*T*(q2 + z*q1). The same two
+    scales turn the OTAs' linear range into the clipping limits. The noise
+    is the .noise estimate spread evenly over its band.
     """
     if not c1 > 0:
         raise MeasureError(f"C1 {c1} is not positive")
@@ -272,6 +273,8 @@ def parameters(multiplier_terms, dac, c1, int1, int2_terms, thresholds):
             comparator_offset=thresholds["offset_v"] / comparator_scale,
             comparator_hysteresis=max(thresholds["hysteresis_v"], 0.0) / comparator_scale,
             noise_a_rthz=int1["noise_rms_a"] / math.sqrt(band),
+            int1_clip=swing.INT1_RANGE_V / unit_v,
+            int2_clip=swing.INT2_RANGE_V / comparator_scale,
         )
     except (KeyError, TypeError) as error:
         raise MeasureError(f"block figure {error} is missing") from None

@@ -487,3 +487,58 @@ def test_printed_parameters_read_back_and_refuse_a_missing_name():
     del values["zero_clocks"]
     with pytest.raises(measure.MeasureError):
         model_fit.from_printed(values)
+
+
+# ----------------------------------------------------------------------------
+# Clipping and overload
+# ----------------------------------------------------------------------------
+
+# tt scales: one clock's DAC charge is 0.5 V on C1, and int2 gives 0.2 V per
+# unit at the comparator, so a 2.05 V range is 4.1 and 10.25 units
+CLIPPED = model.Parameters(gain=28e-6, i_dac=10e-6, zero_clocks=1.5, int1_clip=4.1, int2_clip=10.25)
+
+
+def overload_inputs(before=300, overload=30, after=300):
+    """+0.5 FS, then 1.5 FS for 30 clocks, then +0.5 FS again."""
+    high = 0.5 * math.sqrt(1.5)
+    x = np.concatenate([np.full(before, 0.5), np.full(overload, high), np.full(after, 0.5)])
+    y = np.concatenate([np.full(before, 0.25), np.full(overload, high), np.full(after, 0.25)])
+    return x, y
+
+
+def test_overload_clips_and_the_loop_recovers():
+    x, y = overload_inputs()
+    bits, q1, output = model.simulate(CLIPPED, x, y, states=True)
+    assert np.max(np.abs(output)) == pytest.approx(CLIPPED.int2_clip)
+    assert np.max(np.abs(output[:300])) < CLIPPED.int2_clip / 2
+    assert np.max(np.abs(q1)) <= CLIPPED.int1_clip
+    means = np.convolve(2.0 * bits - 1.0, np.ones(20) / 20, mode="valid")
+    assert np.all(np.abs(means[330:] - 0.35) <= 0.2)
+    assert 2.0 * bits[430:].mean() - 1.0 == pytest.approx(0.35, abs=0.02)
+
+    free = dataclasses.replace(CLIPPED, int1_clip=math.inf, int2_clip=math.inf)
+    bits, _, output = model.simulate(free, x, y, states=True)
+    assert np.max(np.abs(output)) > 3 * CLIPPED.int2_clip
+    means = np.convolve(2.0 * bits - 1.0, np.ones(20) / 20, mode="valid")
+    assert np.any(np.abs(means[330:] - 0.35) > 0.2)
+
+
+def test_first_integrator_clips():
+    tight = dataclasses.replace(CLIPPED, int1_clip=2.0)
+    x, y = overload_inputs()
+    _, q1, _ = model.simulate(tight, x, y, states=True)
+    assert np.max(np.abs(q1)) == pytest.approx(2.0)
+
+
+def test_clipping_leaves_a_signal_in_range_alone():
+    x, y = model.sine_inputs(4096)
+    free = dataclasses.replace(CLIPPED, int1_clip=math.inf, int2_clip=math.inf)
+    assert np.array_equal(model.simulate(CLIPPED, x, y), model.simulate(free, x, y))
+
+
+def test_clip_limits_must_be_positive():
+    for name in ("int1_clip", "int2_clip"):
+        with pytest.raises(ValueError):
+            dataclasses.replace(CLIPPED, **{name: 0.0})
+        with pytest.raises(ValueError):
+            dataclasses.replace(CLIPPED, **{name: float("nan")})
