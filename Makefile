@@ -15,7 +15,7 @@ export PDK := ihp-sg13g2
 # drawn leaves, each made by layout/CELL.py and simulated from build/merged
 DRAWN := mult_core mult_replica mult_tail bias dac ota icmfb int1_cap
 
-.PHONY: all setup build sizing gds extracted test pytest signoff pending bench modulator model decimator flow datasheet outside-ci idle-mismatch offset-300 crossings clean
+.PHONY: all setup build sizing gds extracted test pytest signoff pending bench modulator model decimator flow datasheet outside-ci swing full-scale idle-mismatch offset-300 crossings clean
 
 all: build
 
@@ -120,6 +120,27 @@ outside-ci: setup extracted
 	  signoff sim benches/outside_ci.toml mult_dc --corner $$corner --samples 0 --out build/outside-ci/mult_dc-$$corner || exit 1; \
 	  signoff sim benches/outside_ci.toml mult_sat --corner $$corner --out build/outside-ci/mult_sat-$$corner || exit 1; \
 	done
+
+# Linear range of the integrator OTAs at 3.0 V, and the whole modulator at
+# +-FS with an overload and its recovery, the three corners side by side.
+# Both records are kept in doc/records.rst.
+swing: setup extracted
+	for corner in tt_low slow fast_low fs_cold; do \
+	  signoff sim benches/swing.toml int_swing --corner $$corner --out build/swing/$$corner || exit 1; \
+	done
+
+full-scale: setup extracted
+	mkdir -p build
+	status=0; pids=""; \
+	for corner in tt slow fast; do \
+	  signoff sim benches/swing.toml full_scale --corner $$corner --out build/full-scale/$$corner \
+	    > build/full-scale-$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in tt slow fast; do \
+	  sed -n '/^Full-scale summary/,$$p' build/full-scale/$$corner/spec/full_scale/$$corner/command.log; \
+	done; \
+	exit $$status
 
 # Records kept in doc/, outside CI: the loop offset at zero inputs over 10
 # mismatch samples at tt, the multiplier offset over 300 samples at its worst
