@@ -3,7 +3,10 @@ Dapwatt mismatch records
 =============================
 
 Runs outside CI that hold the offset over more mismatch samples than the
-sign-off rows. Every figure comes from the schematic.
+sign-off rows, the linear range of the integrator OTAs, and the whole
+modulator at full scale and in overload. The mismatch records of sections 1
+and 2 come from the schematic, sections 4 and 5 from the drawn leaves as
+extracted with the comparator as a schematic.
 
 1 Loop offset at zero inputs, 10 samples at tt
 ==============================================
@@ -116,3 +119,62 @@ branch. ``$PYTHON_EXE layout/mult_core.py`` printed the figures below.
 Each cell's current moves about 63 uS per volt of its own source potential, so
 6.4 Ohm of unmatched source wiring would cost 0.1% FS. The figures are drawn
 values, not extracted ones, because extraction is capacitance only.
+
+4 Linear range of the integrator OTAs
+=====================================
+
+The bench ``int_swing`` (benches/int_swing.sp) holds both integrators as the
+modulator does: int1 on the multiplier at zero inputs and the DAC at bit 1,
+int2 on int1. A source and 1 kOhm across each integrating capacitor set the
+differential outputs, and a DC sweep steps them from zero to +-2.6 V in
+20 mV steps. These paths carry only the constant DAC and R2 currents, so the
+slope of each OTA's output against its own differential input along the
+sweep is its DC gain with its real load. The linear range is the output, of
+either sign, at which that gain has fallen to half its value at zero output,
+and the lesser of the two signs is printed as ``int1_range_v`` and
+``int2_range_v``. The comparator is left out of the bench because its
+StrongARM gates draw no DC current.
+
+The outputs swing least on the low supply, so ``make swing`` runs the bench
+at 3.0 V for each MOS corner and at the crossing of fs MOS and the cold, with
+bcs passives there for the largest swing (benches/swing.toml). Every run
+used nominal devices and took 37 to 57 s of CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner at 3.0 V
+     - int1 gain at zero
+     - int1 range (-, +)
+     - int2 gain at zero
+     - int2 range (-, +)
+   * - tt, 27 C, typical
+     - 6850
+     - 2.164, 2.117 V
+     - 8184
+     - 2.138, 2.138 V
+   * - ss, -40 C, wcs (slow)
+     - 9358
+     - 2.121, 2.092 V
+     - 11125
+     - 2.103, 2.103 V
+   * - ff, 125 C, bcs
+     - 4134
+     - 2.182, 2.067 V
+     - 5104
+     - 2.148, 2.144 V
+   * - fs, -40 C, bcs
+     - 8095
+     - 2.112, 2.081 V
+     - 9789
+     - 2.093, 2.093 V
+
+The least ranges are 2.067 V for int1 and 2.093 V for int2. Rounded down to
+50 mV, 2.05 V for both is the swing bound of the start-up bench, the limit
+of the integrators in the recovery of ``make full-scale`` and the clipping
+of the model (dapwatt/swing.py). At tt and 3.3 V the ranges read 2.117 and
+2.141 V, as at 3.0 V, so the range is set by the output going down towards
+its sink device and not by avdd. At tt the gain of int1 stays within 5% of
+its value at zero up to 1.2 V and then falls steeply, to a sixth of it
+0.3 V beyond the edge.
+

@@ -186,7 +186,10 @@ at the three corners.
 `make idle-mismatch`, `make offset-300` and `make crossings` make the records
 kept in doc/: the loop offset at zero inputs over 10 mismatch samples at tt,
 the multiplier offset over 300 samples at the fast corner, and the shortest
-bench of each block at the crossings of the ranges. The limits in
+bench of each block at the crossings of the ranges. `make swing` and
+`make full-scale` make two more records there: the linear range of both
+integrator OTAs at 3.0 V, and the whole modulator at +-FS with an overload
+of 1.5 FS and its recovery at the three corners side by side. The limits in
 signoff/dapwatt.limits.toml and signoff/mult_core.limits.toml are locked
 copies and are never edited.
 
@@ -316,9 +319,11 @@ its offset, and the NRZ DAC returns +-I_DAC for the whole clock. The states
 advance by the matrix exponential of these equations over one clock
 with the input held. The input noise is an estimate from `.noise` of the
 multiplier, the DAC and the first integrator at the virtual ground (ngspice
-has no periodic noise analysis), and every print says so. The model leaves
-out the comparator's decision delay (about 1% of a clock) and the swing
-limit of the integrators, so an overload does not clip in the model.
+has no periodic noise analysis), and every print says so. Each integrator
+is clipped at the end of every clock at its OTA's linear range, 2.05 V
+differential for both (section 4 of doc/records.rst), scaled into the
+model's units by C1, I_DAC and the gain of int2 at that corner. The model
+leaves out the comparator's decision delay (about 1% of a clock).
 
 The bench `model` simulates the blocks through the configuration's header
 and netlist at the corner it runs at: the grid, the DAC operating point, the
