@@ -138,7 +138,9 @@ StrongARM gates draw no DC current.
 The outputs swing least on the low supply, so ``make swing`` runs the bench
 at 3.0 V for each MOS corner and at the crossing of fs MOS and the cold, with
 bcs passives there for the largest swing (benches/swing.toml). Every run
-used nominal devices and took 37 to 57 s of CPU time.
+used nominal devices on the circuits of commit 161e4b9 and took 31 to 58 s
+of CPU time (``signoff sim benches/swing.toml int_swing``, deck of commit
+559f254).
 
 .. list-table::
    :header-rows: 1
@@ -178,3 +180,115 @@ its sink device and not by avdd. At tt the gain of int1 stays within 5% of
 its value at zero up to 1.2 V and then falls steeply, to a sixth of it
 0.3 V beyond the edge.
 
+
+5 Full scale and overload
+=========================
+
+The bench ``full_scale`` (benches/full_scale.py with
+benches/full_scale_tran.sp) runs the whole modulator with inputs through
+10 kOhm in one transient of 400 clocks, in four phases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clocks
+     - Input
+     - Product
+     - Read
+   * - 0 to 119
+     - x = y = +0.5 V
+     - +FS
+     - mean of clocks 20 to 119
+   * - 120 to 239
+     - x = +0.5 V, y = -0.5 V
+     - -FS
+     - mean of clocks 140 to 239
+   * - 240 to 269
+     - x = y = +0.612 V
+     - +1.5 FS
+     - mean of the 30 clocks
+   * - 270 to 399
+     - x = +0.5 V, y = +0.25 V
+     - +0.5 FS
+     - recovery, and the mean of clocks 300 to 399
+
+Each window mean is corrected by the charge of C1 as in the modulator bench
+and compared with k*x*y/I_DAC, with k the best fit of the 9 by 9 grid and
+I_DAC from the DAC's operating point at the same corner. The loop has
+recovered at the first clock after the overload from which both integrator
+outputs stay within their linear range of 2.05 V (section 4) to the end of
+the record and every 20-clock mean of d lies within 0.2 of the prediction,
+the rule by which the start-up bench judges the bitstream. Each largest
+output is taken over the whole record of its phase.
+
+``make full-scale`` runs the three locked corners side by side
+(``signoff sim benches/swing.toml full_scale --corner C``). The runs below
+were made on the circuits of commit 161e4b9 with the bench of commit
+e97963c, leaves extracted and the comparator as a schematic, nominal
+devices. They took 33.6, 33.9 and 28.6 CPU min at tt, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Full-scale mean k*0.25 V^2/I_DAC
+     - 0.7025
+     - 0.7032
+     - 0.7010
+   * - +FS mean, plain and corrected
+     - +0.7000, +0.7012
+     - +0.7000, +0.7003
+     - +0.7000, +0.7010
+   * - +FS corrected error
+     - -0.18% FS
+     - -0.42% FS
+     - +0.00% FS
+   * - -FS mean, plain and corrected
+     - -0.7000, -0.7014
+     - -0.7000, -0.7004
+     - -0.7000, -0.7012
+   * - -FS corrected error
+     - +0.15% FS
+     - +0.40% FS
+     - -0.04% FS
+   * - Largest \|v1\|, \|v2\| at +FS
+     - 0.74, 0.93 V
+     - 0.80, 0.87 V
+     - 0.56, 0.75 V
+   * - Largest \|v1\|, \|v2\| at -FS, after the step from +FS
+     - 1.27, 1.86 V
+     - 1.40, 1.94 V
+     - 0.54, 0.63 V
+   * - Mean over the 30 clocks at 1.5 FS
+     - +0.867
+     - +0.867
+     - +0.867
+   * - Largest \|v1\|, \|v2\| in the overload
+     - 1.81, 3.28 V
+     - 2.36, 2.98 V
+     - 1.89, 3.57 V
+   * - Clocks to recover after the overload
+     - 20
+     - 14
+     - 31
+   * - +0.5 FS corrected error, clocks 300 to 399
+     - +0.21% FS
+     - +0.28% FS
+     - +0.17% FS
+
+At +-FS the corrected means lie within 0.5% FS of the prediction, so the
+bitstream follows the product to full scale. The largest outputs at -FS come
+in the first 20 clocks after the step of 2 FS from the first phase; over the
+window itself they stay below 0.9 V (v1) and 1.0 V (v2). At 1.5 FS the loop
+asks for a mean above 1, the bit stays at 1 after the first clocks, and v2
+runs to the rail of int2's OTA, beyond its linear range. Once the input is
+back at +0.5 FS, v2 stays on the rail for about nine clocks at tt and the
+loop then settles by the clock given in the table. At fast the window of
+clocks 300 to 399 opens one clock before the loop has recovered, and v2
+reaches 2.18 V in it. The corrected means hold the charge of C1 and read
+within 0.3% FS of the product in that window at every corner. The
+prediction at 1.5 FS extrapolates the best-fit k beyond the grid and is not
+a figure of the multiplier.

@@ -205,6 +205,8 @@ eight simulations shared the cores.
 | `make bench BENCH=mult_dc` (one corner) | nominal run, four common-mode points, 30 mismatch samples | about 7 min |
 | `make bench BENCH=startup` (one corner) | 150 us supply ramp and start-up | 10 to 11 min |
 | `make outside-ci` | idle, dac_op with 30 samples, and the common-mode points of mult_dc and mult_sat, at three corners | about 34 min (bench folders of the CI runs of commits 0fc3138 and 4451b2b, which ran them) |
+| `make swing` | int_swing at four corners of 3.0 V | 31 to 58 s a corner (commit a1a0689) |
+| `make full-scale` | grid, DAC and C1 blocks, the 400-clock transient, three corners side by side | about 34 min a corner (commit e97963c) |
 | `make test` | the whole `.ci/run` | 191.4 min, 43.1 min of wall time on 8 cores (commit b07c698) |
 
 ## 5 Layout

@@ -223,7 +223,50 @@ the multiplier devices keep their region of operation.
 | Loss of DAC current | both outputs 0.3 V above the virtual-ground level | 0.003 | 0.003 | 0.014 | at most 1.0 | % | extracted | CI 4451b2b |
 | Unit bias current | start-up operating point | 3.43 | 5.07 | 6.85 | at least 2.0 | uA | leaves extracted, comparator schematic | CI 4451b2b |
 
-### 5.4 Not characterised
+### 5.4 Range, overload and recovery
+
+The product range is +-FS, with x and y each within +-0.5 V, and maps to a
+bitstream mean of +-0.70. Each integrator works linearly while its
+differential output stays within the linear range of its OTA, defined as
+the output at which the OTA's DC gain with its real load has fallen to half
+its value at zero output. The range is least on the lowest supply, so it is
+given at 3.0 V. The swing bounds of the start-up testbench, the recovery
+below and the clipping of the model all take 2.05 V for both integrators,
+the least range rounded down. The table gives the range and the whole
+modulator at full scale and after an overload.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
+|-----------|------------|-----|-----|-----|-------|------|--------|-----|
+| Linear range of int1, differential | 3.0 V at tt, ss -40 C, ff 125 C and fs -40 C, lesser of both signs | 2.067 | 2.117 | 2.117 | at least 2.05 | V | leaves extracted | make swing a1a0689 |
+| Linear range of int2, differential | same | 2.093 | 2.138 | 2.144 | at least 2.05 | V | leaves extracted | make swing a1a0689 |
+| Bitstream-mean error at +FS, corrected by the charge of C1 | x = y = 0.5 V, 100 clocks after 20 | -0.42 | -0.18 | +0.00 | none | % FS | leaves extracted, comparator schematic | make full-scale e97963c |
+| Bitstream-mean error at -FS, corrected by the charge of C1 | x = 0.5 V, y = -0.5 V, 100 clocks after 20 | -0.04 | +0.15 | +0.40 | none | % FS | leaves extracted, comparator schematic | make full-scale e97963c |
+| Largest \|v1\| and \|v2\| at +-FS | over both 100-clock windows | 0.49, 0.65 | 0.74, 0.93 | 0.89, 0.99 | none | V | leaves extracted, comparator schematic | make full-scale e97963c |
+| Clocks to recover from an overload | 30 clocks at 1.5 FS (x = y = 0.612 V), then +0.5 FS | 14 | 20 | 31 | none | clocks | leaves extracted, comparator schematic | make full-scale e97963c |
+| Bitstream-mean error after the overload, corrected | +0.5 FS, clocks 30 to 129 after it | +0.17 | +0.21 | +0.28 | none | % FS | leaves extracted, comparator schematic | make full-scale e97963c |
+
+Products beyond +-FS are not characterised apart from this overload. At
+1.5 FS the loop asks for a mean above 1, the bit stays at 1 after the first
+few clocks, and the second integrator runs to the rail of its OTA. Once the
+input is back within the range, the loop has recovered when both integrator
+outputs are back within their linear range for good and every 20-clock mean
+of d lies within 0.2 of the mean of the product. A decimator word holds the
+766 bits up to four clocks before its valid edge, so every word whose valid
+edge falls within 770 clocks after the recovery still carries the overload
+and must be discarded.
+
+The same bounds settle the start-up at the crossing of fs MOS, 3.0 V and
+-40 C, where I_DAC is largest. There, with bcs passives, v1 reaches 1.37 V
+and v2 1.24 V once the loop runs, and the start-up time is 47.4 us against
+the limit of 100 us (testbench `startup`, leaves extracted, comparator
+schematic, commit b409d5b). With the former bounds of 1.2 V and 1.0 V the
+same record never settled.
+
+The range figures come from the testbench `int_swing` on the circuits of
+commit 161e4b9, and the full-scale figures from the testbench `full_scale`
+on the same circuits (records, sections 4 and 5).
+
+### 5.5 Not characterised
 
 The items below are not characterised, and no figure is given for them:
 
@@ -236,7 +279,8 @@ The items below are not characterised, and no figure is given for them:
 - the reference current and the tolerance of refp and refn
 - clock frequencies other than 1 MHz, and clock jitter
 - the delay from the rising clock edge to the bit pin
-- inputs beyond +-0.5 V (the margins of M_A are checked to +-0.55 V)
+- the multiplier's output for inputs beyond +-0.5 V (the margins of M_A are
+  checked to +-0.55 V, and the overload of section 5.4 gives no product figure)
 
 ## 6 Typical characteristics
 
