@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from dapwatt import measure, model, model_fit
+from dapwatt import measure, model, model_fit, swing
 
 NOMINAL = model.Parameters.nominal()
 FS_MEAN = 0.7
@@ -459,6 +459,8 @@ def test_parameters_follow_from_the_block_figures():
     assert fitted.comparator_offset == pytest.approx(0.01)
     assert fitted.comparator_hysteresis == pytest.approx(0.005)
     assert fitted.noise_a_rthz == pytest.approx(2.5e-10 / math.sqrt(2000 - 15.26))
+    assert fitted.int1_clip == pytest.approx(swing.INT1_RANGE_V / 0.5)
+    assert fitted.int2_clip == pytest.approx(swing.INT2_RANGE_V / 0.2)
     assert figures["c1_pf"] == pytest.approx(20.0)
 
 
