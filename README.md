@@ -324,8 +324,13 @@ multiplier, the DAC and the first integrator at the virtual ground (ngspice
 has no periodic noise analysis), and every print says so. Each integrator
 is clipped at the end of every clock at its OTA's linear range, 2.05 V
 differential for both (section 4 of doc/records.rst), scaled into the
-model's units by C1, I_DAC and the gain of int2 at that corner. The model
-leaves out the comparator's decision delay (about 1% of a clock).
+model's units by C1, I_DAC and the gain of int2 at that corner. The clip
+releases at once, whereas the OTA of int2 stays on its rail for some clocks,
+so with the parameters of the model bench at tt the model recovers from the
+overload of `make full-scale` within 2 clocks where the transistors take 14
+to 31. The model does not predict recovery time, and within the range the
+clip changes no bit. The model leaves out the comparator's decision delay
+(about 1% of a clock).
 
 The bench `model` simulates the blocks through the configuration's header
 and netlist at the corner it runs at: the grid, the DAC operating point, the

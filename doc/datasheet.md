@@ -253,7 +253,9 @@ outputs are back within their linear range for good and every 20-clock mean
 of d lies within 0.2 of the mean of the product. A decimator word holds the
 766 bits up to four clocks before its valid edge, so every word whose valid
 edge falls within 770 clocks after the recovery still carries the overload
-and must be discarded.
+and must be discarded. The behavioural model clips both integrators at
+2.05 V but releases them at once, so it recovers from the same overload
+within 2 clocks and does not predict the recovery time.
 
 The same bounds settle the start-up at the crossing of fs MOS, 3.0 V and
 -40 C, where I_DAC is largest. There, with bcs passives, v1 reaches 1.37 V
