@@ -3,8 +3,10 @@ Dapwatt mismatch records
 =============================
 
 Runs outside CI that hold the offset over more mismatch samples than the
-sign-off rows, and the mapping's dependence on the reference. Each section
-says whether its figures come from the schematic or the extracted leaves.
+sign-off rows, the mapping's dependence on the reference, the linear range
+of the integrator OTAs, and the whole modulator at full scale and in
+overload. The figures of sections 1 and 2 come from the schematic, and the
+others say whether they come from the drawn values or the extracted leaves.
 
 1 Loop offset at zero inputs, 10 samples at tt
 ==============================================
@@ -170,3 +172,176 @@ is 1% low therefore raises the mapping, and the full-scale reading, by about
 ngspice takes 12.2, 14.0 and 9.3 s at tt, slow and fast (each rerun alone
 on the deck that signoff composed). The rest is the set-up of each run and
 the rebuild of the extracted leaves, on which the target depends.
+
+5 Linear range of the integrator OTAs
+=====================================
+
+The bench ``int_swing`` (benches/int_swing.sp) holds both integrators as the
+modulator does: int1 on the multiplier at zero inputs and the DAC at bit 1,
+int2 on int1. A source and 1 kOhm across each integrating capacitor set the
+differential outputs, and a DC sweep steps them from zero to +-2.6 V in
+20 mV steps. These paths carry only the constant DAC and R2 currents, so the
+slope of each OTA's output against its own differential input along the
+sweep is its DC gain with its real load. The linear range is the output, of
+either sign, at which that gain has fallen to half its value at zero output,
+and the lesser of the two signs is printed as ``int1_range_v`` and
+``int2_range_v``. The comparator is left out of the bench because its
+StrongARM gates draw no DC current.
+
+The outputs swing least on the low supply, so ``make swing`` runs the bench
+at 3.0 V for each MOS corner and at the crossing of fs MOS and the cold, with
+bcs passives there for the largest swing (benches/swing.toml). Every run
+used nominal devices on the circuits of commit 161e4b9 and took 31 to 58 s
+of CPU time (``signoff sim benches/swing.toml int_swing``, deck of commit
+559f254).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner at 3.0 V
+     - int1 gain at zero
+     - int1 range (-, +)
+     - int2 gain at zero
+     - int2 range (-, +)
+   * - tt, 27 C, typical
+     - 6850
+     - 2.164, 2.117 V
+     - 8184
+     - 2.138, 2.138 V
+   * - ss, -40 C, wcs (slow)
+     - 9358
+     - 2.121, 2.092 V
+     - 11125
+     - 2.103, 2.103 V
+   * - ff, 125 C, bcs
+     - 4134
+     - 2.182, 2.067 V
+     - 5104
+     - 2.148, 2.144 V
+   * - fs, -40 C, bcs
+     - 8095
+     - 2.112, 2.081 V
+     - 9789
+     - 2.093, 2.093 V
+
+The least ranges are 2.067 V for int1 and 2.093 V for int2. Rounded down to
+50 mV, 2.05 V for both is the swing bound of the start-up bench, the limit
+of the integrators in the recovery of ``make full-scale`` and the clipping
+of the model (dapwatt/swing.py). At tt and 3.3 V the ranges read 2.117 and
+2.141 V, as at 3.0 V, so the range is set by the output going down towards
+its sink device and not by avdd. At tt the gain of int1 stays within 5% of
+its value at zero up to 1.2 V and then falls steeply, to a sixth of it
+0.3 V beyond the edge.
+
+
+6 Full scale and overload
+=========================
+
+The bench ``full_scale`` (benches/full_scale.py with
+benches/full_scale_tran.sp) runs the whole modulator with inputs through
+10 kOhm in one transient of 400 clocks, in four phases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clocks
+     - Input
+     - Product
+     - Read
+   * - 0 to 119
+     - x = y = +0.5 V
+     - +FS
+     - mean of clocks 20 to 119
+   * - 120 to 239
+     - x = +0.5 V, y = -0.5 V
+     - -FS
+     - mean of clocks 140 to 239
+   * - 240 to 269
+     - x = y = +0.612 V
+     - +1.5 FS
+     - mean of the 30 clocks
+   * - 270 to 399
+     - x = +0.5 V, y = +0.25 V
+     - +0.5 FS
+     - recovery, and the mean of clocks 300 to 399
+
+Each window mean is corrected by the charge of C1 as in the modulator bench
+and compared with k*x*y/I_DAC, with k the best fit of the 9 by 9 grid and
+I_DAC from the DAC's operating point at the same corner. The loop has
+recovered at the first clock after the overload from which both integrator
+outputs stay within their linear range of 2.05 V (section 5) to the end of
+the record and every 20-clock mean of d lies within 0.2 of the prediction,
+the rule by which the start-up bench judges the bitstream. Each largest
+output is taken over the whole record of its phase.
+
+``make full-scale`` runs the three locked corners side by side
+(``signoff sim benches/swing.toml full_scale --corner C``). The runs below
+were made on the circuits of commit 161e4b9 with the bench of commit
+e97963c, leaves extracted and the comparator as a schematic, nominal
+devices. They took 33.6, 33.9 and 28.6 CPU min at tt, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Full-scale mean k*0.25 V^2/I_DAC
+     - 0.7025
+     - 0.7032
+     - 0.7010
+   * - +FS mean, plain and corrected
+     - +0.7000, +0.7012
+     - +0.7000, +0.7003
+     - +0.7000, +0.7010
+   * - +FS corrected error
+     - -0.18% FS
+     - -0.42% FS
+     - +0.00% FS
+   * - -FS mean, plain and corrected
+     - -0.7000, -0.7014
+     - -0.7000, -0.7004
+     - -0.7000, -0.7012
+   * - -FS corrected error
+     - +0.15% FS
+     - +0.40% FS
+     - -0.04% FS
+   * - Largest \|v1\|, \|v2\| at +FS
+     - 0.74, 0.93 V
+     - 0.80, 0.87 V
+     - 0.56, 0.75 V
+   * - Largest \|v1\|, \|v2\| at -FS, after the step from +FS
+     - 1.27, 1.86 V
+     - 1.40, 1.94 V
+     - 0.54, 0.63 V
+   * - Mean over the 30 clocks at 1.5 FS
+     - +0.867
+     - +0.867
+     - +0.867
+   * - Largest \|v1\|, \|v2\| in the overload
+     - 1.81, 3.28 V
+     - 2.36, 2.98 V
+     - 1.89, 3.57 V
+   * - Clocks to recover after the overload
+     - 20
+     - 14
+     - 31
+   * - +0.5 FS corrected error, clocks 300 to 399
+     - +0.21% FS
+     - +0.28% FS
+     - +0.17% FS
+
+At +-FS the corrected means lie within 0.5% FS of the prediction, so the
+bitstream follows the product to full scale. The largest outputs at -FS come
+in the first 20 clocks after the step of 2 FS from the first phase; over the
+window itself they stay below 0.9 V (v1) and 1.0 V (v2). At 1.5 FS the loop
+asks for a mean above 1, the bit stays at 1 after the first clocks, and v2
+runs to the rail of int2's OTA, beyond its linear range. Once the input is
+back at +0.5 FS, v2 stays on the rail for about nine clocks at tt and the
+loop then settles by the clock given in the table. At fast the window of
+clocks 300 to 399 opens one clock before the loop has recovered, and v2
+reaches 2.18 V in it. The corrected means hold the charge of C1 and read
+within 0.3% FS of the product in that window at every corner. The
+prediction at 1.5 FS extrapolates the best-fit k beyond the grid and is not
+a figure of the multiplier.

@@ -188,7 +188,10 @@ at the three corners.
 `make idle-mismatch`, `make offset-300` and `make crossings` make the records
 kept in doc/: the loop offset at zero inputs over 10 mismatch samples at tt,
 the multiplier offset over 300 samples at the fast corner, and the shortest
-bench of each block with start-up and idle at fifteen crossings of the ranges. The limits in
+bench of each block with start-up and idle at fifteen crossings of the ranges. `make swing` and
+`make full-scale` make two more records there: the linear range of both
+integrator OTAs at 3.0 V, and the whole modulator at +-FS with an overload
+of 1.5 FS and its recovery at the three corners side by side. The limits in
 signoff/dapwatt.limits.toml and signoff/mult_core.limits.toml are locked
 copies and are never edited.
 
@@ -205,6 +208,8 @@ eight simulations shared the cores.
 | `make bench BENCH=startup` (one corner) | 150 us supply ramp and start-up | 10 to 11 min |
 | `make outside-ci` | idle, dac_op with 30 samples, and the common-mode points of mult_dc and mult_sat, at three corners | about 34 min (bench folders of the CI runs of commits 0fc3138 and 4451b2b, which ran them) |
 | `make crossings` | nine benches at fifteen crossings, nominal | about 237 min, three simulations at a time (crossing record, commits ff380aa and 140ed48) |
+| `make swing` | int_swing at four corners of 3.0 V | 31 to 58 s a corner (commit a1a0689) |
+| `make full-scale` | grid, DAC and C1 blocks, the 400-clock transient, three corners side by side | about 34 min a corner (commit e97963c) |
 | `make test` | the whole `.ci/run` | 191.4 min, 43.1 min of wall time on 8 cores (commit b07c698) |
 
 ## 5 Layout
@@ -319,9 +324,16 @@ its offset, and the NRZ DAC returns +-I_DAC for the whole clock. The states
 advance by the matrix exponential of these equations over one clock
 with the input held. The input noise is an estimate from `.noise` of the
 multiplier, the DAC and the first integrator at the virtual ground (ngspice
-has no periodic noise analysis), and every print says so. The model leaves
-out the comparator's decision delay (about 1% of a clock) and the swing
-limit of the integrators, so an overload does not clip in the model.
+has no periodic noise analysis), and every print says so. Each integrator
+is clipped at the end of every clock at its OTA's linear range, 2.05 V
+differential for both (section 4 of doc/records.rst), scaled into the
+model's units by C1, I_DAC and the gain of int2 at that corner. The clip
+releases at once, whereas the OTA of int2 stays on its rail for some clocks,
+so with the parameters of the model bench at tt the model recovers from the
+overload of `make full-scale` within 2 clocks where the transistors take 14
+to 31. The model does not predict recovery time, and within the range the
+clip changes no bit. The model leaves out the comparator's decision delay
+(about 1% of a clock).
 
 The bench `model` simulates the blocks through the configuration's header
 and netlist at the corner it runs at: the grid, the DAC operating point, the
