@@ -15,6 +15,9 @@ FINAL_SAMPLES = 10
 BIT_WINDOW = 20
 BIT_TOLERANCE = 0.2
 
+# end of the deck's power window; a record that stops short of it is refused
+RECORD_END = 149.5e-6
+
 SIGNALS = ["avdd", "dvdd", "vgcm", "v1cm", "v2cm", "v1d", "v2d", "vcmi", "vcmo", "iunit", "bit"]
 
 
@@ -74,6 +77,8 @@ def evaluate(record, unit_op):
     time = record["time"]
     if time.size < 2 or np.any(np.diff(time) < 0):
         raise measure.MeasureError("the record's time must rise")
+    if time[-1] < RECORD_END:
+        raise measure.MeasureError(f"the record ends at {time[-1] * 1e6:.2f} us, before {RECORD_END * 1e6:.1f} us")
     points = np.arange(SAMPLE_PHASE, time[-1], PERIOD)
     sample = {name: np.interp(points, time, record[name]) for name in SIGNALS}
     final = {name: sample[name][-FINAL_SAMPLES:].mean() for name in ("vgcm", "v1cm", "v2cm", "vcmi", "vcmo")}

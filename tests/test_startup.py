@@ -160,3 +160,11 @@ def test_swing_peaks_read_the_largest_sample():
     figures = startup.evaluate(rec, UNIT)
     assert figures["v1d_peak_v"] == pytest.approx(1.3)
     assert figures["v2d_peak_v"] == pytest.approx(0.7)
+
+
+def test_record_stopped_short_is_refused():
+    whole = record()
+    keep = whole["time"] <= 50.5e-6
+    short = {name: values[keep] for name, values in whole.items()}
+    with pytest.raises(measure.MeasureError, match="before"):
+        startup.evaluate(short, UNIT)
