@@ -226,10 +226,9 @@ commit 396832e, with the window read of the C1 voltage for ``idle`` and
 
 With every binding row met at three corners, the IP was read and run again as
 a designer at a tape-out review, as a new integrator and as a fresh sign-off
-run would. The two findings below are answered. The others of that review
-(start-up at the fs crossing, the stop at a clock edge at sf, the skewed
-crossings, the bandwidth, full scale and overload, and the interface items of
-the datasheet) are not answered yet.
+run would. The findings below are answered, except the stop at a clock edge
+(G2), whose cause is narrowed but not mended. Every run named here simulates
+the drawn leaves extracted, with the comparator as a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -239,6 +238,62 @@ the datasheet) are not answered yet.
      - Finding
      - Change
      - Covered by
+   * - G1
+     - Start-up at fs MOS, 3.0 V, -40 C read 120.4 us against 100 us. The
+       loop ran, but I_DAC follows k to 15.7 uA there, and v1 and v2 passed
+       the bench's bounds of 1.2 V and 1.0 V, which came from no
+       measurement.
+     - The bench ``int_swing`` measures each OTA's linear range at 3.0 V,
+       the differential output at which its loaded DC gain falls to half its
+       value at zero: at least 2.067 V (int1) and 2.093 V (int2) over tt,
+       ss -40 C, ff 125 C and fs -40 C. The start-up bench bounds both
+       outputs at 2.05 V, and a record that stops before its power window is
+       refused.
+     - ``make swing`` on commit a1a0689 (Dapwatt mismatch records, section
+       5). ``startup`` at the fs crossing with bcs passives: 47.4 us; at tt,
+       slow and fast 50.4, 59.4 and 44.4 us (commit b409d5b). The four cold
+       crossings that missed with the old bounds settle in 42.4 to 51.4 us
+       (crossing record).
+   * - G2
+     - ``startup`` at sf MOS, 3.6 V, 125 C stopped at a clock edge.
+     - It recurs in ``startup`` and ``idle`` at the three crossings with
+       avdd 3.6 V, dvdd 1.32 V and -40 C. A bisection on the cut idle deck
+       shows the StrongARM's clock edge of about 0.1 ns as the trigger; the
+       failing device is not found and three recorded attempts did not mend
+       it.
+     - Open: crossing record, section 3, the design-failure note on the
+       stop at a clock edge, and the pending row
+       ``crossing_clock_edge_stop``.
+   * - G3
+     - The crossing record left out sf and fs and the opposite supplies, and
+       its generator did not carry the keys of the drawn leaves.
+     - ``benches/crossings.py`` carries [vars] and every [[cell]], adds sf
+       and fs at both ends of supply and temperature with bcs passives and
+       avdd and dvdd at opposite ends, runs ``startup``, ``idle`` and
+       ``mult_sat`` besides the short benches, and prints the record's table
+       from the runs.
+     - ``make crossings`` on commits ff380aa and 140ed48 (crossing record,
+       fifteen crossings); ``tests/test_crossings.py``.
+   * - G4
+     - The bandwidth of the power measurement was nowhere stated, and the
+       README said ripple power is kept.
+     - The bench ``bandwidth`` drives every pin through 10 kOhm into the
+       multiplier on the real first integrator, and the own row
+       ``product_bandwidth`` holds the loss at 100 kHz to at most 2%. The
+       README and datasheet give the measured response.
+     - ``bandwidth`` at tt, slow and fast on commit 126f476: 13.8 to 18.6 pF
+       a pin, \|Hx*Hy\| 0.988, 0.76 and 0.46 at 100 kHz, 500 kHz and 1 MHz
+       at tt, loss at 100 kHz 1.17 to 1.35%.
+   * - G5
+     - Full scale and overload were never run, and the model had no swing
+       limit.
+     - ``make full-scale`` runs the modulator at +-FS, 30 clocks at 1.5 FS
+       and the return to +0.5 FS at three corners. The model clips each
+       integrator at 2.05 V, the OTAs' measured range.
+     - ``make full-scale`` on commit e97963c (Dapwatt mismatch records,
+       section 6): corrected errors within 0.42% FS at +-FS, recovery in 14
+       to 31 clocks. ``tests/test_model.py`` and ``tests/test_overload.py``:
+       an overload clips and recovers. ``model`` at tt: 53.69 dB.
    * - G6
      - ``make modulator`` stopped on a fresh clone because no target built
        the layout, ran 25 CPU minutes in silence and left its summary in a
@@ -261,6 +316,22 @@ the datasheet) are not answered yet.
        tables are read again from the run below, F10 names its open aim, and
        the records name the options as they stand.
      - ``.ci/run`` on commit 4451b2b: the README and datasheet tables name it.
+   * - G8
+     - The datasheet lacked the reference sensitivity, the clock-to-bit delay,
+       the supply currents and the reset release, the decimator flow assumed
+       an input delay of 1.0 ns, and the first word after reset carried the
+       input register's reset value.
+     - ``make ref-span`` moves the reference span by +-1%; ``comp_delay``
+       prints the clock-to-bit delay on the bit's 10 fF; the flow's input
+       delays of bit_in come from it; the first sample after reset is zero
+       in the RTL; the datasheet gives the figures and the synchroniser on
+       rst_n.
+     - ``make ref-span`` on commit a567dce: sensitivity -1.745 to -1.773.
+       ``comp_delay`` on commit a567dce: 1.98 to 4.62 ns. ``decimator_flow``
+       on commit 789f9c5 with input delays of 1.9 and 4.7 ns: setup slack
+       798.77 ns, hold 0.117 ns. cocotb ``words_after_reset`` in
+       ``decimator_bench``. ``startup`` on commit 86ef18d: dvdd 55 to
+       103 nA.
 
 4 Review of the plan for the drawn blocks
 ========================================
