@@ -188,10 +188,12 @@ at the three corners.
 `make idle-mismatch`, `make offset-300` and `make crossings` make the records
 kept in doc/: the loop offset at zero inputs over 10 mismatch samples at tt,
 the multiplier offset over 300 samples at the fast corner, and the shortest
-bench of each block with start-up and idle at fifteen crossings of the ranges. `make swing` and
-`make full-scale` make two more records there: the linear range of both
-integrator OTAs at 3.0 V, and the whole modulator at +-FS with an overload
-of 1.5 FS and its recovery at the three corners side by side. The limits in
+bench of each block with start-up and idle at fifteen crossings of the
+ranges. `make ref-span`, `make swing` and `make full-scale` make three more
+records there: the full-scale mapping at two reference spans, the linear
+range of both integrator OTAs at 3.0 V, and the whole modulator at +-FS with
+an overload of 1.5 FS and its recovery at the three corners side by side.
+The limits in
 signoff/dapwatt.limits.toml and signoff/mult_core.limits.toml are locked
 copies and are never edited.
 
@@ -209,6 +211,7 @@ eight simulations shared the cores.
 | `make outside-ci` | idle, dac_op with 30 samples, and the common-mode points of mult_dc and mult_sat, at three corners | about 34 min (bench folders of the CI runs of commits 0fc3138 and 4451b2b, which ran them) |
 | `make crossings` | nine benches at fifteen crossings, nominal | about 237 min, three simulations at a time (crossing record, commits ff380aa and 140ed48) |
 | `make swing` | int_swing at four corners of 3.0 V | 31 to 58 s a corner (commit a1a0689) |
+| `make ref-span` | the mapping at reference spans of 1.188 and 1.212 V, three corners | about 3 min (commit a567dce) |
 | `make full-scale` | grid, DAC and C1 blocks, the 400-clock transient, three corners side by side | about 34 min a corner (commit e97963c) |
 | `make test` | the whole `.ci/run` | 191.4 min, 43.1 min of wall time on 8 cores (commit b07c698) |
 
@@ -356,7 +359,10 @@ datasheet (section 8) gives its ports, delay and response.
 The bench `decimator_bench` runs the cocotb testbench rtl/tb/sinc3_decimator_tb.py
 in Icarus. It drives a bitstream of the model (x a 500 Hz sine at 0.35 V,
 y = 0.5 V, nominal parameters, seed 1) and a full-scale sequence, and
-compares every word and strobe with an independent Python sinc3. The reset
+compares every word and strobe with an independent Python sinc3. The test
+`words_after_reset` checks the first words after each of three resets
+against sums of the kernel, since the first edge after rst_n is released
+adds a zero sample in place of the input register's reset value. The reset
 test rtl/tb/sinc3_reset_tb.sv fails on any unknown output bit after reset.
 The bench prints `failures` and `reset_unknowns`.
 
@@ -364,7 +370,9 @@ The bench `decimator_flow` runs flow/decimator.sh, which calls the stock
 OpenROAD-flow-scripts make for ihp-sg13g2 with the settings in
 flow/decimator/config.mk up to `finish` and `drc`. The flow times the slow
 and fast Liberty corners with a derate of 5% in the SDC and a hold margin of
-0.1 ns. The bench prints `setup_slack_ns`, `hold_slack_ns` and
+0.1 ns. The input delays of bit_in, 1.9 ns for hold and 4.7 ns for setup,
+bound the clock-to-bit delay that `comp_delay` prints at the three corners.
+The bench prints `setup_slack_ns`, `hold_slack_ns` and
 `violations`, the worst of both corners, and the routed layout stays under
 build/decimator_flow. The platform deck's global density and chip-window
 coverage rules judge a filled chip, so the bench prints those apart as
