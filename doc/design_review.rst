@@ -258,9 +258,11 @@ the drawn leaves extracted, with the comparator as a schematic.
      - ``startup`` at sf MOS, 3.6 V, 125 C stopped at a clock edge.
      - It recurs in ``startup`` and ``idle`` at the three crossings with
        avdd 3.6 V, dvdd 1.32 V and -40 C. A bisection on the cut idle deck
-       shows the StrongARM's clock edge of about 0.1 ns as the trigger; the
-       failing device is not found and three recorded attempts did not mend
-       it.
+       points at the StrongARM's clock edge of about 0.1 ns. An RC of about
+       3 ns on that clock ran five of six cases through and met every row of
+       ``modulator`` at tt, slow and fast, but still stopped, once before the
+       StrongARM's clock moved, so it was not kept. The cause is not found
+       after four recorded attempts.
      - Open: crossing record, section 3, the design-failure note on the
        stop at a clock edge, and the pending row
        ``crossing_clock_edge_stop``.
