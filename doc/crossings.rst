@@ -754,13 +754,17 @@ All of them have avdd at 3.6 V and dvdd at 1.32 V. The same crossing with
 dvdd at 1.08 V (avdd_high_dvdd_low) runs through both benches. The start-up
 deck at sf, 3.6 V, 125 C, cut to 102 us, stops at 99.50 us with typical
 passives and runs through with bcs, also over the whole 150 us. A bisection
-on the idle deck at fast_cold, cut to 5 us, shows that the stop needs the
-StrongARM's sharp clock edge. With the StrongARM clocked by a linear copy of
-the pin (5 ns edges) the whole idle deck at fast_cold and the cut start-up
-deck at sf with typical passives run through, and a weaker shifter output
-only moves the idle stop from 3.50 us to 77.50 us. The device that fails was not found, and the circuits are unchanged. The
-design-failure note on the stop at a clock edge gives the bisection and the
-three attempts.
+on the idle deck at fast_cold, cut to 5 us, points at the StrongARM's sharp
+clock edge. With the StrongARM clocked by a linear copy of the pin (5 ns
+edges) the whole idle deck at fast_cold and the cut start-up deck at sf with
+typical passives run through, and a weaker shifter output only moves the
+idle stop from 3.50 us to 77.50 us. An RC of about 3 ns on the StrongARM's
+clock ran five of the six stopped cases through, but start-up at
+sf_cold_high still stopped at 74.50 us, and the idle deck at fast_cold at
+three of six bit loads, once before the StrongARM's clock had moved. The
+cause was not found, the RC was not kept, and the circuits are those of the
+table. The design-failure note on the stop at a clock edge gives the
+bisection and the four attempts.
 
 The offset and feedthrough rows need mismatch samples and were not run at
 the crossings; their nominal figures are zero by symmetry. The replica
