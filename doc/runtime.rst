@@ -100,7 +100,24 @@ adds this record.
 2 Whole sign-off
 ================
 
-The latest ``.ci/run``, on a fresh clone of commit b07c698 with HOME empty,
+The latest ``.ci/run``, on a fresh clone of commit ed594f0 with HOME empty,
+ran on the 8 cores of the development machine with nothing else running. It
+ended with exit code 0 in 39.7 min of wall time and 176.1 min of CPU time
+(user 174.3 min, system 1.8 min, read with ``/usr/bin/time`` around
+``bash .ci/run``). Against the run of b07c698 below it adds the bench
+``bandwidth`` at three corners, the clock-to-bit delay of ``comp_delay``, the
+clipping of the model and the decimator's test of the words after reset, and
+the start-up bench bounds the integrator outputs at the OTAs' measured
+range. The modulator configuration's spec check took 1926 s and its fault
+check 158 s. The verdicts are those of the run below, with 31 spec items in
+the modulator configuration, and every figure that both runs print is the
+same apart from the start-up time at fast (44.4 against 50.4 us, from the
+new bound) and the decimator's slacks (798.77 and 0.117 ns, from the
+measured input delays). The run took 15 CPU minutes less than that of
+b07c698 although it adds checks; the cause was not examined, so the budget
+is judged on the larger of the two figures.
+
+The ``.ci/run`` before it, on a fresh clone of commit b07c698 with HOME empty,
 ran on the 8 cores of the development machine with nothing else running. It
 ended with exit code 0 in 43.1 min of wall time and 191.4 min of CPU time
 (user 189.5 min, system 1.9 min, read with ``/usr/bin/time`` around

@@ -79,7 +79,7 @@ Xpm avdd avss dvdd xp xn yp yn refp refn clk bit dapwatt
 ## 3 Results
 
 Every figure below comes from one `signoff run signoff/dapwatt.toml` as
-`make test` calls it in `.ci/run` on a fresh clone of commit 4451b2b, at the
+`make test` calls it in `.ci/run` on a fresh clone of commit ed594f0, at the
 corners of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and
 fast (ff, 3.6 V, 125 C). Every bench there simulates the drawn leaves
 (mult_core, mult_replica, mult_tail, bias, dac, ota, icmfb and int1_cap) as
@@ -108,10 +108,10 @@ each window edge.
 | int2 phase margin, differential | >= 55 | 73.4 | 76.6 | 71.7 | deg |
 | int2 phase margin, worst common mode | >= 55 | 80.9 | 88.5 | 72.7 | deg |
 | Bias master loop, largest loop gain | 0.5 | 0.34 | 0.39 | 0.33 | |
-| Start-up, supplies at 90% to settled | 100 | 50.4 | 59.4 | 50.4 | us |
+| Start-up, supplies at 90% to settled | 100 | 50.4 | 59.4 | 44.4 | us |
 | Power of the running modulator | 3.0 | 1.32 | | | mW |
 
-The full-scale mapping of the modulator bench is 0.703, 0.703 and 0.701 at
+The full-scale mapping of the modulator bench is 0.702, 0.703 and 0.701 at
 tt, slow and fast, against the design value 0.70. The loop offset at zero
 inputs (bench `idle`, limit +-0.1% FS) runs outside CI (`make outside-ci`,
 section 4); in the run of commit 0fc3138, whose circuits are the same, it
@@ -136,8 +136,8 @@ transistor corner and are run once.
 | Largest difference of model and corrected transistor means | 2.0 | 0.25 | 0.22 | 0.27 | % FS |
 | Failed checks of the decimator's cocotb bench | 0 | 0 | | | |
 | Unknown output bits after reset in Icarus | 0 | 0 | | | |
-| Worst setup slack of the routed decimator, slow and fast cells | >= 0 | 798.76 (slow) | | | ns |
-| Worst hold slack of the routed decimator, slow and fast cells | >= 0 | 0.115 (fast) | | | ns |
+| Worst setup slack of the routed decimator, slow and fast cells | >= 0 | 798.77 (slow) | | | ns |
+| Worst hold slack of the routed decimator, slow and fast cells | >= 0 | 0.117 (fast) | | | ns |
 | Routing and DRC violations of the routed decimator | 0 | 0 | | | |
 
 The datasheet, doc/datasheet.md, gathers these figures for an integrator
@@ -213,7 +213,7 @@ eight simulations shared the cores.
 | `make swing` | int_swing at four corners of 3.0 V | 31 to 58 s a corner (commit a1a0689) |
 | `make ref-span` | the mapping at reference spans of 1.188 and 1.212 V, three corners | about 3 min (commit a567dce) |
 | `make full-scale` | grid, DAC and C1 blocks, the 400-clock transient, three corners side by side | about 34 min a corner (commit e97963c) |
-| `make test` | the whole `.ci/run` | 191.4 min, 43.1 min of wall time on 8 cores (commit b07c698) |
+| `make test` | the whole `.ci/run` | 176.1 min, 39.7 min of wall time on 8 cores (commit ed594f0) |
 
 ## 5 Layout
 

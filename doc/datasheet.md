@@ -189,7 +189,7 @@ first integrator's capacitor C1 over the window.
 | Bitstream-mean error against k*x*y/I_DAC | worse of +0.5 FS and -0.5 FS | 1.19 | 1.25 | 1.36 | at most 3.0 | % FS | leaves extracted, comparator schematic | CI 4451b2b |
 | Bitstream-mean error, corrected by the charge of C1 | worse of the two, sign kept | +0.21 | +0.24 | +0.29 | -1.0 to +1.0 | % FS | leaves extracted, comparator schematic | CI 4451b2b |
 | Loop offset at zero inputs, corrected | 80 clocks after 20, nominal devices | -0.0005 | -0.0005 | +0.0024 | -0.1 to +0.1 | % FS | leaves extracted, comparator schematic | CI 0fc3138 |
-| Start-up time, supplies at 90% to settled | 10 us supply ramp, clock from 20 us after it, +0.5 FS | 50.4 | 50.4 | 59.4 | at most 100 | us | leaves extracted, comparator schematic | CI 4451b2b |
+| Start-up time, supplies at 90% to settled | 10 us supply ramp, clock from 20 us after it, +0.5 FS | 44.4 | 50.4 | 59.4 | at most 100 | us | leaves extracted, comparator schematic | CI ed594f0 |
 | Supply power | last 20 clocks of the start-up record, +0.5 FS | 0.98 | 1.32 | 1.61 | at most 3.0 at tt | mW | leaves extracted, comparator schematic | CI 4451b2b |
 | avdd current | same window | 272 | 400 | 537 | none | uA | leaves extracted, comparator schematic | CI 4451b2b |
 | dvdd current | same window, bit on 10 fF, clock driven from its own source | 55.0 | 65.5 | 103.1 | none | nA | leaves extracted, comparator schematic | sim 86ef18d |
@@ -216,7 +216,10 @@ Each 200-clock mean moves in steps of 0.01, which is 1.43% FS, and carries
 the change of the integrator state over the window. The plain error is
 therefore larger than the corrected one. Settled means that every
 common-mode loop, both integrator outputs, the unit bias current and the
-bitstream have reached their operating values and stay there. The power
+bitstream have reached their operating values and stay there, with both
+integrator outputs within the 2.05 V of their OTAs' linear range (section
+5.5). The start-up row comes from CI ed594f0, the first run with that bound,
+in which every other figure of this table reads as in CI 4451b2b. The power
 limit applies at tt alone. On dvdd sit only the clock's input inverters and
 the two output shifters, so its current is the charge that they and the
 bit's load take at each edge. The clock's own driver is outside the block.
