@@ -97,22 +97,31 @@ def supplies(record):
     return float(np.mean(record["avdd"])), float(np.mean(record["dvdd"]))
 
 
+def clock_trigger(record, clock, dvdd):
+    """Search start and the clock's rise through dvdd/2 for one clock.
+
+    The search starts 0.1 us ahead of the edge. A clock edge that is missing
+    raises, because the record is then not this bench's.
+    """
+    start = edge_time(clock) - SEARCH_LEAD
+    trigger = crossing(record["time"], record["clk"], dvdd / 2, start, rising=True)
+    if trigger is None or trigger > edge_time(clock) + PERIOD / 2:
+        raise MeasureError(f"the clock does not rise near {edge_time(clock):.6g} s")
+    return start, trigger
+
+
 def edge_delays(record):
     """Clock to q and clock to qb of clocks 2 to 7, in s, as (q, qb) pairs.
 
-    The clock is taken at dvdd/2 on its rise and q and qb at avdd/2 in either
-    direction, each first after the search start 0.1 us ahead of the edge. A
-    delay that is missing or negative is None. A clock edge that is missing
-    raises, because the record is then not this bench's.
+    The clock is taken at dvdd/2 on its rise (clock_trigger) and q and qb at
+    avdd/2 in either direction, each first after the search start. A delay
+    that is missing or negative is None.
     """
     check_record(record)
     vdd, dvdd = supplies(record)
     delays = []
     for clock in DELAY_CLOCKS:
-        start = edge_time(clock) - SEARCH_LEAD
-        trigger = crossing(record["time"], record["clk"], dvdd / 2, start, rising=True)
-        if trigger is None or trigger > edge_time(clock) + PERIOD / 2:
-            raise MeasureError(f"the clock does not rise near {edge_time(clock):.6g} s")
+        start, trigger = clock_trigger(record, clock, dvdd)
         pair = []
         for name in ("q", "qb"):
             target = crossing(record["time"], record[name], vdd / 2, start)
@@ -132,10 +141,7 @@ def bit_delays(record):
     _, dvdd = supplies(record)
     delays = []
     for clock in DELAY_CLOCKS:
-        start = edge_time(clock) - SEARCH_LEAD
-        trigger = crossing(record["time"], record["clk"], dvdd / 2, start, rising=True)
-        if trigger is None or trigger > edge_time(clock) + PERIOD / 2:
-            raise MeasureError(f"the clock does not rise near {edge_time(clock):.6g} s")
+        start, trigger = clock_trigger(record, clock, dvdd)
         rising = bool(DECISIONS[clock])
         target = crossing(record["time"], record["bit"], dvdd / 2, start)
         if target is not None:
