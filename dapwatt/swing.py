@@ -2,6 +2,8 @@
 # swing.py : linear output range of the integrator OTAs
 # ============================================================================
 
+import pathlib
+
 import numpy as np
 
 from dapwatt import measure
@@ -12,6 +14,7 @@ GAIN_FRACTION = 0.5
 ZERO_SPAN = 0.1
 MIN_POINTS = 10
 COLUMNS = ["v1", "e1", "v2", "e2"]
+SWEEPS = ("int_swing_up.dat", "int_swing_down.dat")
 
 # Linear range of each OTA's differential output, the least over tt, slow,
 # fast and the fs crossing at 3.0 V (bench int_swing, make swing, leaves
@@ -109,3 +112,16 @@ def linear_range(output, error, fraction=GAIN_FRACTION):
     high = edge(levels[positive], gains[positive], limit)
     low = edge(-levels[~positive][::-1], gains[~positive][::-1], limit)
     return {"gain_zero": gain0, "range_neg_v": low, "range_pos_v": high, "range_v": min(low, high)}
+
+
+def figures(folder):
+    """Gain at zero and linear range of both OTAs from the two sweeps of
+    benches/int_swing.sp in folder, each name prefixed int1_ or int2_."""
+    sweeps = [read_sweep(pathlib.Path(folder) / name) for name in SWEEPS]
+    result = {}
+    for stage in ("1", "2"):
+        output = np.concatenate([sweep["v" + stage] for sweep in sweeps])
+        error = np.concatenate([sweep["e" + stage] for sweep in sweeps])
+        for name, value in linear_range(output, error).items():
+            result[f"int{stage}_{name}"] = value
+    return result

@@ -69,3 +69,36 @@ def test_sweep_file_is_read_without_its_first_row(tmp_path):
     path.write_text("\n".join(["v-sweep v1 e1 v2"] + rows[1:]) + "\n")
     with pytest.raises(measure.MeasureError):
         swing.read_sweep(path)
+
+
+def write_sweeps(folder, first, second):
+    """Both sweep files of int_swing.sp, int1 from first and int2 from second,
+    each (output, error) split at zero into the upward and downward sweeps."""
+    for name, keep in zip(swing.SWEEPS, (lambda v: v >= 0, lambda v: v <= 0)):
+        (out1, err1), (out2, err2) = first, second
+        inside1, inside2 = keep(out1), keep(out2)
+        order1 = np.argsort(np.abs(out1[inside1]), kind="stable")
+        order2 = np.argsort(np.abs(out2[inside2]), kind="stable")
+        columns = [out1[inside1][order1], err1[inside1][order1], out2[inside2][order2], err2[inside2][order2]]
+        rows = ["v-sweep v1 e1 v2 e2", "0 0 0 0 0"]
+        rows += [" ".join(f"{value:.9g}" for value in [i] + [column[i] for column in columns])
+                 for i in range(columns[0].size)]
+        (folder / name).write_text("\n".join(rows) + "\n")
+
+
+def test_figures_join_both_sweeps_and_name_each_stage(tmp_path):
+    write_sweeps(tmp_path, sweep(gain=8000.0, edge=2.0), sweep(gain=4000.0, edge=1.5))
+    result = swing.figures(tmp_path)
+    assert result["int1_gain_zero"] == pytest.approx(8000.0, rel=0.02)
+    assert result["int2_gain_zero"] == pytest.approx(4000.0, rel=0.02)
+    assert result["int1_range_v"] == pytest.approx(2.0, abs=0.02)
+    assert result["int2_range_v"] == pytest.approx(1.5, abs=0.02)
+    assert result["int1_range_neg_v"] == pytest.approx(2.0, abs=0.02)
+    assert result["int1_range_pos_v"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_figures_fail_without_the_downward_sweep(tmp_path):
+    write_sweeps(tmp_path, sweep(), sweep())
+    (tmp_path / swing.SWEEPS[1]).unlink()
+    with pytest.raises(measure.MeasureError):
+        swing.figures(tmp_path)
