@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from dapwatt import measure, overload, spice, swing  # noqa: E402
+from dapwatt import overload, spice, swing  # noqa: E402
 from dapwatt import grid as multiplier_grid  # noqa: E402
 
 BENCHES = spice.ROOT / "benches"
@@ -37,9 +37,7 @@ def summary(figures):
 
 def main():
     dvdd = float(spice.environment("SIGNOFF_DVDD"))
-    folder = spice.environment("SIGNOFF_DIR")
-    multiplier_grid.clear(folder)
-    spice.run(BENCHES / "mult_dc.sp", "grid")
+    folder = spice.run_grid()
     gain = multiplier_grid.figures(folder)["k_ua_per_v2"] * 1e-6
     i_dac, _ = spice.dac_current()
     c1 = spice.corner_c1()

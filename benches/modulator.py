@@ -15,10 +15,7 @@ BENCHES = spice.ROOT / "benches"
 
 
 def grid():
-    folder = spice.environment("SIGNOFF_DIR")
-    multiplier_grid.clear(folder)
-    spice.run(BENCHES / "mult_dc.sp", "grid")
-    figures = multiplier_grid.figures(folder)
+    figures = multiplier_grid.figures(spice.run_grid())
     return figures["k_ua_per_v2"] * 1e-6, figures
 
 

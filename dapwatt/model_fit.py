@@ -333,10 +333,7 @@ def from_printed(values):
 
 def run_grid():
     """Multiplier terms from a fresh mult_dc run in $SIGNOFF_DIR."""
-    folder = spice.environment("SIGNOFF_DIR")
-    grid.clear(folder)
-    spice.run(BENCHES / "mult_dc.sp", "grid")
-    return multiplier(folder)
+    return multiplier(spice.run_grid())
 
 
 def run_int2():

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from dapwatt import dac, measure
+from dapwatt import dac, grid, measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -84,6 +84,15 @@ def corner_c1():
     """C1 of the first integrator per side at this corner, from benches/cap_c1.sp."""
     figures = measure.parse_figures(run(ROOT / "benches" / "cap_c1.sp", "c1"), ["c1_pf"])
     return figures["c1_pf"] * 1e-12
+
+
+def run_grid():
+    """Run the grid of benches/mult_dc.sp afresh in $SIGNOFF_DIR and return
+    that folder, whose sweep files the caller reads."""
+    folder = environment("SIGNOFF_DIR")
+    grid.clear(folder)
+    run(ROOT / "benches" / "mult_dc.sp", "grid")
+    return folder
 
 
 def dac_current():
