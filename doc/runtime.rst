@@ -100,7 +100,18 @@ adds this record.
 2 Whole sign-off
 ================
 
-The latest ``.ci/run``, on a fresh clone of commit ed594f0 with HOME empty,
+The latest ``.ci/run``, on a fresh clone of commit abb3f9d with HOME empty,
+ended with exit code 0 in 42.4 min of wall time and 178.8 min of CPU time
+(user 177.1 min, system 1.7 min, read with ``/usr/bin/time`` around
+``bash .ci/run``), on the 8 cores of the development machine with one
+single run of ``make full-scale``'s bench at tt beside it for its first 30
+minutes. Against the run of ed594f0 below, the bandwidth figures and the
+OTA range are computed in tested Python, the clock edges of ``comp_delay``
+are found by one helper, and the multiplier grid of the command benches
+runs through one helper. Every verdict is as in that run, and the rows'
+figures read the same at every corner.
+
+The ``.ci/run`` before it, on a fresh clone of commit ed594f0 with HOME empty,
 ran on the 8 cores of the development machine with nothing else running. It
 ended with exit code 0 in 39.7 min of wall time and 176.1 min of CPU time
 (user 174.3 min, system 1.8 min, read with ``/usr/bin/time`` around

@@ -213,7 +213,7 @@ eight simulations shared the cores.
 | `make swing` | int_swing at four corners of 3.0 V | 31 to 58 s a corner (commit a1a0689) |
 | `make ref-span` | the mapping at reference spans of 1.188 and 1.212 V, three corners | about 3 min (commit a567dce) |
 | `make full-scale` | grid, DAC and C1 blocks, the 400-clock transient, three corners side by side | about 34 min a corner (commit e97963c) |
-| `make test` | the whole `.ci/run` | 176.1 min, 39.7 min of wall time on 8 cores (commit ed594f0) |
+| `make test` | the whole `.ci/run` | 178.8 min, 42.4 min of wall time on 8 cores (commit abb3f9d) |
 
 ## 5 Layout
 
