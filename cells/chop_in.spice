@@ -1,0 +1,16 @@
+* =============================================================================
+* chop_in.spice : input chopper, swaps yp and yn into the core
+* =============================================================================
+
+* PMOS only, since y sits at 2.30 V and leaves an NMOS about 0.7 V of drive at
+* 3.0 V. Wells on avdd. ga low closes the straight pair (phase A), gb low the
+* crossed pair (phase B).
+.subckt chop_in yp yn cyp cyn ga gb avdd
+
+* about 0.3 kOhm at y 2.05 V and 3.0 V, a few % of the 10 kOhm source
+XMA1 cyp ga yp avdd sg13_hv_pmos w=40u l=0.4u ng=4
+XMA2 cyn ga yn avdd sg13_hv_pmos w=40u l=0.4u ng=4
+XMB1 cyn gb yp avdd sg13_hv_pmos w=40u l=0.4u ng=4
+XMB2 cyp gb yn avdd sg13_hv_pmos w=40u l=0.4u ng=4
+
+.ends chop_in
