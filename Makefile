@@ -15,7 +15,7 @@ export PDK := ihp-sg13g2
 # drawn leaves, each made by layout/CELL.py and simulated from build/merged
 DRAWN := mult_core mult_replica mult_tail bias dac ota icmfb int1_cap
 
-.PHONY: all setup build sizing gds extracted test pytest signoff pending bench modulator model decimator flow datasheet outside-ci swing full-scale idle-mismatch offset-300 crossings ref-span clean
+.PHONY: all setup build sizing gds extracted test pytest signoff pending bench modulator model decimator flow datasheet outside-ci swing full-scale idle-mismatch offset-300 crossings ref-span chop-residual clean
 
 all: build
 
@@ -141,6 +141,16 @@ full-scale: setup extracted
 	  sed -n '/^Full-scale summary/,$$p' build/full-scale/$$corner/spec/full_scale/$$corner/command.log; \
 	done; \
 	exit $$status
+
+# Residual offset of chopped mode at zero inputs over two chop periods, on the
+# five mismatch samples of mult_dc with the largest plain offsets at tt; the
+# record is kept in doc/records.rst. The other samples of the residual bench
+# run nothing.
+chop-residual: setup extracted
+	signoff sim signoff/dapwatt.toml mult_dc --corner tt --out build/chop-residual/plain
+	$(PYTHON) benches/chop_residual.py --choose build/chop-residual/plain
+	signoff sim benches/chop_residual.toml residual --corner tt -j 5 --out build/chop-residual/chopped
+	$(PYTHON) benches/chop_residual.py --table build/chop-residual/chopped
 
 # Records kept in doc/, outside CI: the loop offset at zero inputs over 10
 # mismatch samples at tt, the multiplier offset over 300 samples at its worst

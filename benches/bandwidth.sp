@@ -18,7 +18,9 @@ Vrefn refn 0 1.35
 * Vmp and Vmn read the current that the core takes from each virtual ground.
 Xbias refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi vcmo avdd 0 bias
 Xrep  rxp rxn ryp ryn routp routn rvs 0 mult_replica
-Xdut  xp xn yp yn outp outn vs vcmc avdd 0 mult_core
+Xcin  yp yn cyp cyn 0 avdd avdd chop_in
+Xdut  xp xn cyp cyn cop con vs vcmc avdd 0 mult_core
+Xcout cop con outp outn 0 avdd avdd chop_out
 Xtail vs ntail 0 mult_tail
 Vmp   vgp outp 0
 Vmn   vgn outn 0

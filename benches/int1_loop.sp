@@ -63,7 +63,9 @@ Rxp    xp_s xp 10k
 Rxn    xn_s xn 10k
 Ryp    yp_s yp 10k
 Ryn    yn_s yn 10k
-Xcore  xp xn yp yn vgp vgn vs vcmc avdd 0 mult_core
+Xcin   yp yn cyp cyn 0 avdd avdd chop_in
+Xcore  xp xn cyp cyn cop con vs vcmc avdd 0 mult_core
+Xcout  cop con vgp vgn 0 avdd avdd chop_out
 Xtail  vs ntail 0 mult_tail
 
 * DAC stand-in, its drain capacitance only. The cell at a fixed bit would put

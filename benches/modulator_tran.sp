@@ -38,9 +38,9 @@ Ryp yp_s yp 10k
 Ryn yn_s yn 10k
 
 * ---------------------------------------------------------------------------
-* Device under test, bit loaded by a decimator input
+* Device under test in plain mode (chop low), bit loaded by a decimator input
 * ---------------------------------------------------------------------------
-Xdut avdd 0 dvdd xp xn yp yn refp refn clk bit dapwatt
+Xdut avdd 0 dvdd xp xn yp yn refp refn clk 0 bit dapwatt
 Xload_bit bit 0 cparasitic c=10f
 
 * Both integrators start at their output common mode. They have no DC path,

@@ -14,9 +14,20 @@ Vrefn refn 0 1.35
 * -----------------------------------------------------------------------------
 Xbias refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi vcmo avdd 0 bias
 Xrep  rxp rxn ryp ryn routp routn rvs 0 mult_replica
-Xdut  xp xn yp yn vgp vgn vs vcmc avdd 0 mult_core
+Xcin  yp yn cyp cyn ga gb avdd chop_in
+Xdut  xp xn cyp cyn outp outn vs vcmc avdd 0 mult_core
+Xcout outp outn vgp vgn ga gb avdd chop_out
 Xtail vs ntail 0 mult_tail
 Xint1 vgp vgn v1p v1n vcmi vcmo vcmc nbias avdd 0 int1
+
+* -----------------------------------------------------------------------------
+* Chopper state
+* -----------------------------------------------------------------------------
+* The gates sit at the rails, as chop_drive holds them between edges. Vchop
+* selects the state: 0 is phase A (straight, plain mode), 1 is phase B.
+Vchop chopc 0 0
+Ega   ga 0 vol='vdd*v(chopc)'
+Egb   gb 0 vol='vdd*(1 - v(chopc))'
 
 * -----------------------------------------------------------------------------
 * Inputs

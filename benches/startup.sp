@@ -39,7 +39,7 @@ Ryn yn_s yn 10k
 * ---------------------------------------------------------------------------
 * The probe is one more nbias unit, a gate load like every consumer, read
 * through its own ammeter.
-Xdut avdd 0 dvdd xp xn yp yn refp refn clk bit dapwatt
+Xdut avdd 0 dvdd xp xn yp yn refp refn clk 0 bit dapwatt
 Xload_bit bit 0 cparasitic c=10f
 Vprobe avdd probe_d 0
 Xprobe probe_d xdut.nbias 0 0 sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u

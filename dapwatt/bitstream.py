@@ -142,6 +142,20 @@ def idle_figures(time, bit, vc, i_dac, c1, dvdd, fs_mean=DESIGN_FS_MEAN):
             "c1_pf": c1 * 1e12, "i_dac_ua": i_dac * 1e6}
 
 
+def level_changes(time, signal, threshold, first, count):
+    """Clock edges at which a logic signal changes, read in mid-clock.
+
+    The signal is sampled half a clock after the edges of clocks first to
+    first + count - 1; a change between two samples is counted at the edge
+    between them.
+    """
+    reads = FIRST_EDGE + PERIOD * (first + 0.5 + np.arange(count))
+    if reads[0] < time[0] or reads[-1] > time[-1]:
+        raise measure.MeasureError("the record does not hold every clock that is read")
+    levels = np.interp(reads, time, signal) > threshold
+    return [first + 1 + int(index) for index in np.flatnonzero(levels[1:] != levels[:-1])]
+
+
 def average_power(time, currents, volts, clocks=20):
     """Supply power over the last whole clocks, from currents into the sources.
 

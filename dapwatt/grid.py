@@ -23,6 +23,7 @@ VSAT_COLUMNS = ["vsat1", "vsat2", "vsat3", "vsat4"]
 
 SWEEP_COLUMNS = ["xin", "yin", "idiff"]
 DAC_COLUMNS = ["bitin", "ioutp", "ioutn"]
+CHOP_COLUMNS = ["xin", "yin", "chopin", "idiff"]
 FILES = {
     "grid":  ("mult_dc_grid.dat", SWEEP_COLUMNS, 81),
     "xline": ("mult_dc_xline.dat", SWEEP_COLUMNS, 3),
@@ -31,11 +32,17 @@ FILES = {
     "zero":  ("mult_dc_zero.dat", SWEEP_COLUMNS, 1),
     "overdrive": ("mult_dc_overdrive.dat", ["xin", "yin"] + VGT_COLUMNS, 2),
     "sat":   ("mult_dc_sat.dat", ["xin", "yin"] + VSAT_COLUMNS, 9),
+    "chop_zero":  ("mult_dc_chop_zero.dat", CHOP_COLUMNS, 2),
+    "chop_point": ("mult_dc_chop_point.dat", CHOP_COLUMNS, 2),
 }
 # sweeps of mult_dc.sp and of the offset deck mult_offset.sp; the nominal
 # device deck mult_sat.sp writes overdrive and sat (device_figures)
-FULL = ("grid", "xline", "yline", "dac")
+FULL = ("grid", "xline", "yline", "dac", "chop_zero", "chop_point")
 OFFSET = ("zero", "grid")
+
+# chopper states of mult_dc.sp, and the +0.5 FS test point that they hold
+CHOP_STATES = (0.0, 1.0)
+CHOP_POINT = (0.5, 0.25)
 
 # reference spans of ref_span.sp, 1.20 V +-1% about the 1.95 V mid level
 REFERENCE_SPANS_V = {"low": 1.188, "high": 1.212}
@@ -172,6 +179,40 @@ def dac_current(sweep):
     return current
 
 
+def chop_currents(sweep, x, y):
+    """Current at (x, y) in phase A and in phase B of one chopper sweep."""
+    if not (np.all(np.abs(sweep["xin"] - x) < TOLERANCE_V)
+            and np.all(np.abs(sweep["yin"] - y) < TOLERANCE_V)):
+        raise MeasureError(f"the chopper sweep is not held at ({x:g}, {y:g})")
+    currents = []
+    for state in CHOP_STATES:
+        hits = np.flatnonzero(np.abs(sweep["chopin"] - state) < TOLERANCE_V)
+        if hits.size != 1:
+            raise MeasureError(f"the chopper sweep holds state {state:g} {hits.size} times, not once")
+        currents.append(float(sweep["idiff"][hits[0]]))
+    return currents
+
+
+def chop_figures(zero_sweep, point_sweep, gain):
+    """Chopped gain against plain and the static chopped offset.
+
+    Chopped mode averages the two phases. The gain compares the step from
+    zero to the test point, averaged over both phases, with the same step in
+    phase A alone, in %; the offset is the two phases' mean at zero, in % FS.
+    """
+    zero = chop_currents(zero_sweep, 0.0, 0.0)
+    point = chop_currents(point_sweep, *CHOP_POINT)
+    plain_step = point[0] - zero[0]
+    if not plain_step > 0:
+        raise MeasureError(f"the plain step to the test point {plain_step} is not positive")
+    chopped_step = (point[0] + point[1]) / 2 - (zero[0] + zero[1]) / 2
+    return {
+        "chopped_gain_pct":   (chopped_step / plain_step - 1) * 100.0,
+        "chopped_offset_pct": offset_pct((zero[0] + zero[1]) / 2, gain),
+        "phase_b_offset_pct": offset_pct(zero[1], gain),
+    }
+
+
 def figures(folder, sweeps=FULL):
     """Every figure that the sweeps of one run give, from the files in folder.
 
@@ -198,6 +239,8 @@ def figures(folder, sweeps=FULL):
         i_dac = dac_current(data["dac"])
         result["i_dac_ua"] = i_dac * 1e6
         result["dac_mapping"] = full_scale(gain) / i_dac
+    if "chop_zero" in data and "chop_point" in data:
+        result.update(chop_figures(data["chop_zero"], data["chop_point"], gain))
     result.update(half_scale_deviations(grid, gain))
     return finite(result)
 

@@ -198,3 +198,28 @@ def test_reversed_supply_current_raises(order):
         currents, volts = currents[::-1], volts[::-1]
     with pytest.raises(measure.MeasureError, match="reversed"):
         bitstream.average_power(time, currents, volts)
+
+
+def chop_wave(first, half, clocks):
+    """A chop square wave that changes 3 ns into the edges of clocks first,
+    first + half, first + 2 * half, ..."""
+    time = np.arange(0.0, bitstream.FIRST_EDGE + (clocks + 1) * bitstream.PERIOD, 1e-9)
+    since = time - (bitstream.FIRST_EDGE + first * bitstream.PERIOD + 3e-9)
+    high = (since >= 0) & (np.floor(since / (half * bitstream.PERIOD)) % 2 == 0)
+    return time, np.where(high, 1.2, 0.0)
+
+
+def test_level_changes_at_the_chop_edges():
+    time, chop = chop_wave(61, 128, 330)
+    assert bitstream.level_changes(time, chop, 0.6, 20, 298) == [61, 189, 317]
+
+
+def test_level_changes_late_by_one_clock_are_seen():
+    time, chop = chop_wave(62, 128, 330)
+    assert bitstream.level_changes(time, chop, 0.6, 20, 298) == [62, 190]
+
+
+def test_level_changes_refuse_a_short_record():
+    time, chop = chop_wave(61, 128, 200)
+    with pytest.raises(measure.MeasureError):
+        bitstream.level_changes(time, chop, 0.6, 20, 298)

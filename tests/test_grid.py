@@ -50,7 +50,14 @@ def saturation(x, y):
     return vsat
 
 
-def write_run(folder, i_dac=10e-6, vgt=overdrive, vsat=saturation, **terms):
+def chopped(x, y, swap_output=True, **terms):
+    """Phase B of the chopper: y swapped into the core and, if wired right,
+    the outputs swapped after it."""
+    current = multiplier(x, -y, **terms)
+    return -current if swap_output else current
+
+
+def write_run(folder, i_dac=10e-6, vgt=overdrive, vsat=saturation, swap_output=True, **terms):
     x, y = np.meshgrid(STEPS, STEPS)
     x, y = x.ravel(), y.ravel()
     write_sweep(folder / "mult_dc_grid.dat", grid.SWEEP_COLUMNS,
@@ -73,6 +80,11 @@ def write_run(folder, i_dac=10e-6, vgt=overdrive, vsat=saturation, **terms):
                 [(0.0, -i_dac / 2, i_dac / 2), (1.0, i_dac / 2, -i_dac / 2)])
     write_sweep(folder / "mult_dc_zero.dat", grid.SWEEP_COLUMNS,
                 [(0.0, 0.0, multiplier(0.0, 0.0, **terms))])
+    for name, (px, py) in (("mult_dc_chop_zero.dat", (0.0, 0.0)),
+                           ("mult_dc_chop_point.dat", grid.CHOP_POINT)):
+        write_sweep(folder / name, grid.CHOP_COLUMNS,
+                    [(px, py, 0.0, multiplier(px, py, **terms)),
+                     (px, py, 1.0, chopped(px, py, swap_output, **terms))])
 
 
 # ----------------------------------------------------------------------------
@@ -125,6 +137,38 @@ def test_dac_mapping(tmp_path):
     figures = grid.figures(tmp_path)
     assert figures["i_dac_ua"] == pytest.approx(10.0, rel=1e-9)
     assert figures["dac_mapping"] == pytest.approx(0.70, rel=1e-9)
+
+
+def test_chopping_removes_offset_and_x_feedthrough(tmp_path):
+    # at x = 0.5 V the x feedthrough adds 1% FS to the plain step of 50% FS,
+    # and chopping takes it out together with the offset and the square term
+    write_run(tmp_path, offset=0.005 * FS, square=0.01 * FS, feedthrough=(0.02 * FS, 0.0))
+    figures = grid.figures(tmp_path)
+    plain = 0.125 * GAIN + 0.01 * FS + 0.0025 * FS
+    assert figures["chopped_gain_pct"] == pytest.approx((0.125 * GAIN / plain - 1) * 100, rel=1e-9)
+    assert figures["chopped_offset_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["phase_b_offset_pct"] == pytest.approx(-0.5, rel=1e-9)
+
+
+def test_chopping_keeps_y_feedthrough(tmp_path):
+    write_run(tmp_path, feedthrough=(0.0, 0.04 * FS))
+    figures = grid.figures(tmp_path)
+    assert figures["chopped_gain_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_chopper_that_does_not_swap_its_outputs_loses_the_product(tmp_path):
+    write_run(tmp_path, offset=0.005 * FS, swap_output=False)
+    figures = grid.figures(tmp_path)
+    assert figures["chopped_gain_pct"] == pytest.approx(-100.0, rel=1e-9)
+    assert figures["chopped_offset_pct"] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_chopper_sweep_off_its_point_raises(tmp_path):
+    write_run(tmp_path)
+    write_sweep(tmp_path / "mult_dc_chop_point.dat", grid.CHOP_COLUMNS,
+                [(0.25, 0.5, 0.0, 1e-6), (0.25, 0.5, 1.0, 1e-6)])
+    with pytest.raises(measure.MeasureError):
+        grid.figures(tmp_path)
 
 
 def test_dac_current_from_deck_output():

@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+# ============================================================================
+# chop_residual.py : chopped residual offset on the worst mismatch samples
+# ============================================================================
+
+import argparse
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from dapwatt import bitstream, measure, spice  # noqa: E402
+from dapwatt import grid as multiplier_grid  # noqa: E402
+
+BENCHES = spice.ROOT / "benches"
+CHOSEN = spice.ROOT / "build" / "chop-residual" / "chosen.txt"
+SIGNALS = ["v(bit)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.vgp)", "v(xdut.vgn)", "v(chop)"]
+
+WORST_SAMPLES = 5
+PLAIN_FIRST = 20
+PLAIN_CLOCKS = 40
+FIRST_CHOP = 61
+CHOP_CLOCKS = 512
+HALF_PERIOD = 128
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+# ----------------------------------------------------------------------------
+# Choice of samples
+# ----------------------------------------------------------------------------
+
+def sample_figures(folder, bench):
+    """{seed: {figure: value}} of every sample folder of one bench."""
+    found = {}
+    for path in sorted(pathlib.Path(folder).glob(f"spec/{bench}/tt_sample_*/*.log")):
+        seed = int(path.parent.name.rsplit("_", 1)[1])
+        values = {name: float(value) for name, value in FIGURE.findall(path.read_text())}
+        found.setdefault(seed, {}).update(values)
+    return found
+
+
+def choose(folder):
+    """The seeds of the samples with the largest |offset_pct| in mult_dc."""
+    offsets = {seed: values["offset_pct"] for seed, values in sample_figures(folder, "mult_dc").items()
+               if "offset_pct" in values}
+    if len(offsets) < WORST_SAMPLES:
+        raise measure.MeasureError(f"{folder}: {len(offsets)} samples with an offset, "
+                                   f"fewer than {WORST_SAMPLES}")
+    worst = sorted(offsets, key=lambda seed: (-abs(offsets[seed]), seed))[:WORST_SAMPLES]
+    return {seed: offsets[seed] for seed in worst}
+
+
+def read_chosen(path=CHOSEN):
+    chosen = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        seed, offset = line.split()
+        chosen[int(seed)] = float(offset)
+    return chosen
+
+
+# ----------------------------------------------------------------------------
+# One sample
+# ----------------------------------------------------------------------------
+
+def figures():
+    seed = int(spice.environment("SIGNOFF_SEED"))
+    chosen = read_chosen()
+    if seed not in chosen:
+        return {"chosen": 0}
+
+    dvdd = float(spice.environment("SIGNOFF_DVDD"))
+    grid_figures = multiplier_grid.figures(spice.run_grid())
+    if abs(grid_figures["offset_pct"] - chosen[seed]) > 1e-4:
+        raise measure.MeasureError(f"sample {seed} gives a plain offset of {grid_figures['offset_pct']:.6g}% FS, "
+                                   f"not the {chosen[seed]:.6g}% FS it was chosen for")
+    gain = grid_figures["k_ua_per_v2"] * 1e-6
+    i_dac, _ = spice.dac_current()
+    c1 = spice.corner_c1()
+
+    spice.run(BENCHES / "chop_residual_tran.sp", "residual", {"x": 0.0, "y": 0.0, "first_chop": FIRST_CHOP})
+    stop = bitstream.last_read(FIRST_CHOP, CHOP_CLOCKS)
+    record = spice.load_record(pathlib.Path(spice.environment("SIGNOFF_DIR")) / "chop_residual_tran.dat",
+                               SIGNALS, stop)
+    time, vc = record["time"], spice.c1_voltage(record)
+    expected = list(range(FIRST_CHOP, FIRST_CHOP + CHOP_CLOCKS + 1, HALF_PERIOD))
+    found = bitstream.level_changes(time, record["v(chop)"], dvdd / 2, PLAIN_FIRST,
+                                    FIRST_CHOP + CHOP_CLOCKS - PLAIN_FIRST + 1)
+    if found != expected:
+        raise measure.MeasureError(f"chop changes at clocks {found}, not {expected}")
+
+    fs_mean = gain * measure.FULL_SCALE_V2 / i_dac
+    plain = bitstream.window(time, record["v(bit)"], vc, PLAIN_FIRST, PLAIN_CLOCKS, c1, i_dac, dvdd)
+    chopped = bitstream.window(time, record["v(bit)"], vc, FIRST_CHOP, CHOP_CLOCKS, c1, i_dac, dvdd)
+    return {
+        "chosen": 1,
+        "multiplier_offset_pct": grid_figures["offset_pct"],
+        "chopped_static_offset_pct": grid_figures["chopped_offset_pct"],
+        "loop_plain_offset_pct": plain["corrected_mean"] / fs_mean * 100.0,
+        "residual_pct": chopped["corrected_mean"] / fs_mean * 100.0,
+        "residual_raw_pct": chopped["mean"] / fs_mean * 100.0,
+        "fs_mean": fs_mean,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+
+def table(folder):
+    """The record's table from the runs of the chosen samples."""
+    chosen = read_chosen()
+    runs = sample_figures(folder, "residual")
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Sample", "     - Multiplier offset, plain", "     - Loop offset, plain window",
+             "     - Static chopped offset", "     - Chopped residual"]
+    for seed in sorted(chosen, key=lambda seed: -abs(chosen[seed])):
+        values = runs.get(seed, {})
+        names = ("multiplier_offset_pct", "loop_plain_offset_pct", "chopped_static_offset_pct",
+                 "residual_pct")
+        if values.get("chosen") != 1 or any(name not in values for name in names):
+            raise measure.MeasureError(f"sample {seed} gave no residual: see its command.log")
+        lines += [f"   * - {seed}"] + [f"     - {values[name]:+.4f}% FS" for name in names]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--choose", metavar="FOLDER", help="write the chosen seeds from a mult_dc run")
+    parser.add_argument("--table", metavar="FOLDER", help="print the record's table from a residual run")
+    arguments = parser.parse_args()
+    if arguments.choose:
+        chosen = spice.guarded("chop_residual", lambda: choose(arguments.choose))
+        CHOSEN.parent.mkdir(parents=True, exist_ok=True)
+        CHOSEN.write_text("".join(f"{seed} {offset:.8g}\n" for seed, offset in chosen.items()))
+        print(CHOSEN.read_text(), end="")
+    elif arguments.table:
+        print(spice.guarded("chop_residual", lambda: table(arguments.table)))
+    else:
+        spice.report("residual", figures)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,20 @@
+* chop_residual_tran.sp : whole modulator at zero inputs, plain then two chop periods
+*
+* benches/chop_residual.py puts the corner header, the cells and the inputs
+* (x, y, first_chop) ahead of this text.
+
+.include $ROOT/levels/int1.spice
+.include $ROOT/levels/int2.spice
+.include $ROOT/levels/dapwatt.spice
+.include $ROOT/benches/chopped.spice
+
+.control
+set num_threads=1
+set wr_vecnames
+save v(bit) v(xdut.v1p) v(xdut.v1n) v(xdut.vgp) v(xdut.vgn) v(chop)
+* plain window of clocks 20 to 59, chopped window of clocks 61 to 572; C1 is
+* read up to 0.9 us after edge 573
+tran 2n 574.4u 0 10n
+wrdata chop_residual_tran.dat v(bit) v(xdut.v1p) v(xdut.v1n) v(xdut.vgp) v(xdut.vgn) v(chop)
+.endc
+.end
