@@ -26,6 +26,9 @@ def summary(fitted, figures):
         f" int1 loss {fitted.int1_leak:.3g} a clock",
         f"  input noise {fitted.noise_a_rthz * 1e12:.3f} pA/rtHz, an estimate from .noise",
         f"  SNDR {figures['sndr_db']:.2f} dB, with the noise estimate (limit 40, stretch 50)",
+        f"  chopped SNDR {figures['sndr_chopped_db']:.2f} dB, chop period"
+        f" {2 * model.CHOP_HALF_CLOCKS} clocks, y settling {fitted.y_settle_clocks:.3f} T"
+        f" after each swap, which costs {figures['chop_settling_loss_pct']:.3f}% of the gain",
     ])
 
 
@@ -34,6 +37,8 @@ def main():
     figures = model_fit.printed(fitted)
     figures.update(block_figures)
     figures["sndr_db"] = model.sndr(fitted)
+    figures["sndr_chopped_db"] = model.sndr(fitted, chopped=True)
+    figures["chop_settling_loss_pct"] = (1 - model.chopped_gain(fitted)) * 100
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(summary(fitted, figures))

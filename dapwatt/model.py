@@ -26,6 +26,11 @@ HELD_Y_V = 0.5
 # mean of d at a constant input
 MEAN_CLOCKS = 2 ** 16
 
+# Chopped mode swaps y and the multiplier outputs every 128 clocks, so one
+# chop period fills one decimator frame of 256 clocks. Phase A, the rest
+# state of plain mode, holds for the first half of every frame.
+CHOP_HALF_CLOCKS = 128
+
 
 # ----------------------------------------------------------------------------
 # Parameters
@@ -50,6 +55,7 @@ class Parameters:
     noise_a_rthz: float = 0.0                  # input current noise, an estimate from .noise
     int1_clip: float = math.inf                # limit of |q1|, the OTA's linear range
     int2_clip: float = math.inf                # limit of |int2 output| in the comparator's units
+    y_settle_clocks: float = 0.0               # y pin RC over T, chopped mode only
 
     def __post_init__(self):
         for name in ("cubic", "product_cubic"):
@@ -68,7 +74,7 @@ class Parameters:
         if not self.i_dac > 0:
             raise ValueError(f"I_DAC {self.i_dac} is not positive")
         for name in ("int1_leak", "int2_leak", "zero_clocks", "int2_pole_clocks",
-                     "comparator_hysteresis", "noise_a_rthz"):
+                     "comparator_hysteresis", "noise_a_rthz", "y_settle_clocks"):
             if getattr(self, name) < 0:
                 raise ValueError(f"parameter {name} is negative")
         for name in ("int1_clip", "int2_clip"):
@@ -94,6 +100,61 @@ def multiplier_current(parameters, x, y):
             + parameters.feedthrough_x * x + parameters.feedthrough_y * y
             + x3 * x**3 + x2y * x**2 * y + xy2 * x * y**2 + y3 * y**3
             + x3y * x**3 * y + xy3 * x * y**3)
+
+
+# ----------------------------------------------------------------------------
+# Chopper
+# ----------------------------------------------------------------------------
+
+def chop_sign(clocks):
+    """+1 in phase A and -1 in phase B for each clock, phase A first."""
+    return np.where(np.arange(clocks) // CHOP_HALF_CLOCKS % 2 == 0, 1.0, -1.0)
+
+
+def settled(target, tau):
+    """Mean over each clock of a first-order lag with time constant tau in
+    clocks, driven by target held over each clock, starting settled.
+
+    Over a clock with target v from the state s at its start,
+
+        s' = v + (s - v)*e                 e = exp(-1/tau)
+        mean = v + (s - v)*tau*(1 - e)
+    """
+    target = np.asarray(target, float)
+    if tau == 0 or target.size == 0:
+        return target.copy()
+    decay = math.exp(-1.0 / tau)
+    share = tau * (1.0 - decay)
+    means = np.empty(target.size)
+    state = float(target[0])
+    for n, value in enumerate(target.tolist()):
+        means[n] = value + (state - value) * share
+        state = value + (state - value) * decay
+    return means
+
+
+def chopped_gain(parameters):
+    """Product gain in chopped mode over plain mode, which the y settling
+    lowers, from one chop period in steady state."""
+    sign = chop_sign(2 * CHOP_HALF_CLOCKS)
+    y_core = settled(np.concatenate(([-1.0], sign)), parameters.y_settle_clocks)[1:]
+    return float(np.mean(sign * y_core))
+
+
+def chopped_current(parameters, x, y):
+    """Multiplier current at int1 in chopped mode, in A.
+
+    With c = +-1 the chop state, the core sees y_core, the lag of c*y
+    through the y pin RC, and chop_out returns c times its current:
+
+        i = c*i_m(x, y_core)
+
+    so k*x*y and g_y*y keep their sign while the offset and g_x*x follow c.
+    """
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    sign = chop_sign(x.size)
+    y_core = settled(sign * y, parameters.y_settle_clocks)
+    return sign * multiplier_current(parameters, x, y_core)
 
 
 # ----------------------------------------------------------------------------
@@ -145,7 +206,7 @@ def clock_step(parameters):
     return step[:3, :3], step[:3, 3]
 
 
-def simulate(parameters, x, y, seed=1, states=False):
+def simulate(parameters, x, y, seed=1, states=False, chopped=False):
     """Bits (0 or 1) of the loop for inputs x and y held over each clock, in V.
 
     Each clock starts at a rising edge, where the comparator decides d from
@@ -157,13 +218,18 @@ def simulate(parameters, x, y, seed=1, states=False):
     clock: q1 at int1_clip, and q2 so that int2's output (1 - z*a2)*q2 + z*q1
     stays within int2_clip. With states, the bits come back with q1 and that
     output at each edge.
+
+    With chopped, the multiplier current is chopped_current(), with the chop
+    starting in phase A at the first clock. The DAC and the noise sit behind
+    chop_out and are not chopped. Plain mode leaves the y pin RC out.
     """
     x, y = np.asarray(x, float), np.asarray(y, float)
     if x.shape != y.shape or x.ndim != 1 or x.size == 0:
         raise ValueError("x and y must be equal one-dimensional records")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
         raise ValueError("x and y must be finite")
-    u = (multiplier_current(parameters, x, y) - parameters.dac_offset) / parameters.i_dac
+    current = chopped_current(parameters, x, y) if chopped else multiplier_current(parameters, x, y)
+    u = (current - parameters.dac_offset) / parameters.i_dac
     if parameters.noise_a_rthz:
         rng = np.random.default_rng(seed)
         sigma = parameters.noise_a_rthz * math.sqrt(0.5 / PERIOD) / parameters.i_dac
@@ -246,15 +312,15 @@ def sndr_db(bits, signal_bin=SIGNAL_BIN, band=BAND_BINS, clocks=SNDR_CLOCKS):
     return band_sndr_db(2.0 * bits - 1.0, signal_bin, band, clocks)
 
 
-def sndr(parameters, seed=1):
+def sndr(parameters, seed=1, chopped=False):
     """SNDR of the model with x a 0.7 FS sine and y at full scale, in dB."""
-    return sndr_db(simulate(parameters, *sine_inputs(), seed=seed))
+    return sndr_db(simulate(parameters, *sine_inputs(), seed=seed, chopped=chopped))
 
 
-def mean(parameters, x, y, clocks=MEAN_CLOCKS, seed=1):
+def mean(parameters, x, y, clocks=MEAN_CLOCKS, seed=1, chopped=False):
     """Mean of d over a long record at constant inputs, after settling."""
     bits = simulate(parameters, np.full(clocks + SETTLE_CLOCKS, float(x)),
-                    np.full(clocks + SETTLE_CLOCKS, float(y)), seed=seed)
+                    np.full(clocks + SETTLE_CLOCKS, float(y)), seed=seed, chopped=chopped)
     return measure.window_mean(bits[SETTLE_CLOCKS:])
 
 

@@ -47,6 +47,14 @@ COMP_EDGE_WINDOW = 50e-9
 # printed names that differ from the fields of model.Parameters
 PRINTED_NAMES = {"noise_a_rthz": "noise_estimate_a_rthz"}
 
+# Each y pin settles after a chop swap through its 10 kOhm source and the
+# core-side capacitance. The largest y pin capacitance over tt, slow and
+# fast (14.93 pF on yp, bench bandwidth, commit 126f476, extracted) is all
+# taken as core side at every corner, which bounds the settling loss from
+# above.
+SOURCE_OHM = 10e3
+Y_PIN_F = 14.93e-12
+
 INT1_FIGURES = ["int1_dc_gain", "vg_conductance_s", "noise_rms_a", "noise_start_hz",
                 "noise_stop_hz"]
 
@@ -248,7 +256,8 @@ def parameters(multiplier_terms, dac, c1, int1, int2_terms, thresholds):
     C1 voltage of one clock's DAC charge, I_DAC*T/C1, and the int2 gain g2*T,
     since inp - inn = -v2 = (I_DAC*T/C1)*g2*T*(q2 + z*q1). The same two
     scales turn the OTAs' linear range into the clipping limits. The noise
-    is the .noise estimate spread evenly over its band.
+    is the .noise estimate spread evenly over its band, and the y settling
+    is the pin RC of SOURCE_OHM and Y_PIN_F.
     """
     if not c1 > 0:
         raise MeasureError(f"C1 {c1} is not positive")
@@ -275,6 +284,7 @@ def parameters(multiplier_terms, dac, c1, int1, int2_terms, thresholds):
             noise_a_rthz=int1["noise_rms_a"] / math.sqrt(band),
             int1_clip=swing.INT1_RANGE_V / unit_v,
             int2_clip=swing.INT2_RANGE_V / comparator_scale,
+            y_settle_clocks=SOURCE_OHM * Y_PIN_F / period,
         )
     except (KeyError, TypeError) as error:
         raise MeasureError(f"block figure {error} is missing") from None

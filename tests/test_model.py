@@ -3,6 +3,7 @@
 # ============================================================================
 
 import dataclasses
+import hashlib
 import math
 
 import numpy as np
@@ -48,7 +49,7 @@ def test_nominal_is_the_design_without_error_terms():
     assert NOMINAL.zero_clocks == 1.5
     for name in ("offset", "feedthrough_x", "feedthrough_y", "dac_offset", "int1_leak",
                  "int2_leak", "int2_pole_clocks", "comparator_offset",
-                 "comparator_hysteresis", "noise_a_rthz"):
+                 "comparator_hysteresis", "noise_a_rthz", "y_settle_clocks"):
         assert getattr(NOMINAL, name) == 0
     assert not any(NOMINAL.cubic) and not any(NOMINAL.product_cubic)
 
@@ -199,7 +200,7 @@ def test_agreement_rejects_missing_or_garbled_means():
 
 @pytest.mark.parametrize("change", [{"gain": float("nan")}, {"i_dac": 0.0}, {"i_dac": "10u"},
                                     {"cubic": (0.0, 0.0, 0.0)}, {"int1_leak": -1e-6},
-                                    {"noise_a_rthz": float("inf")}])
+                                    {"noise_a_rthz": float("inf")}, {"y_settle_clocks": -0.1}])
 def test_garbled_parameters_are_refused(change):
     with pytest.raises(ValueError):
         dataclasses.replace(NOMINAL, **change)
@@ -461,6 +462,7 @@ def test_parameters_follow_from_the_block_figures():
     assert fitted.noise_a_rthz == pytest.approx(2.5e-10 / math.sqrt(2000 - 15.26))
     assert fitted.int1_clip == pytest.approx(swing.INT1_RANGE_V / 0.5)
     assert fitted.int2_clip == pytest.approx(swing.INT2_RANGE_V / 0.2)
+    assert fitted.y_settle_clocks == pytest.approx(0.1493)
     assert figures["c1_pf"] == pytest.approx(20.0)
 
 
@@ -544,3 +546,99 @@ def test_clip_limits_must_be_positive():
             dataclasses.replace(CLIPPED, **{name: 0.0})
         with pytest.raises(ValueError):
             dataclasses.replace(CLIPPED, **{name: float("nan")})
+
+
+# ----------------------------------------------------------------------------
+# Chopped mode
+# ----------------------------------------------------------------------------
+
+FRAME = 2 * model.CHOP_HALF_CLOCKS
+WORD_FRAMES = 32
+SINC3 = np.convolve(np.convolve(np.ones(FRAME), np.ones(FRAME)), np.ones(FRAME)) / FRAME ** 3
+HALF_FS = (0.5, 0.25)
+TAU = 0.1493
+
+# every error term of the model, with the bits that commit ce6c997 gave for
+# them over 8192 clocks of sine_inputs at seed 7
+ALL_TERMS = model.Parameters(
+    gain=28.3e-6, i_dac=10.07e-6, offset=40e-9, feedthrough_x=30e-9, feedthrough_y=-20e-9,
+    cubic=(1e-8, 2e-10, -3e-10, 5e-9), product_cubic=(-1.9e-6, -1.0e-6), dac_offset=15e-9,
+    int1_leak=2e-4, int2_leak=1e-5, zero_clocks=1.5, int2_pole_clocks=0.035,
+    comparator_offset=0.01, comparator_hysteresis=0.005, noise_a_rthz=2e-9, int1_clip=4.1,
+    int2_clip=10.25)
+PLAIN_DIGEST = "5bbd4d88e35dbdcd16f74b37e1b4e45360bbe5144fcc524e5bb93c5eb9adc855"
+
+
+def sinc3_words(bits):
+    """sinc3 by 256 of d, one word at the end of each frame that the
+    filter has filled, frames aligned with the chop."""
+    filtered = np.convolve(2.0 * np.asarray(bits) - 1.0, SINC3)[:len(bits)]
+    return filtered[3 * FRAME - 1::FRAME]
+
+
+def word_mean(parameters, x, y, chopped):
+    clocks = model.SETTLE_CLOCKS + WORD_FRAMES * FRAME
+    bits = model.simulate(parameters, np.full(clocks, float(x)), np.full(clocks, float(y)),
+                          chopped=chopped)
+    return float(np.mean(sinc3_words(bits[model.SETTLE_CLOCKS:])))
+
+
+def test_plain_mode_keeps_its_bits():
+    x, y = model.sine_inputs(8192)
+    for parameters in (ALL_TERMS, dataclasses.replace(ALL_TERMS, y_settle_clocks=TAU)):
+        bits = model.simulate(parameters, x, y, seed=7)
+        assert hashlib.sha256(bits.tobytes()).hexdigest() == PLAIN_DIGEST
+    assert not np.array_equal(model.simulate(ALL_TERMS, x, y, seed=7, chopped=True), bits)
+
+
+def test_chop_is_a_square_wave_of_one_frame():
+    sign = model.chop_sign(3 * FRAME)
+    assert np.all(sign[:128] == 1) and np.all(sign[128:256] == -1)
+    assert np.array_equal(sign[FRAME:], sign[:2 * FRAME])
+
+
+def test_settling_is_the_mean_of_the_exponential_over_each_clock():
+    target = np.concatenate([[-1.0], np.ones(4)])
+    means = model.settled(target, TAU)
+    edges = np.arange(5.0)
+    exact = 1 - 2 * TAU * (np.exp(-edges[:4] / TAU) - np.exp(-edges[1:] / TAU))
+    assert means[0] == -1.0
+    assert means[1:] == pytest.approx(exact, abs=1e-12)
+    assert np.array_equal(model.settled(target, 0.0), target)
+
+
+@pytest.mark.parametrize("x, y", [(0.0, 0.0), HALF_FS])
+def test_offset_leaves_the_words_in_chopped_mode(x, y):
+    shifted = dataclasses.replace(NOMINAL, offset=0.2e-6)
+    for chopped in (False, True):
+        assert word_mean(NOMINAL, x, y, chopped) == pytest.approx(expected_mean(x, y), abs=1e-5)
+    assert word_mean(shifted, x, y, False) - expected_mean(x, y) == pytest.approx(0.02, abs=1e-5)
+    assert abs(word_mean(shifted, x, y, True) - expected_mean(x, y)) <= 1e-5
+
+
+def test_x_feedthrough_leaves_the_words_and_y_feedthrough_stays():
+    x, y = HALF_FS
+    for name in ("feedthrough_x", "feedthrough_y"):
+        fed = dataclasses.replace(NOMINAL, **{name: 0.4e-6})
+        plain = word_mean(fed, x, y, False) - expected_mean(x, y)
+        chopped = word_mean(fed, x, y, True) - expected_mean(x, y)
+        assert plain == pytest.approx(0.4e-6 * (x if name == "feedthrough_x" else y) / 10e-6,
+                                      abs=1e-5)
+        if name == "feedthrough_x":
+            assert abs(chopped) <= 1e-5
+        else:
+            assert chopped == pytest.approx(plain, abs=1e-5)
+
+
+@pytest.mark.parametrize("x, y", [HALF_FS, (-0.5, 0.5)])
+def test_y_settling_costs_twice_tau_over_a_half_period(x, y):
+    slow = dataclasses.replace(NOMINAL, y_settle_clocks=TAU)
+    loss = 1 - word_mean(slow, x, y, True) / word_mean(NOMINAL, x, y, True)
+    assert loss == pytest.approx(2 * TAU / model.CHOP_HALF_CLOCKS, rel=0.01)
+    assert 1 - model.chopped_gain(slow) == pytest.approx(loss, rel=0.01)
+    assert word_mean(slow, x, y, False) == word_mean(NOMINAL, x, y, False)
+
+
+def test_chopped_sndr_of_the_ideal_loop_lies_below_the_linear_theory():
+    assert near_theory(model.sndr(dataclasses.replace(NOMINAL, y_settle_clocks=TAU),
+                                  chopped=True), 0.49)
