@@ -14,9 +14,7 @@ Vrefn refn 0 1.35
 * -----------------------------------------------------------------------------
 Xbias refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi vcmo avdd 0 bias
 Xrep  rxp rxn ryp ryn routp routn rvs 0 mult_replica
-Xcin  yp yn cyp cyn ga gb avdd chop_in
 Xdut  xp xn cyp cyn outp outn vs vcmc avdd 0 mult_core
-Xcout outp outn vgp vgn ga gb avdd chop_out
 Xtail vs ntail 0 mult_tail
 Xint1 vgp vgn v1p v1n vcmi vcmo vcmc nbias avdd 0 int1
 
@@ -106,3 +104,11 @@ Ecg  cg 0 vcmc 0 1
 Ecs  cs 0 xdut.sp 0 1
 Ecb  cb 0 avdd 0 1
 XMcomp cd cg cs cb sg13_hv_pmos w=1200u l=5u ng=24
+
+* -----------------------------------------------------------------------------
+* Choppers
+* -----------------------------------------------------------------------------
+* The kit draws mismatch instance by instance in netlist order. Placed last,
+* the choppers leave every other block with the draw it had before them.
+Xcin  yp yn cyp cyn ga gb avdd chop_in
+Xcout outp outn vgp vgn ga gb avdd chop_out

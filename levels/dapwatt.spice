@@ -14,11 +14,8 @@ Xbias refp refn rxp rxn ryp ryn routp routn rvs nbias pbias ndac pdac ntail vcmi
 +     avdd avss bias
 Xrep  rxp rxn ryp ryn routp routn rvs avss mult_replica
 
-* multiplier into the first integrator's virtual grounds, y and the outputs
-* swapped together in chopped mode
-Xcin  yp yn cyp cyn ga gb avdd chop_in
+* multiplier into the first integrator's virtual grounds
 Xcore xp xn cyp cyn outp outn vs vcmc avdd avss mult_core
-Xcout outp outn vgp vgn ga gb avdd chop_out
 Xtail vs ntail avss mult_tail
 
 * loop filter
@@ -29,7 +26,10 @@ Xint2 v1p v1n v2p v2n vcmo nbias avdd avss int2
 * quantizer; bit = 1 when v2 is negative, which raises v1
 Xcomp v2n v2p clk q qb bit avdd dvdd avss comp
 
-* chopper gates; chop low rests in phase A
+* choppers, y and the multiplier's outputs swapped together in chopped mode;
+* chop low rests in phase A
+Xcin  yp yn cyp cyn ga gb avdd chop_in
+Xcout outp outn vgp vgn ga gb avdd chop_out
 Xdrive chop ga gb avdd dvdd avss chop_drive
 
 .ends dapwatt
