@@ -52,16 +52,18 @@ reference levels are the same at every corner and supply.
 | yp, yn     | input     | 2.30 V +- 0.25 V   | load-current sense, y = yp - yn |
 | refp, refn | input     | 2.55 V, 1.35 V     | reference, about 15 uA into an 80 kOhm rppd string by design |
 | clk        | input     | 0 V to dvdd        | 1 MHz clock, the rising edge samples |
+| chop       | input     | 0 V to dvdd        | chopped mode when driven by the decimator's chop output (section 5.7); low for plain mode |
 | bit        | output    | 0 V to dvdd        | bitstream, 1 when the DAC sources into the positive side of int1 |
 
 The block is instantiated as below, in a netlist that includes the cells and
-the kit's models. The block has no power-down input.
+the kit's models. The block has no power-down input. In plain mode chop is
+tied to avss.
 
 ```
 .include levels/int1.spice
 .include levels/int2.spice
 .include levels/dapwatt.spice
-Xpm avdd avss dvdd xp xn yp yn refp refn clk bit dapwatt
+Xpm avdd avss dvdd xp xn yp yn refp refn clk chop bit dapwatt
 ```
 
 ## 3 Operating conditions
