@@ -13,7 +13,8 @@ LAYOUT_PYTHON ?= $(PYTHON_EXE)
 export PDK := ihp-sg13g2
 
 # drawn leaves, each made by layout/CELL.py and simulated from build/merged
-DRAWN := mult_core mult_replica mult_tail bias dac ota icmfb int1_cap
+DRAWN    := mult_core mult_replica mult_tail bias dac ota icmfb int1_cap chop_in chop_out
+CHOPPERS := chop_in chop_out
 
 .PHONY: all setup build sizing gds extracted test pytest signoff pending bench modulator model decimator flow datasheet outside-ci swing full-scale idle-mismatch offset-300 crossings ref-span clean
 
@@ -38,7 +39,8 @@ gds:
 	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py || exit 1; done
 
 extracted: gds
-	signoff extract -D merged= signoff/dapwatt.toml $(DRAWN)
+	signoff extract -D merged= signoff/dapwatt.toml $(filter-out $(CHOPPERS),$(DRAWN))
+	signoff extract -D merged= signoff/chop.toml $(CHOPPERS)
 	mkdir -p build/merged
 	for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 

@@ -7,10 +7,13 @@
 * crossed pair (phase B).
 .subckt chop_in yp yn cyp cyn ga gb avdd
 
-* about 0.3 kOhm at y 2.05 V and 3.0 V, a few % of the 10 kOhm source
-XMA1 cyp ga yp avdd sg13_hv_pmos w=40u l=0.4u ng=4
-XMA2 cyn ga yn avdd sg13_hv_pmos w=40u l=0.4u ng=4
-XMB1 cyn gb yp avdd sg13_hv_pmos w=40u l=0.4u ng=4
-XMB2 cyp gb yn avdd sg13_hv_pmos w=40u l=0.4u ng=4
+* Minimum length, 60 um for at most 210 Ohm at y 2.0 V and the fast corner,
+* 2% of the 10 kOhm source. The core's gates draw no current, so the switch
+* only adds to the y time constant. Its channel charge of about 0.15 pC lands
+* on 7 pF of core gate and settles with y.
+XMA1 cyp ga yp avdd sg13_hv_pmos w=60u l=0.4u ng=4
+XMB2 cyp gb yn avdd sg13_hv_pmos w=60u l=0.4u ng=4
+XMB1 cyn gb yp avdd sg13_hv_pmos w=60u l=0.4u ng=4
+XMA2 cyn ga yn avdd sg13_hv_pmos w=60u l=0.4u ng=4
 
 .ends chop_in
