@@ -30,7 +30,8 @@ setup:
 # The gm/ID tables are rebuilt in build/sizing; sizing/ holds the committed copy.
 # Each layout script writes build/gds/CELL.gds and redraws its picture. The
 # configurations simulate build/merged/CELL.spice, Magic's extraction with the
-# parallel fingers of each device merged and every capacitor kept.
+# parallel fingers of each device merged and every capacitor kept. The
+# choppers are listed in signoff/chop.toml and extracted through it.
 
 build: sizing extracted
 
