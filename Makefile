@@ -13,7 +13,7 @@ LAYOUT_PYTHON ?= $(PYTHON_EXE)
 export PDK := ihp-sg13g2
 
 # drawn leaves, each made by layout/CELL.py and simulated from build/merged
-DRAWN := mult_core mult_replica mult_tail bias dac ota icmfb int1_cap
+DRAWN := mult_core mult_replica mult_tail bias dac ota icmfb int1_cap chop_in chop_out
 
 .PHONY: all setup build sizing gds extracted test pytest signoff pending bench modulator model decimator flow datasheet outside-ci swing full-scale idle-mismatch offset-300 crossings ref-span chop-residual clean
 
