@@ -17,7 +17,8 @@ RTL = ROOT / "rtl" / "sinc3_decimator.sv"
 TB = ROOT / "rtl" / "tb"
 TOP = "sinc3_decimator"
 TEST_MODULE = "sinc3_decimator_tb"
-TESTS = ("sine_words", "full_scale_words", "words_after_reset")
+TESTS = ("sine_words", "full_scale_words", "words_after_reset", "chop_timing", "chop_low",
+         "chopped_offset_words")
 RESET_TB = TB / "sinc3_reset_tb.sv"
 RESET_LINE = re.compile(r"^reset test: (\d+) of (\d+) samples, (\d+) unknown output bits$",
                         re.MULTILINE)

@@ -10,8 +10,10 @@ module sinc3_decimator #(
   input  logic                    clk,
   input  logic                    rst_n,
   input  logic                    bit_in,
+  input  logic                    chop_en,
   output logic signed [WIDTH-1:0] word,
-  output logic                    valid
+  output logic                    valid,
+  output logic                    chop
 );
 
   // input register and +-1 sample
@@ -55,6 +57,19 @@ module sinc3_decimator #(
     else        count <= count + 1'b1;
 
   assign strobe = &count;
+
+  // chop, one period a frame
+  logic halfway;
+
+  assign halfway = !count[RATIO_LOG2-1] && &count[RATIO_LOG2-2:0];
+
+  // chop_en is taken only at the edge that registers a word, so a frame is
+  // chopped whole or not at all. chop rises on that edge and falls 128 edges
+  // later.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)       chop <= 1'b0;
+    else if (strobe)  chop <= chop_en;
+    else if (halfway) chop <= 1'b0;
 
   // combs at the output rate
   logic signed [WIDTH-1:0] delay1, delay2, delay3;

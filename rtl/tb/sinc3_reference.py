@@ -116,3 +116,103 @@ def mean_failures(received, means, bound, skip=ORDER):
         if got is None or not abs(got / GAIN - mean) <= bound:
             failures += 1
     return failures
+
+
+# ----------------------------------------------------------------------------
+# Chop
+# ----------------------------------------------------------------------------
+
+HALF = RATIO // 2
+
+
+def chop_levels(enables):
+    """Expected chop after edges 1, 2, ... after reset release.
+
+    enables[i] is chop_en as sampled at edge i + 1. chop takes chop_en at
+    every edge that registers a word and falls HALF edges later.
+    """
+    level, levels = 0, []
+    for edge, enable in enumerate(enables, start=1):
+        if edge % RATIO == 0:
+            level = int(enable)
+        elif edge % RATIO == HALF:
+            level = 0
+        levels.append(str(level))
+    return levels
+
+
+def chop_failures(chops, expected):
+    """Failed checks of chop against chop_levels(), one a frame of RATIO clocks."""
+    if len(chops) != len(expected) or not chops:
+        raise ValueError("the record and the expected levels must match and not be empty")
+    return sum(list(chops[start:start + RATIO]) != list(expected[start:start + RATIO])
+               for start in range(0, len(chops), RATIO))
+
+
+def chop_shape(chops, levels):
+    """Rising edges of chop, and failed checks of its shape, one a rising edge.
+
+    chops and levels are chop and valid as read after each edge, starting
+    from reset release with chop low. Every rise must come with valid high,
+    be followed by exactly HALF clocks high and lie a whole number of frames
+    after the rise before it. A rise whose high time runs past the record is
+    judged on the rest alone. Unknown levels add one failure.
+    """
+    if len(chops) != len(levels):
+        raise ValueError("chop and valid must be read at the same edges")
+    rises = [index for index, level in enumerate(chops)
+             if level == "1" and (index == 0 or chops[index - 1] == "0")]
+    failures = 0 if all(level in ("0", "1") for level in chops) else 1
+    previous = None
+    for rise in rises:
+        high = 0
+        while rise + high < len(chops) and chops[rise + high] == "1":
+            high += 1
+        complete = rise + high < len(chops)
+        if (levels[rise] != "1"
+                or (complete and high != HALF)
+                or (previous is not None and (rise - previous) % RATIO != 0)):
+            failures += 1
+        previous = rise
+    return rises, failures
+
+
+# ----------------------------------------------------------------------------
+# Second-order modulator
+# ----------------------------------------------------------------------------
+
+class ErrorFeedback:
+    """Second-order modulator, d = u + (1 - z^-1)^2 e, with a 1-bit quantiser.
+
+    Its signal transfer is exactly one, so the sinc3 word of d differs from
+    that of u by the filtered quantisation error alone, at most
+    4 * RATIO * max|e| (see rounding_bound).
+    """
+
+    def __init__(self):
+        self.errors = [0.0, 0.0]
+        self.largest = 0.0
+
+    def step(self, value):
+        quantiser = value - 2 * self.errors[0] + self.errors[1]
+        bit = 1 if quantiser >= 0 else 0
+        error = (2 * bit - 1) - quantiser
+        self.errors = [error, self.errors[0]]
+        self.largest = max(self.largest, abs(error))
+        return bit
+
+
+def rounding_bound(*modulators):
+    """Largest difference, in LSB, between words of streams with equal filtered input.
+
+    The sinc3 turns (1 - z^-1)^2 e into a boxcar of (1 - z^-RATIO)^2 e,
+    whose magnitude is at most 4 * RATIO * max|e| for each stream.
+    """
+    return 4 * RATIO * sum(modulator.largest for modulator in modulators)
+
+
+def modulate(values):
+    """Bits of an ErrorFeedback modulator for one input a clock, and the modulator."""
+    modulator = ErrorFeedback()
+    bits = np.array([modulator.step(value) for value in values], dtype=np.int8)
+    return bits, modulator

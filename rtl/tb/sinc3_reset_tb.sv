@@ -15,15 +15,19 @@ module sinc3_reset_tb;
   logic                    clk = 1'b0;
   logic                    rst_n;
   logic                    bit_in;
+  logic                    chop_en;
   logic signed [WIDTH-1:0] word;
   logic                    valid;
+  logic                    chop;
 
   sinc3_decimator dut (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .bit_in (bit_in),
-    .word   (word),
-    .valid  (valid)
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .bit_in  (bit_in),
+    .chop_en (chop_en),
+    .word    (word),
+    .valid   (valid),
+    .chop    (chop)
   );
 
   always #HALF_PERIOD clk = ~clk;
@@ -40,6 +44,7 @@ module sinc3_reset_tb;
     for (int i = 0; i < WIDTH; i++)
       if ($isunknown(word[i])) unknowns++;
     if ($isunknown(valid)) unknowns++;
+    if ($isunknown(chop)) unknowns++;
   endtask
 
   // --------------------------------------------------------------------------
@@ -76,9 +81,11 @@ module sinc3_reset_tb;
   // Sequence
   // --------------------------------------------------------------------------
 
+  // chop runs through both resets
   initial begin
-    rst_n  = 1'b0;
-    bit_in = 1'bx;
+    rst_n   = 1'b0;
+    bit_in  = 1'bx;
+    chop_en = 1'b1;
     @(posedge clk);
     hold_reset();
     release_and_run();
