@@ -29,7 +29,7 @@ class BenchError(Exception):
 
 
 def work_folder():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "decimator_bench")
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "decimator_bench").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 

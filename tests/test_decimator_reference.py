@@ -178,6 +178,82 @@ def test_mean_check_counts_words_off_the_model():
 
 
 # ----------------------------------------------------------------------------
+# Chop
+# ----------------------------------------------------------------------------
+
+def chopped(count):
+    """chop and valid after each edge for count frames, chop_en high throughout."""
+    chops = ["0"] * (reference.RATIO - 1)
+    for _ in range(count - 1):
+        chops += ["1"] * reference.HALF + ["0"] * reference.HALF
+    return chops + ["1"], frames(count)
+
+
+def test_chop_levels_rise_at_frame_edges_and_follow_enable_there_only():
+    enables = np.zeros(4 * reference.RATIO, dtype=int)
+    enables[100:700] = 1
+    levels = reference.chop_levels(enables)
+    high = [index + 1 for index, level in enumerate(levels) if level == "1"]
+    assert high == list(range(256, 384)) + list(range(512, 640))
+
+
+def test_chop_with_one_period_a_frame_passes():
+    chops, valid = chopped(5)
+    rises, failures = reference.chop_shape(chops, valid)
+    assert failures == 0
+    assert rises == [255, 511, 767, 1023, 1279]
+    assert reference.chop_failures(chops, reference.chop_levels([1] * len(chops))) == 0
+
+
+@pytest.mark.parametrize("index, level", [
+    (511 + 127, "0"),      # a clock short
+    (511 + 128, "1"),      # a clock long
+    (600, "x"),            # unknown
+])
+def test_chop_shape_faults_fail(index, level):
+    chops, valid = chopped(5)
+    chops[index] = level
+    assert reference.chop_shape(chops, valid)[1] >= 1
+    assert reference.chop_failures(chops, reference.chop_levels([1] * len(chops))) == 1
+
+
+def test_chop_a_clock_late_fails_its_alignment():
+    chops, valid = chopped(5)
+    chops[511], chops[511 + 128] = "0", "1"
+    rises, failures = reference.chop_shape(chops, valid)
+    assert 512 in rises
+    assert failures == 2
+
+
+def test_error_feedback_stream_is_its_input_plus_shaped_error():
+    values = 0.4 * np.sin(2 * np.pi * np.arange(4096) / 2000)
+    modulator = reference.ErrorFeedback()
+    bits, errors = [], []
+    for value in values:
+        bits.append(modulator.step(value))
+        errors.append(modulator.errors[0])
+    shaped = np.convolve(errors, [1, -2, 1])[:values.size]
+    assert np.allclose(2 * np.array(bits) - 1, values + shaped)
+    assert 0 < modulator.largest < 4
+
+
+def test_chopped_offset_is_nulled_and_a_clock_of_duty_error_is_not():
+    clocks = 12 * reference.RATIO
+    values = 0.4 * np.sin(2 * np.pi * np.arange(clocks) / 2000)
+    phase = np.arange(clocks) % reference.RATIO
+    signs = np.where(phase < reference.HALF, 1, -1)
+    long_signs = np.where(phase < reference.HALF + 1, 1, -1)
+    plain_bits, plain = reference.modulate(values)
+    chopped_bits, chopped_modulator = reference.modulate(values + 0.1 * signs)
+    skewed_bits, skewed = reference.modulate(values + 0.1 * long_signs)
+    plain_words = reference.words(plain_bits)[4:]
+    change = np.abs(reference.words(chopped_bits)[4:] - plain_words)
+    assert change.max() <= reference.rounding_bound(chopped_modulator, plain)
+    skew = np.abs(reference.words(skewed_bits)[4:] - plain_words)
+    assert skew.min() > reference.rounding_bound(skewed, plain)
+
+
+# ----------------------------------------------------------------------------
 # Refused inputs
 # ----------------------------------------------------------------------------
 

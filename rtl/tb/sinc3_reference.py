@@ -182,10 +182,10 @@ def chop_shape(chops, levels):
 # ----------------------------------------------------------------------------
 
 class ErrorFeedback:
-    """Second-order modulator, d = u + (1 - z^-1)^2 e, with a 1-bit quantiser.
+    """Second-order modulator, d = u + (1 - z^-1)^2 e, with a 1-bit quantizer.
 
     Its signal transfer is exactly one, so the sinc3 word of d differs from
-    that of u by the filtered quantisation error alone, at most
+    that of u by the filtered quantization error alone, at most
     4 * RATIO * max|e| (see rounding_bound).
     """
 
@@ -194,9 +194,9 @@ class ErrorFeedback:
         self.largest = 0.0
 
     def step(self, value):
-        quantiser = value - 2 * self.errors[0] + self.errors[1]
-        bit = 1 if quantiser >= 0 else 0
-        error = (2 * bit - 1) - quantiser
+        quantizer = value - 2 * self.errors[0] + self.errors[1]
+        bit = 1 if quantizer >= 0 else 0
+        error = (2 * bit - 1) - quantizer
         self.errors = [error, self.errors[0]]
         self.largest = max(self.largest, abs(error))
         return bit
