@@ -450,8 +450,10 @@ The decimator has the ports in the table below.
 | clk    | input     | 1          | the modulator's 1 MHz clock, rising edge |
 | rst_n  | input     | 1          | reset, active low, clears every register; asserted at any time, released through a synchroniser on clk |
 | bit_in | input     | 1          | the bitstream, from the modulator's bit |
+| chop_en | input    | 1          | chopped mode, active high, from a register on clk; taken at each frame edge |
 | word   | output    | 26, signed | sinc3 word in two's complement, held between updates |
 | valid  | output    | 1          | high for one clock in every 256, when a new word is registered |
+| chop   | output    | 1          | to the modulator's chop pin; in chopped mode a square wave of 256 clocks, otherwise low |
 
 ### 8.2 Transfer and timing
 
@@ -498,32 +500,86 @@ delays of section 5.4 over the three corners, rounded outward. They assume
 that the clk port and the modulator's clk pin are driven by the same net
 without skew.
 
-### 8.3 Characteristics
+### 8.3 Chopped mode
+
+In chopped mode the decimator drives the modulator's chop pin with a square
+wave of 256 clocks and 50% duty, one period a frame. A frame is the 256
+clocks between two valid edges. chop comes straight from a register, so it
+cannot glitch, and it is cleared asynchronously by rst_n. It is low in reset
+and while chop_en is low, and with chop_en low the words are those of the
+plain decimator.
+
+chop_en is sampled only at the frame edges, the edges at which valid rises.
+The level sampled there decides whether the frame that starts at that edge
+is chopped, so a frame is chopped whole or not at all and a change of
+chop_en waits for the next frame edge. The first frame after reset is never
+chopped, because chop is held low in reset and chop_en is first sampled at
+the 256th edge. chop_en must be driven by a register on clk, or synchronised
+to clk, because the flow times it as a synchronous input.
+
+The table gives the timing of chop against the rising edges of clk counted
+from the release of rst_n. Edge 256m is a frame edge and registers word m - 1.
+
+| Event | Edge | Note |
+|-------|------|------|
+| chop_en sampled | 256m | for the frame that starts at this edge |
+| chop rises | 256m | together with valid, when chop_en was high |
+| chop falls | 256m + 128 | in every chopped frame |
+| first bit decided at the new chop level | 256m + 1 | the bit decided at edge 256m integrated the clock before it |
+| that bit sampled from bit_in | 256m + 2 | input register |
+| that bit added to the first integrator | 256m + 3 | |
+
+The newest 256 bits of the word registered at edge E were decided at edges
+E - 260 to E - 5. In continuous chopped mode they hold 251 decisions of one
+chop period and the last 5 of the period before, 128 at each chop level, so
+the boxcar of 256 in the first stage cancels any offset that alternates in
+sign with chop. The choppers swap y and the multiplier's output together, so the
+product keeps its sign and the words need no correction in chopped mode.
+
+After chop_en changes, the words registered at the first three frame edges
+hold bits of both modes, and the fourth is the first whole word of the new
+mode, as after reset.
+
+chop must reach the modulator's chop pin within 10 ns of the clock edge, so
+that the choppers switch next to the DAC step of the same edge. The flow
+times it with an output delay of 990 ns against the 1000 ns period and a
+load of 15 fF, the input inverter of the modulator's level shifter and its
+wire. chop_en is timed like rst_n, from 1.0 ns to 100 ns after the rising
+edge of clk.
+
+### 8.4 Characteristics
 
 The decimator is judged by a self-checking testbench around the model, a
 reset test in Icarus and the kit's OpenROAD flow, as the table shows. The
 rows come from single runs of the testbenches `decimator_bench` and
-`decimator_flow` on the commit named ("sim" and the commit). The slacks from
-bit_in were read from the same routed layout by the flow's timing script,
-limited to the paths that start at bit_in.
+`decimator_flow` on the commit named ("sim" and the commit). The slacks of
+bit_in, chop_en and chop were read from the same routed layout by the
+flow's timing script, limited to the paths that start or end at the port.
+The worst setup slack is that of chop, whose 10 ns budget is the tightest
+constraint of the block.
 
 | Parameter | Conditions | Value | Limit | Unit | Source | Run |
 |-----------|------------|-------|-------|------|--------|-----|
-| Failed checks of the self-checking testbench | words and valid against an independent sinc3 of a model bitstream, and words after reset against sums of the kernel | 0 | 0 | | RTL, Icarus | sim a567dce |
-| Unknown output bits after reset | reset test | 0 | 0 | | RTL, Icarus | sim a567dce |
-| Worst setup slack | slow and fast standard-cell corners, 5% derate, 1 MHz clock | 798.77 | at least 0 | ns | routed layout | sim 789f9c5 |
-| Worst hold slack | slow and fast standard-cell corners, 5% derate, 0.1 ns margin in the flow's repair | 0.117 | at least 0 | ns | routed layout | sim 789f9c5 |
-| Setup slack from bit_in | input delay 4.7 ns, worse of the two corners | 995.19 | none | ns | routed layout | sim 789f9c5 |
-| Hold slack from bit_in | input delay 1.9 ns, worse of the two corners | 1.453 | none | ns | routed layout | sim 789f9c5 |
-| Routing and DRC violations | router, final DRC, antennas, the kit's DRC deck and electrical checks; the deck's 15 global density and 800 um window coverage rules judge a filled chip and are left out | 0 | 0 | | routed layout | sim 789f9c5 |
+| Failed checks of the self-checking testbench | words and valid against an independent sinc3 of a model bitstream, words after reset against sums of the kernel, chop's period, duty and alignment with valid, chop in reset and with chop_en low, and the words of a second-order model stream whose offset of 0.1 follows chop against those without the offset | 0 | 0 | | RTL, Icarus | sim ff9d875 |
+| Unknown output bits after reset | reset test with chop_en high, word, valid and chop | 0 | 0 | | RTL, Icarus | sim ff9d875 |
+| Largest change of a settled word by an offset of 0.1 that follows chop | second-order model stream, 0.4 sine at 500 Hz, words 5 to 12 | 42 | 5428, the rounding bound of the two streams | LSB | RTL, Icarus | sim ff9d875 |
+| Worst setup slack | slow and fast standard-cell corners, 5% derate, 1 MHz clock | 8.753 | at least 0 | ns | routed layout | sim ff9d875 |
+| Worst hold slack | slow and fast standard-cell corners, 5% derate, 0.1 ns margin in the flow's repair | 0.115 | at least 0 | ns | routed layout | sim ff9d875 |
+| Setup slack to chop | output delay 990 ns, worse of the two corners | 8.753 | none | ns | routed layout | sim ff9d875 |
+| Hold slack to chop | output delay 0 ns, worse of the two corners | 0.338 | none | ns | routed layout | sim ff9d875 |
+| Setup slack from chop_en | input delay 100 ns, worse of the two corners | 899.82 | none | ns | routed layout | sim ff9d875 |
+| Hold slack from chop_en | input delay 1.0 ns, worse of the two corners | 0.656 | none | ns | routed layout | sim ff9d875 |
+| Setup slack from bit_in | input delay 4.7 ns, worse of the two corners | 995.19 | none | ns | routed layout | sim ff9d875 |
+| Hold slack from bit_in | input delay 1.9 ns, worse of the two corners | 1.451 | none | ns | routed layout | sim ff9d875 |
+| Routing and DRC violations | router, final DRC, antennas, the kit's DRC deck and electrical checks; the deck's 15 global density and 800 um window coverage rules judge a filled chip and are left out | 0 | 0 | | routed layout | sim ff9d875 |
 
-### 8.4 Layout
+### 8.5 Layout
 
 The routed decimator is shown below.
 
 ![Layout of the decimator](decimator_layout.png)
 
 Figure 6. Routed layout of the decimator from the kit's OpenROAD flow,
-268.66 um by 268.66 um, drawn by flow/decimator_layout.py from the final GDS
+270.98 um by 270.98 um, drawn by flow/decimator_layout.py from the final GDS
 of the testbench `decimator_flow`, with the script named in a caption below
-the layout, in the run of commit 789f9c5. Routed layout.
+the layout, in the run of commit ff9d875. Routed layout.
