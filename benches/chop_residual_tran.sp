@@ -14,7 +14,7 @@ set wr_vecnames
 save v(bit) v(xdut.v1p) v(xdut.v1n) v(xdut.vgp) v(xdut.vgn) v(chop)
 * plain window of clocks 20 to 59, chopped window of clocks 61 to 572; C1 is
 * read up to 0.9 us after edge 573
-tran 2n 574.4u 0 10n
+tran 2n 574.5u 0 10n
 wrdata chop_residual_tran.dat v(bit) v(xdut.v1p) v(xdut.v1n) v(xdut.vgp) v(xdut.vgn) v(chop)
 .endc
 .end
