@@ -340,8 +340,8 @@ the drawn leaves extracted, with the comparator as a schematic.
 
 The plan for the drawn blocks and the two modes was read against the
 specification, the circuits and the sign-off rules. The findings below concern
-the drawn blocks; those on the chopped mode and power-down belong to those
-modes.
+the drawn blocks and the chopped mode; P3, on power-down, belongs to that
+mode, which is not built.
 
 .. list-table::
    :header-rows: 1
@@ -360,6 +360,18 @@ modes.
      - ``signoff run signoff/mult_core.toml`` in ``.ci/run`` on commit
        4451b2b: every cell of the bench drawn and extracted, |mean| + 3 sigma 0.44, 0.41
        and 0.50% FS at tt, slow and fast over 30 samples.
+   * - P2
+     - Every chopped check of the plan ran at zero inputs, where a chopper
+       that swaps the wrong way or not at all changes nothing, since
+       swapping y = 0 does nothing.
+     - ``mult_dc`` takes its zero point and the +0.5 FS test point
+       (x = 0.5 V, y = 0.25 V) in both chopper states, and the own row
+       ``chopped_gain`` holds the chopped step to within 0.5% of the plain
+       one. The chopped transient of the whole modulator (bench
+       ``chopped``, row ``chopped_loop``) runs at the +0.5 FS test point.
+       The planted fault ``chop_out_straight`` wires the output chopper's
+       crossed pair straight in its layout and schematic alike.
+     - @@P2@@
    * - P4
      - The run time of the drawn neighbourhood was not measured, and CI on 2
        cores had about 35 CPU minutes left.
@@ -376,7 +388,11 @@ modes.
      - The drawing order left vccs under mult_replica and the comparator's
        children as undrawn cells under drawn parents.
      - mult_replica is drawn flat, so vccs leaves the cell list. The
-       comparator is not drawn yet and keeps its children listed.
+       choppers chop_in and chop_out are drawn as leaves of their own and
+       keyed in every configuration whose benches hold them, with
+       signoff/chop.toml for their own row. Their drive chop_drive, the
+       comparator and their children are not drawn yet and stay listed.
      - The cell lists of every configuration; pending rows
-       ``comparator_leaves`` and ``int1:spec:int1_pm_drawn``.
+       ``comparator_leaves``, ``chop_drive_leaf`` and
+       ``int1:spec:int1_pm_drawn``.
 

@@ -49,6 +49,7 @@ and reference levels hold at every corner and supply, with a tolerance of
 | yp, yn | input | 2.30 V +- 0.25 V | load-current sense, y = yp - yn |
 | refp, refn | input | 2.55 V, 1.35 V | reference, 15 uA drawn |
 | clk | input | 1.2 V | 1 MHz clock, rising edge samples |
+| chop | input | 1.2 V | chopped mode from the decimator's chop output; low for plain mode |
 | bit | output | 1.2 V | bitstream, 1 when the DAC sources into the positive side |
 
 ### Transfer function and use
@@ -73,7 +74,7 @@ the cells of cells/ and the kit's models):
 .include levels/int1.spice
 .include levels/int2.spice
 .include levels/dapwatt.spice
-Xpm avdd avss dvdd xp xn yp yn refp refn clk bit dapwatt
+Xpm avdd avss dvdd xp xn yp yn refp refn clk chop bit dapwatt
 ```
 
 ## 3 Results
@@ -193,6 +194,9 @@ ranges. `make ref-span`, `make swing` and `make full-scale` make three more
 records there: the full-scale mapping at two reference spans, the linear
 range of both integrator OTAs at 3.0 V, and the whole modulator at +-FS with
 an overload of 1.5 FS and its recovery at the three corners side by side.
+`make chop-residual` records the residual offset of chopped mode at zero
+inputs over two chop periods, on the five mismatch samples with the largest
+plain multiplier offsets at tt.
 The limits in
 signoff/dapwatt.limits.toml and signoff/mult_core.limits.toml are locked
 copies and are never edited.
@@ -294,6 +298,8 @@ routp share one Metal5 and one TopMetal1 plate.
 ![ota layout](layout/ota.png)
 ![icmfb layout](layout/icmfb.png)
 ![int1_cap layout](layout/int1_cap.png)
+![chop_in layout](layout/chop_in.png)
+![chop_out layout](layout/chop_out.png)
 
 Each drawn block has a configuration of kind analog with its own limits
 file and one row on that block, beside the locked `mult_core.toml`:
@@ -304,8 +310,9 @@ file and one row on that block, beside the locked `mult_core.toml`:
 | bias.toml | bias, mult_replica, mult_tail | `bias_mapping`, 0.679 to 0.721 | `mult_dc` |
 | dac.toml | dac | `dac_source_saturation_drawn`, at most 1.0% | `dac_op` |
 | int1.toml | ota, icmfb, int1_cap | `int1_pm_drawn`, at least 55 deg | `int1_loop` |
+| chop.toml | chop_in, chop_out | `chop_switch_resistance_drawn`, at most 300 Ohm | `chop_switch` |
 
-bias.toml, dac.toml and mult_core.toml give every cell of their bench its
+bias.toml, dac.toml, chop.toml and mult_core.toml give every cell of their bench its
 layout, so DRC and LVS run on all of them and their rows are judged
 extracted. int1_loop also holds the comparator, so `int1_pm_drawn` is judged
 on the schematic and stands in signoff/pending, and int1.toml checks only its
@@ -349,6 +356,14 @@ bench `modulator` fits the same parameters from its own block simulations
 and prints `agreement_pct`, the larger difference of the model and
 transistor means at its two test points, both corrected by the charge of C1.
 
+In chopped mode the model swaps y ahead of the multiplier and its current
+behind it every 128 clocks, phase A first, so the current into int1 is
+c*i_m(x, y_core), with c = +-1 the chop state and y_core the lag of c*y
+through the y pin's RC, averaged over each clock. k*x*y and g_y*y keep their
+sign, while I_os and g_x*x alternate and leave the words. The time constant
+is 10 kOhm times the largest y pin capacitance, 0.149 clock, which lowers the
+chopped gain by 0.233%. The bench prints `sndr_chopped_db` beside `sndr_db`.
+
 ## 7 Decimator
 
 rtl/sinc3_decimator.sv is a sinc3 decimator by 256 on the 1.2 V domain. It
@@ -364,14 +379,20 @@ compares every word and strobe with an independent Python sinc3. The test
 against sums of the kernel, since the first edge after rst_n is released
 adds a zero sample in place of the input register's reset value. The reset
 test rtl/tb/sinc3_reset_tb.sv fails on any unknown output bit after reset.
-The bench prints `failures` and `reset_unknowns`.
+The tests `chop_timing`, `chop_low` and `chopped_offset_words` check the
+chop output of chopped mode: its period of 256 clocks, duty and alignment
+with valid, that it stays low in reset and with chop_en low, and that an
+offset which follows chop in a second-order model stream leaves the words
+unchanged within the sinc3's rounding. The bench prints `failures` and
+`reset_unknowns`.
 
 The bench `decimator_flow` runs flow/decimator.sh, which calls the stock
 OpenROAD-flow-scripts make for ihp-sg13g2 with the settings in
 flow/decimator/config.mk up to `finish` and `drc`. The flow times the slow
 and fast Liberty corners with a derate of 5% in the SDC and a hold margin of
 0.1 ns. The input delays of bit_in, 1.9 ns for hold and 4.7 ns for setup,
-bound the clock-to-bit delay that `comp_delay` prints at the three corners.
+bound the clock-to-bit delay that `comp_delay` prints at the three corners,
+and chop must reach the modulator's chop pin within 10 ns of the clock edge.
 The bench prints `setup_slack_ns`, `hold_slack_ns` and
 `violations`, the worst of both corners, and the routed layout stays under
 build/decimator_flow. The platform deck's global density and chip-window

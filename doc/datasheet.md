@@ -35,6 +35,9 @@ The signal path is shown on the upper lines and the bias on the lower line.
 
 The multiplier sinks k*x*y differentially from the virtual grounds of the
 first integrator, and the 1-bit DAC returns +-I_DAC to the same nodes. The
+choppers chop_in (on yp, yn ahead of mult_core) and chop_out (on its outputs
+ahead of vgp, vgn) are not drawn in the diagram; in plain mode they pass
+straight through (section 5.7). The
 loop holds the mean of d = 2*bit - 1 at k*x*y/I_DAC. The comparator decides
 on the rising clock edge and shifts the bit down to the dvdd level.
 
@@ -348,6 +351,45 @@ The range figures come from the testbench `int_swing` on the circuits of
 commit 161e4b9, and the full-scale figures from the testbench `full_scale`
 on the same circuits (Dapwatt mismatch records, sections 5 and 6).
 
+### 5.7 Chopped mode
+
+In chopped mode the chop pin swaps y and the multiplier's outputs together
+every 128 clocks. chop_in, between the y pins and the multiplier, and
+chop_out, between the multiplier and the virtual grounds of int1, each hold
+four PMOS switches of 60 um by 0.4 um, a straight pair closed in phase A
+(chop low) and a crossed pair closed in phase B (chop high). The product
+k*x*y keeps its sign, while the multiplier's offset, its compensators'
+mismatch and the x feedthrough change sign with the phase. The decimator
+drives chop with one period a frame (section 8.3), so the first stage of
+the sinc3 cancels them. The y feedthrough keeps its sign and stays in the
+words. Held low, the chop pin leaves both choppers in phase A, and every
+figure of sections 5.1 to 5.5 is that of plain mode with the choppers in
+the path.
+
+The drive shifts chop to avdd and makes each gate fall with its input but
+rise only after a delayed copy, so at each edge the pair that closes
+conducts before the other opens and no gate or drain of the multiplier
+floats. The chop edge must reach the pin within 10 ns of the clock edge,
+where the comparator decides and the DAC switches, so that the switching
+charge falls in the same clock as the DAC step.
+
+After each swap the multiplier's y gates settle to the new value through
+the source resistance R_s. The charge moved is lost to the product for
+about one time constant in every half period, so the chopped gain falls by
+about 2*R_s*C_y/(128 T), where C_y is the capacitance of the multiplier's y
+gates behind the chopper and T the clock period. Taking C_y as the whole y
+pin capacitance of section 5.4, at most 14.9 pF, the loss is 0.023% for
+each kOhm, 0.23% at the 10 kOhm of the sensors (model), and sources up to
+about 21 kOhm keep it within the 0.5% of the chopped gain row.
+
+The table gives the chopped-mode figures.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
+|-----------|------------|-----|-----|-----|-------|------|--------|-----|
+@@CHOP_TABLE@@
+
+@@CHOP_TEXT@@
+
 ### 5.6 Not characterised
 
 The items below are not characterised, and no figure is given for them:
@@ -364,6 +406,10 @@ The items below are not characterised, and no figure is given for them:
 - the skew of the clock between the clk pin and the decimator's clk port
 - the multiplier's output for inputs beyond +-0.5 V (the margins of M_A are
   checked to +-0.55 V, and the overload of section 5.5 gives no product figure)
+- the whole loop in chopped mode at slow and fast and at the crossings of
+  the ranges (the chopped transient runs at tt), and the chopped gain with
+  sources other than 10 kOhm on transistors (section 5.7 gives the model's
+  estimate)
 
 ## 6 Typical characteristics
 
