@@ -147,10 +147,10 @@ full-scale: setup extracted
 # record is kept in doc/records.rst. The other samples of the residual bench
 # run nothing.
 chop-residual: setup extracted
-	signoff sim signoff/dapwatt.toml mult_dc --corner tt --out build/chop-residual/plain
+	signoff sim benches/chop_residual.toml mult_dc mult_sat --corner tt --out build/chop-residual/plain
 	$(PYTHON) benches/chop_residual.py --choose build/chop-residual/plain
 	signoff sim benches/chop_residual.toml residual --corner tt -j 5 --out build/chop-residual/chopped
-	$(PYTHON) benches/chop_residual.py --table build/chop-residual/chopped
+	$(PYTHON) benches/chop_residual.py --table build/chop-residual
 
 # Records kept in doc/, outside CI: the loop offset at zero inputs over 10
 # mismatch samples at tt, the multiplier offset over 300 samples at its worst

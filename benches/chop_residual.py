@@ -95,7 +95,6 @@ def figures():
     return {
         "chosen": 1,
         "multiplier_offset_pct": grid_figures["offset_pct"],
-        "chopped_static_offset_pct": grid_figures["chopped_offset_pct"],
         "loop_plain_offset_pct": plain["corrected_mean"] / fs_mean * 100.0,
         "residual_pct": chopped["corrected_mean"] / fs_mean * 100.0,
         "residual_raw_pct": chopped["mean"] / fs_mean * 100.0,
@@ -107,15 +106,21 @@ def figures():
 # Record
 # ----------------------------------------------------------------------------
 
-def table(folder):
-    """The record's table from the runs of the chosen samples."""
+def table(root):
+    """The record's table from the runs under root: plain, the mult_dc and
+    mult_sat samples, and chopped, the residual runs of the chosen ones."""
+    root = pathlib.Path(root)
     chosen = read_chosen()
-    runs = sample_figures(folder, "residual")
+    static = sample_figures(root / "plain", "mult_sat")
+    runs = sample_figures(root / "chopped", "residual")
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Sample", "     - Multiplier offset, plain", "     - Loop offset, plain window",
              "     - Static chopped offset", "     - Chopped residual"]
     for seed in sorted(chosen, key=lambda seed: -abs(chosen[seed])):
-        values = runs.get(seed, {})
+        values = dict(runs.get(seed, {}))
+        if "chopped_offset_pct" not in static.get(seed, {}):
+            raise measure.MeasureError(f"sample {seed} has no static chopped offset in {root / 'plain'}")
+        values["chopped_static_offset_pct"] = static[seed]["chopped_offset_pct"]
         names = ("multiplier_offset_pct", "loop_plain_offset_pct", "chopped_static_offset_pct",
                  "residual_pct")
         if values.get("chosen") != 1 or any(name not in values for name in names):
@@ -127,7 +132,7 @@ def table(folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--choose", metavar="FOLDER", help="write the chosen seeds from a mult_dc run")
-    parser.add_argument("--table", metavar="FOLDER", help="print the record's table from a residual run")
+    parser.add_argument("--table", metavar="FOLDER", help="print the record's table from the runs under FOLDER")
     arguments = parser.parse_args()
     if arguments.choose:
         chosen = spice.guarded("chop_residual", lambda: choose(arguments.choose))

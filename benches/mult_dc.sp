@@ -13,10 +13,9 @@ set num_threads=1
 * kit's MOS then need a longer transient operating point than the default
 * 10 us of 100 ns steps to reach the grid's points. The design's own
 * operating points fail the direct iteration and are found by gmin stepping,
-* several seconds each, so the deck runs six analyses, each a sweep whose
-* later points start from the one before: the x line, the y line, the DAC,
-* the grid, and both chopper states at zero and at the test point. The
-* nominal deck mult_sat.sp takes the device margins.
+* several seconds each, so the deck runs four analyses, each a sweep whose
+* later points start from the one before: the x line, the y line, the DAC and
+* the grid. The nominal deck mult_sat.sp takes the device margins.
 optran 1 1 1 1u 500u 0
 
 set wr_singlescale
@@ -128,40 +127,6 @@ let xin   = v(xdiff)
 let yin   = v(ydiff)
 let idiff = i(vfp) - i(vfn)
 wrdata mult_dc_grid.dat xin yin idiff
-
-* ---------------------------------------------------------------------------
-* Both chopper states on 100 kOhm
-* ---------------------------------------------------------------------------
-* The zero point, then the +0.5 FS test point x = 0.5 V, y = 0.25 V, each in
-* phase A and phase B. A chopper that swaps the wrong way or not at all
-* passes at zero inputs, so the test point carries y.
-dc Vchop 0 1 1
-strcmp stale "$curplot" "$plotname"
-if $stale = 0
-  echo "mult_dc: chopper sweep at zero failed"
-  quit 1
-end
-set plotname = "$curplot"
-let xin    = v(xdiff)
-let yin    = v(ydiff)
-let chopin = v(chopc)
-let idiff  = i(vfp) - i(vfn)
-wrdata mult_dc_chop_zero.dat xin yin chopin idiff
-
-alter Vx dc = 0.5
-alter Vy dc = 0.25
-dc Vchop 0 1 1
-strcmp stale "$curplot" "$plotname"
-if $stale = 0
-  echo "mult_dc: chopper sweep at the test point failed"
-  quit 1
-end
-set plotname = "$curplot"
-let xin    = v(xdiff)
-let yin    = v(ydiff)
-let chopin = v(chopc)
-let idiff  = i(vfp) - i(vfn)
-wrdata mult_dc_chop_point.dat xin yin chopin idiff
 
 .endc
 .end

@@ -37,10 +37,10 @@ FILES = {
 }
 # sweeps of mult_dc.sp and of the offset deck mult_offset.sp; the nominal
 # device deck mult_sat.sp writes overdrive and sat (device_figures)
-FULL = ("grid", "xline", "yline", "dac", "chop_zero", "chop_point")
+FULL = ("grid", "xline", "yline", "dac")
 OFFSET = ("zero", "grid")
 
-# chopper states of mult_dc.sp, and the +0.5 FS test point that they hold
+# chopper states of mult_sat.sp, and the +0.5 FS test point that they hold
 CHOP_STATES = (0.0, 1.0)
 CHOP_POINT = (0.5, 0.25)
 
@@ -193,23 +193,26 @@ def chop_currents(sweep, x, y):
     return currents
 
 
-def chop_figures(zero_sweep, point_sweep, gain):
+def chop_figures(zero_sweep, point_sweep):
     """Chopped gain against plain and the static chopped offset.
 
     Chopped mode averages the two phases. The gain compares the step from
-    zero to the test point, averaged over both phases, with the same step in
-    phase A alone, in %; the offset is the two phases' mean at zero, in % FS.
+    zero to the +0.5 FS test point, averaged over both phases, with the same
+    step in phase A alone, in %. The offsets are in % of the full scale that
+    twice the plain step gives, since the sweeps hold no grid.
     """
     zero = chop_currents(zero_sweep, 0.0, 0.0)
     point = chop_currents(point_sweep, *CHOP_POINT)
     plain_step = point[0] - zero[0]
     if not plain_step > 0:
         raise MeasureError(f"the plain step to the test point {plain_step} is not positive")
+    full = 2 * plain_step
     chopped_step = (point[0] + point[1]) / 2 - (zero[0] + zero[1]) / 2
     return {
         "chopped_gain_pct":   (chopped_step / plain_step - 1) * 100.0,
-        "chopped_offset_pct": offset_pct((zero[0] + zero[1]) / 2, gain),
-        "phase_b_offset_pct": offset_pct(zero[1], gain),
+        "chopped_offset_pct": (zero[0] + zero[1]) / 2 / full * 100.0,
+        "phase_a_offset_pct": zero[0] / full * 100.0,
+        "phase_b_offset_pct": zero[1] / full * 100.0,
     }
 
 
@@ -239,8 +242,6 @@ def figures(folder, sweeps=FULL):
         i_dac = dac_current(data["dac"])
         result["i_dac_ua"] = i_dac * 1e6
         result["dac_mapping"] = full_scale(gain) / i_dac
-    if "chop_zero" in data and "chop_point" in data:
-        result.update(chop_figures(data["chop_zero"], data["chop_point"], gain))
     result.update(half_scale_deviations(grid, gain))
     return finite(result)
 
@@ -271,12 +272,15 @@ def reference_figures(folder):
 
 
 def device_figures(folder):
-    """Least M_A overdrive and saturation margin from the sweeps of mult_sat.sp."""
+    """Least M_A overdrive and saturation margin, and the chopper figures,
+    from the sweeps of mult_sat.sp."""
     folder = pathlib.Path(folder)
-    return finite({
+    result = {
         "ma_overdrive_v":  least_at(load(folder, "overdrive"), VGT_COLUMNS, OVERDRIVE_POINTS),
         "ma_sat_margin_v": least_at(load(folder, "sat"), VSAT_COLUMNS, SATURATION_POINTS),
-    })
+    }
+    result.update(chop_figures(load(folder, "chop_zero"), load(folder, "chop_point")))
+    return finite(result)
 
 
 def load(folder, key):

@@ -364,8 +364,9 @@ mode, which is not built.
      - Every chopped check of the plan ran at zero inputs, where a chopper
        that swaps the wrong way or not at all changes nothing, since
        swapping y = 0 does nothing.
-     - ``mult_dc`` takes its zero point and the +0.5 FS test point
-       (x = 0.5 V, y = 0.25 V) in both chopper states, and the own row
+     - ``mult_sat``, the nominal bench on the circuit of ``mult_dc``, takes
+       the zero point and the +0.5 FS test point (x = 0.5 V, y = 0.25 V) in
+       both chopper states, and the own row
        ``chopped_gain`` holds the chopped step to within 0.5% of the plain
        one. The chopped transient of the whole modulator (bench
        ``chopped``, row ``chopped_loop``) runs at the +0.5 FS test point.
