@@ -16,8 +16,8 @@ SIGNALS = ["v(bit)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.vgp)", "v(xdut.vgn)",
 
 # clocks of the two windows in chopped_tran.sp
 PLAIN_FIRST = 20
-PLAIN_CLOCKS = 40
-FIRST_CHOP = 61
+PLAIN_CLOCKS = 20
+FIRST_CHOP = 41
 CHOP_PERIOD = 256
 
 

@@ -12,9 +12,9 @@
 set num_threads=1
 set wr_vecnames
 save v(bit) v(xdut.v1p) v(xdut.v1n) v(xdut.vgp) v(xdut.vgn) v(chop)
-* plain window of clocks 20 to 59, chopped window of clocks 61 to 316; C1 is
-* read up to 0.9 us after edge 317
-tran 2n 318.5u 0 10n
+* plain window of clocks 20 to 39, chopped window of clocks 41 to 296; C1 is
+* read up to 0.9 us after edge 297
+tran 2n 298.5u 0 10n
 wrdata chopped_tran.dat v(bit) v(xdut.v1p) v(xdut.v1n) v(xdut.vgp) v(xdut.vgn) v(chop)
 .endc
 .end
