@@ -145,11 +145,12 @@ full-scale: setup extracted
 # Residual offset of chopped mode at zero inputs over two chop periods, on the
 # five mismatch samples of mult_dc with the largest plain offsets at tt; the
 # record is kept in doc/records.rst. The other samples of the residual bench
-# run nothing.
+# run nothing, so its row reads as not measured and signoff exits 1; the
+# table then fails unless each chosen sample gave its figures.
 chop-residual: setup extracted
 	signoff sim benches/chop_residual.toml mult_dc mult_sat --corner tt --out build/chop-residual/plain
 	$(PYTHON) benches/chop_residual.py --choose build/chop-residual/plain
-	signoff sim benches/chop_residual.toml residual --corner tt -j 5 --out build/chop-residual/chopped
+	-signoff sim benches/chop_residual.toml residual --corner tt -j 5 --out build/chop-residual/chopped
 	$(PYTHON) benches/chop_residual.py --table build/chop-residual
 
 # Records kept in doc/, outside CI: the loop offset at zero inputs over 10

@@ -345,3 +345,24 @@ reaches 2.18 V in it. The corrected means hold the charge of C1 and read
 within 0.3% FS of the product in that window at every corner. The
 prediction at 1.5 FS extrapolates the best-fit k beyond the grid and is not
 a figure of the multiplier.
+
+7 Residual offset in chopped mode
+=================================
+
+Chopped mode swaps y and the multiplier's outputs every 128 clocks, so the
+multiplier's static offset alternates in sign and the sinc3 removes it.
+What stays is the residual: the switches' own mismatch, the charge of each
+chop edge and any offset that does not follow the chop. ``make
+chop-residual`` measures it on the whole modulator. It runs ``mult_dc`` and
+``mult_sat`` on 30 fixed-seed mismatch samples at tt, chooses the five
+samples with the largest plain multiplier offset, and runs the bench
+``residual`` (benches/chop_residual.py with benches/chop_residual_tran.sp)
+on those five. Each run holds x = y = 0 with inputs through 10 kOhm, reads
+a plain window of clocks 20 to 59 with chop low, and then drives chop as the
+decimator does from clock 61 for two periods of 256 clocks. The residual is
+the mean of d over those 512 clocks, corrected by the charge of C1, in % of
+the full scale k*0.25 V^2/I_DAC of the same sample. The static chopped
+offset is the mean of the two chopper states at zero inputs in ``mult_sat``
+(DC), in % of twice the plain step to the +0.5 FS test point.
+
+@@RESIDUAL@@
