@@ -4,9 +4,9 @@ Dapwatt mismatch records
 
 Runs outside CI that hold the offset over more mismatch samples than the
 sign-off rows, the mapping's dependence on the reference, the linear range
-of the integrator OTAs, and the whole modulator at full scale and in
-overload. The figures of sections 1 and 2 come from the schematic, and the
-others say whether they come from the drawn values or the extracted leaves.
+of the integrator OTAs, the whole modulator at full scale and in overload,
+and the residual offset of chopped mode. The figures of sections 1 and 2
+come from the schematic, and the others say whether they come from the drawn values or the extracted leaves.
 
 1 Loop offset at zero inputs, 10 samples at tt
 ==============================================
@@ -365,4 +365,58 @@ the full scale k*0.25 V^2/I_DAC of the same sample. The static chopped
 offset is the mean of the two chopper states at zero inputs in ``mult_sat``
 (DC), in % of twice the plain step to the +0.5 FS test point.
 
-@@RESIDUAL@@
+The five samples are those of the mult_dc run of the same circuits: the
+instances of the top level up to int1 come in the order of
+benches/mult_dc.spice, so the kit draws the same mismatch for them. The loop
+offsets of the plain window, with the sign and within 0.05% FS of the
+multiplier offsets, show that each run holds the multiplier of its sample.
+The residual runs were made on the circuits of commit c8ccf7d with its
+bench, leaves extracted, the comparator and the chopper drive as
+schematics, and took 44 to 45 CPU min a sample, five side by side. The
+mult_dc and mult_sat samples come from ``signoff sim
+benches/chop_residual.toml mult_dc mult_sat --corner tt`` on commit
+e26447d, whose circuits are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Multiplier offset, plain
+     - Loop offset, plain window
+     - Static chopped offset
+     - Chopped residual
+   * - 15
+     - +0.2959% FS
+     - +0.2604% FS
+     - +0.0012% FS
+     - -0.0007% FS
+   * - 10
+     - +0.2678% FS
+     - +0.3092% FS
+     - +0.0013% FS
+     - +0.0100% FS
+   * - 5
+     - +0.2674% FS
+     - +0.2972% FS
+     - +0.0005% FS
+     - +0.0038% FS
+   * - 30
+     - -0.2666% FS
+     - -0.2370% FS
+     - +0.0007% FS
+     - +0.0013% FS
+   * - 16
+     - +0.1994% FS
+     - +0.2012% FS
+     - +0.0019% FS
+     - +0.0094% FS
+
+Chopping takes the loop offset of these samples from 0.20 to 0.31% FS to at
+most 0.010% FS, a fifth of the design target of 0.05% FS, and the largest
+residual is about 30 times below the plain offset of its sample. Over all
+30 samples the static chopped offset of mult_sat reads at most 0.0029% FS
+(mean + 3 sigma, row ``chopped_static_offset`` of
+benches/chop_residual.toml, met), so most of the residual in the loop comes
+from the dynamic part, the chop edges and the y settling, or from the
+reading of the window; these runs do not separate the two. Five samples do not give a sigma; the figure is the
+largest of five, not a 3-sigma bound.
