@@ -2,7 +2,9 @@
 # devices.py : kit PCells as gdstk cells
 # =============================================================================
 
+import atexit
 import os
+import shutil
 import sys
 import tempfile
 
@@ -10,6 +12,13 @@ import gdstk
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder while it loads, so two layout builds at once (two
+# planted layout faults, or two worktrees) removed each other's files. Each
+# process loads it from a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="dapwatt-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
