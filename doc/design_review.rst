@@ -372,7 +372,12 @@ mode, which is not built.
        ``chopped``, row ``chopped_loop``) runs at the +0.5 FS test point.
        The planted fault ``chop_out_straight`` wires the output chopper's
        crossed pair straight in its layout and schematic alike.
-     - @@P2@@
+     - ``.ci/run`` on commit eb06341: ``chopped_gain`` met at the three
+       corners (at most 0.00004%), ``chopped_loop`` -0.084% FS at tt, and the
+       fault ``chop_out_straight`` caught, its chopped gain reading -100% at the
+       three corners. The
+       residual at zero inputs runs outside CI (``make chop-residual``,
+       Dapwatt mismatch records, section 7).
    * - P4
      - The run time of the drawn neighbourhood was not measured, and CI on 2
        cores had about 35 CPU minutes left.

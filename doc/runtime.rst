@@ -100,7 +100,34 @@ adds this record.
 2 Whole sign-off
 ================
 
-The latest ``.ci/run``, on a fresh clone of commit abb3f9d with HOME empty,
+The latest ``.ci/run``, on a fresh clone of commit eb06341 with HOME empty,
+ended with exit code 0 in 39.6 min of wall time and 188.1 min of CPU time
+(user 186.7 min, system 1.5 min, read with ``/usr/bin/time`` around
+``bash .ci/run``), on the 8 cores of the development machine with nothing
+else running. It adds chopped mode: the choppers chop_in and chop_out in
+every bench that holds the multiplier, their own configuration chop.toml
+(DRC, LVS, extraction, one row and one layout fault), the chopper states in
+``mult_sat``, the benches ``chop_edge`` and ``chopped``, the model's chopped
+SNDR, the decimator's chop tests and output, and the planted fault
+``chop_out_straight``. The bench ``chopped``, one transient of 298.5 us at
+tt, took 19.5 min beside the three ``modulator`` transients of 29 to 30 min
+each (span of its bench folder's files in the run of 524b0dc). The
+modulator configuration's spec check took 1965 s and its fault check, now
+with four faults, 136 s. Every row reads as in the run of 524b0dc.
+
+The ``.ci/run`` before it, on a fresh clone of commit 524b0dc, took 38.3 min
+and 179.5 CPU min but ended with exit code 2: the two planted faults that
+rebuild the layouts ran side by side, and the kit's PCell library, which
+writes its preprocessed modules under fixed names in the temporary folder,
+stopped one build (design-failure note on the PCell temporary files). That
+fault's simulations never ran, so its CPU time is not a measure of the
+whole. Commit eb06341 gives each layout process a temporary folder of its
+own and changes nothing else. The chopper states had first been taken in
+every ``mult_dc`` sample, about 5 s a run over some 186 runs; they moved to
+the nominal bench ``mult_sat`` before either run (design-failure note on the
+chopper states in mult_dc).
+
+The ``.ci/run`` before those, on a fresh clone of commit abb3f9d with HOME empty,
 ended with exit code 0 in 42.4 min of wall time and 178.8 min of CPU time
 (user 177.1 min, system 1.7 min, read with ``/usr/bin/time`` around
 ``bash .ci/run``), on the 8 cores of the development machine with one

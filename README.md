@@ -80,13 +80,14 @@ Xpm avdd avss dvdd xp xn yp yn refp refn clk chop bit dapwatt
 ## 3 Results
 
 Every figure below comes from one `signoff run signoff/dapwatt.toml` as
-`make test` calls it in `.ci/run` on a fresh clone of commit ed594f0, at the
+`make test` calls it in `.ci/run` on a fresh clone of commit eb06341, at the
 corners of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and
 fast (ff, 3.6 V, 125 C). Every bench there simulates the drawn leaves
-(mult_core, mult_replica, mult_tail, bias, dac, ota, icmfb and int1_cap) as
-extracted from their layouts (section 5, capacitance only) and the comparator,
-its level shifters and the second integrator's passives as schematics, with
-junction areas and estimated wire loads. The multiplier rows come from the
+(mult_core, mult_replica, mult_tail, bias, dac, ota, icmfb, int1_cap, chop_in
+and chop_out) as extracted from their layouts (section 5, capacitance only)
+and the comparator, the chopper drive, their level shifters and the second
+integrator's passives as schematics, with junction areas and estimated wire
+loads. The choppers rest in phase A in every plain-mode bench. The multiplier rows come from the
 bench `mult_dc`, which loads the multiplier with the real first integrator,
 DAC and bias, all drawn, so the sign-off table marks them "met" on the
 extracted netlists; offset and feedthrough are taken over its 30 fixed-seed
@@ -102,14 +103,14 @@ each window edge.
 | Offset, worst of mean +- 3 sigma, 30 samples (extracted) | +-1.0 | 0.44 | 0.41 | 0.50 | % FS |
 | Feedthrough, worst of 30 samples (extracted) | 1.0 | 0.18 | 0.17 | 0.18 | % FS |
 | Deviation from best-fit k*x*y, 9 by 9 grid (extracted) | 1.5 | 0.70 | 0.91 | 0.56 | % FS |
-| Bitstream-mean error at +-0.5 FS | 3.0 | 1.25 | 1.19 | 1.36 | % FS |
+| Bitstream-mean error at +-0.5 FS | 3.0 | 1.60 | 1.19 | 0.07 | % FS |
 | Same, corrected by the first integrator's charge | +-1.0 | +0.24 | +0.29 | +0.21 | % FS |
-| int1 phase margin, differential | >= 55 | 74.8 | 87.5 | 63.5 | deg |
-| int1 phase margin, worst common mode | >= 55 | 70.4 | 67.2 | 66.0 | deg |
+| int1 phase margin, differential | >= 55 | 74.4 | 87.0 | 63.2 | deg |
+| int1 phase margin, worst common mode | >= 55 | 70.3 | 67.1 | 65.8 | deg |
 | int2 phase margin, differential | >= 55 | 73.4 | 76.6 | 71.7 | deg |
 | int2 phase margin, worst common mode | >= 55 | 80.9 | 88.5 | 72.7 | deg |
 | Bias master loop, largest loop gain | 0.5 | 0.34 | 0.39 | 0.33 | |
-| Start-up, supplies at 90% to settled | 100 | 50.4 | 59.4 | 44.4 | us |
+| Start-up, supplies at 90% to settled | 100 | 50.4 | 59.4 | 61.4 | us |
 | Power of the running modulator | 3.0 | 1.32 | | | mW |
 
 The full-scale mapping of the modulator bench is 0.702, 0.703 and 0.701 at
@@ -133,13 +134,34 @@ transistor corner and are run once.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Model SNDR in a 2 kHz band, x a 500 Hz sine at 0.7 FS, y at FS (stretch 50) | >= 40 | 53.69 | 52.12 | 54.77 | dB |
-| Largest difference of model and corrected transistor means | 2.0 | 0.25 | 0.22 | 0.27 | % FS |
+| Model SNDR in a 2 kHz band, x a 500 Hz sine at 0.7 FS, y at FS (stretch 50) | >= 40 | 53.70 | 52.13 | 54.78 | dB |
+| Largest difference of model and corrected transistor means | 2.0 | 0.24 | 0.22 | 0.26 | % FS |
 | Failed checks of the decimator's cocotb bench | 0 | 0 | | | |
 | Unknown output bits after reset in Icarus | 0 | 0 | | | |
-| Worst setup slack of the routed decimator, slow and fast cells | >= 0 | 798.77 (slow) | | | ns |
-| Worst hold slack of the routed decimator, slow and fast cells | >= 0 | 0.117 (fast) | | | ns |
+| Worst setup slack of the routed decimator, slow and fast cells | >= 0 | 8.75 (slow, to chop) | | | ns |
+| Worst hold slack of the routed decimator, slow and fast cells | >= 0 | 0.115 (fast) | | | ns |
 | Routing and DRC violations of the routed decimator | 0 | 0 | | | |
+
+Chopped mode gives the rows below in the same run (datasheet, section 5.7).
+The chopped gain is taken in the nominal bench `mult_sat` at DC, the loop
+row from the bench `chopped`, one transient of the whole modulator at tt
+with a plain window of 20 clocks and then one chop period, and the drive's
+rows from `chop_edge`, with the drive a schematic.
+
+| Row | Limit | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| Chopped gain against plain, DC, nominal | +-0.5 | 0.0000 | 0.0000 | 0.0000 | % |
+| Chopped mean less the plain mean, whole loop, +0.5 FS | +-0.5 | -0.084 | | | % FS |
+| Overlap of both switch pairs at a chop edge | >= 0.5 | 1.21 | 1.19 | 1.40 | ns |
+| Differential charge of a chop edge | 90 | 0.067 | 0.062 | 0.074 | fC |
+| Chop to the gate of the pair that opens | 20 | 4.46 | 5.24 | 4.59 | ns |
+| Model SNDR in chopped mode | >= 40 | 53.70 | 52.12 | 54.78 | dB |
+| Largest chopper switch resistance (chop.toml, extracted) | 300 | 212 | 202 | 228 | Ohm |
+
+The residual offset in chopped mode, at zero inputs over two chop periods
+on the five of 30 mismatch samples with the largest plain offsets at tt,
+reads -0.0007 to +0.0100% FS against plain loop offsets of 0.20 to 0.31% FS
+(`make chop-residual`, doc/records.rst, section 7).
 
 The datasheet, doc/datasheet.md, gathers these figures for an integrator
 with their minimum, typical and maximum, and doc/datasheet_plots.py draws its
@@ -217,11 +239,12 @@ eight simulations shared the cores.
 | `make swing` | int_swing at four corners of 3.0 V | 31 to 58 s a corner (commit a1a0689) |
 | `make ref-span` | the mapping at reference spans of 1.188 and 1.212 V, three corners | about 3 min (commit a567dce) |
 | `make full-scale` | grid, DAC and C1 blocks, the 400-clock transient, three corners side by side | about 34 min a corner (commit e97963c) |
-| `make test` | the whole `.ci/run` | 178.8 min, 42.4 min of wall time on 8 cores (commit abb3f9d) |
+| `make chop-residual` | mult_dc and mult_sat over 30 samples, then the 574.5 us chopped transient on five of them side by side | 44 to 45 min a sample (commit c8ccf7d) |
+| `make test` | the whole `.ci/run` | 188.1 min, 39.6 min of wall time on 8 cores (commit eb06341) |
 
 ## 5 Layout
 
-Every leaf of the analog path up to the first integrator is drawn by a short
+Every leaf of the analog path up to the first integrator, and both choppers, is drawn by a short
 gdstk script in layout/ that places the kit's PCells one at a time and wires
 that leaf only. `make gds` runs the scripts and writes build/gds/CELL.gds,
 which is not committed, and the pictures below. `make extracted` then takes
