@@ -71,6 +71,17 @@ async def reset(dut, running=False, chop_en=0, chops=None):
     dut.rst_n.value = 1
 
 
+async def read_edge(dut, edge, levels, received):
+    """Wait for a rising edge and keep valid after it, and the word if valid."""
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    level = str(dut.valid.value)
+    levels.append(level)
+    if level == "1":
+        word = dut.word.value
+        received[edge] = word.to_signed() if word.is_resolvable else None
+
+
 async def drive(dut, bits, enables=None, chops=None):
     """Drive one bit a clock and read valid and word after every edge.
 
@@ -84,13 +95,7 @@ async def drive(dut, bits, enables=None, chops=None):
         dut.bit_in.value = int(bit)
         if enables is not None:
             dut.chop_en.value = int(enables[edge - 1])
-        await RisingEdge(dut.clk)
-        await ReadOnly()
-        level = str(dut.valid.value)
-        levels.append(level)
-        if level == "1":
-            word = dut.word.value
-            received[edge] = word.to_signed() if word.is_resolvable else None
+        await read_edge(dut, edge, levels, received)
         if chops is not None:
             chops.append(str(dut.chop.value))
         await FallingEdge(dut.clk)
@@ -114,13 +119,7 @@ async def drive_chopped(dut, values, offset):
         bit = modulator.step(value - offset if held == "1" else value + offset)
         bits.append(bit)
         dut.bit_in.value = bit
-        await RisingEdge(dut.clk)
-        await ReadOnly()
-        level = str(dut.valid.value)
-        levels.append(level)
-        if level == "1":
-            word = dut.word.value
-            received[edge] = word.to_signed() if word.is_resolvable else None
+        await read_edge(dut, edge, levels, received)
         chops.append(str(dut.chop.value))
         await FallingEdge(dut.clk)
     return levels, received, np.array(bits, dtype=np.int8), modulator, chops[1:]
