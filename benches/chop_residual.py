@@ -15,14 +15,11 @@ from dapwatt import grid as multiplier_grid  # noqa: E402
 
 BENCHES = spice.ROOT / "benches"
 CHOSEN = spice.ROOT / "build" / "chop-residual" / "chosen.txt"
-SIGNALS = ["v(bit)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.vgp)", "v(xdut.vgn)", "v(chop)"]
 
 WORST_SAMPLES = 5
-PLAIN_FIRST = 20
-PLAIN_CLOCKS = 40
-FIRST_CHOP = 61
-CHOP_CLOCKS = 512
-HALF_PERIOD = 128
+# first clock and count of the plain and the chopped window of
+# chop_residual_tran.sp, two chop periods
+WINDOWS = (20, 40, 61, 512)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
@@ -78,27 +75,16 @@ def figures():
     i_dac, _ = spice.dac_current()
     c1 = spice.corner_c1()
 
-    spice.run(BENCHES / "chop_residual_tran.sp", "residual", {"x": 0.0, "y": 0.0, "first_chop": FIRST_CHOP})
-    stop = bitstream.last_read(FIRST_CHOP, CHOP_CLOCKS)
-    record = spice.load_record(pathlib.Path(spice.environment("SIGNOFF_DIR")) / "chop_residual_tran.dat",
-                               SIGNALS, stop)
-    time, vc = record["time"], spice.c1_voltage(record)
-    expected = list(range(FIRST_CHOP, FIRST_CHOP + CHOP_CLOCKS + 1, HALF_PERIOD))
-    found = bitstream.level_changes(time, record["v(chop)"], dvdd / 2, PLAIN_FIRST,
-                                    FIRST_CHOP + CHOP_CLOCKS - PLAIN_FIRST + 1)
-    if found != expected:
-        raise measure.MeasureError(f"chop changes at clocks {found}, not {expected}")
-
-    fs_mean = gain * measure.FULL_SCALE_V2 / i_dac
-    plain = bitstream.window(time, record["v(bit)"], vc, PLAIN_FIRST, PLAIN_CLOCKS, c1, i_dac, dvdd)
-    chopped = bitstream.window(time, record["v(bit)"], vc, FIRST_CHOP, CHOP_CLOCKS, c1, i_dac, dvdd)
+    record = spice.chopped_record(BENCHES / "chop_residual_tran.sp", 0.0, 0.0, WINDOWS)
+    loop = bitstream.chopped_figures(record["time"], record["v(bit)"], spice.c1_voltage(record),
+                                     record["v(chop)"], WINDOWS, (0.0, 0.0), gain, i_dac, c1, dvdd)
     return {
         "chosen": 1,
         "multiplier_offset_pct": grid_figures["offset_pct"],
-        "loop_plain_offset_pct": plain["corrected_mean"] / fs_mean * 100.0,
-        "residual_pct": chopped["corrected_mean"] / fs_mean * 100.0,
-        "residual_raw_pct": chopped["mean"] / fs_mean * 100.0,
-        "fs_mean": fs_mean,
+        "loop_plain_offset_pct": loop["plain_error_pct"],
+        "residual_pct": loop["chopped_error_pct"],
+        "residual_raw_pct": measure.error_pct(loop["chopped_mean"], 0.0, loop["fs_mean"]),
+        "fs_mean": loop["fs_mean"],
     }
 
 

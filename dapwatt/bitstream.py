@@ -20,6 +20,8 @@ NEW_RAMP = (0.15, 0.9)
 # The DAC must switch within this part of a clock for the ramps to hold.
 MAX_SWITCH_DELAY = 0.1
 DESIGN_FS_MEAN = 0.70
+# chop changes every 128 clocks, one period a decimator frame
+CHOP_HALF_CLOCKS = 128
 
 
 def last_read(first, count):
@@ -154,6 +156,39 @@ def level_changes(time, signal, threshold, first, count):
         raise measure.MeasureError("the record does not hold every clock that is read")
     levels = np.interp(reads, time, signal) > threshold
     return [first + 1 + int(index) for index in np.flatnonzero(levels[1:] != levels[:-1])]
+
+
+def chopped_figures(time, bit, vc, chop, windows, point, gain, i_dac, c1, dvdd):
+    """Plain window, then whole chop periods, of one record at the input
+    point (x, y), in % FS.
+
+    windows holds the first clock and the count of the plain window and of
+    the chopped one. chop must stay low through the plain window and change
+    at the first chopped clock and every half period after it, through the
+    clock after the chopped window, where its state is read. Each mean is
+    corrected by the charge of C1, and the errors are against k*x*y/I_DAC.
+    """
+    if gain <= 0 or i_dac <= 0:
+        raise measure.MeasureError("gain and I_DAC must be positive")
+    fs_mean = gain * measure.FULL_SCALE_V2 / i_dac
+    predicted = gain * point[0] * point[1] / i_dac
+    plain_first, plain_clocks, chop_first, chop_clocks = windows
+    expected = list(range(chop_first, chop_first + chop_clocks + 1, CHOP_HALF_CLOCKS))
+    found = level_changes(time, chop, dvdd / 2, plain_first, chop_first + chop_clocks - plain_first + 1)
+    if found != expected:
+        raise measure.MeasureError(f"chop changes at clocks {found}, not {expected}")
+    plain = window(time, bit, vc, plain_first, plain_clocks, c1, i_dac, dvdd)
+    chopped = window(time, bit, vc, chop_first, chop_clocks, c1, i_dac, dvdd)
+    return {
+        "fs_mean": fs_mean, "predicted": predicted,
+        "plain_mean": plain["mean"], "plain_corrected_mean": plain["corrected_mean"],
+        "chopped_mean": chopped["mean"], "chopped_corrected_mean": chopped["corrected_mean"],
+        "plain_error_pct": measure.error_pct(plain["corrected_mean"], predicted, fs_mean),
+        "chopped_error_pct": measure.error_pct(chopped["corrected_mean"], predicted, fs_mean),
+        "chopped_difference_pct": measure.error_pct(chopped["corrected_mean"], plain["corrected_mean"],
+                                                    fs_mean),
+        "chopped_switch_delay_ns": chopped["switch_delay_ns"],
+    }
 
 
 def average_power(time, currents, volts, clocks=20):

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from dapwatt import dac, grid, measure
+from dapwatt import bitstream, dac, grid, measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -93,6 +93,20 @@ def run_grid():
     grid.clear(folder)
     run(ROOT / "benches" / "mult_dc.sp", "grid")
     return folder
+
+
+# traces of the chopped decks, which write them to a file named after the deck
+CHOPPED_SIGNALS = ["v(bit)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.vgp)", "v(xdut.vgn)", "v(chop)"]
+
+
+def chopped_record(deck, x, y, windows):
+    """Run a deck of the whole modulator in chopped mode at inputs x and y,
+    with chop first changing at windows[2], and return its record, which
+    must reach the last read of the chopped window."""
+    deck = pathlib.Path(deck)
+    run(deck, deck.stem, {"x": x, "y": y, "first_chop": windows[2]})
+    stop = bitstream.last_read(windows[2], windows[3])
+    return load_record(pathlib.Path(environment("SIGNOFF_DIR")) / f"{deck.stem}.dat", CHOPPED_SIGNALS, stop)
 
 
 def dac_current():

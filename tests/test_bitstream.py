@@ -223,3 +223,52 @@ def test_level_changes_refuse_a_short_record():
     time, chop = chop_wave(61, 128, 200)
     with pytest.raises(measure.MeasureError):
         bitstream.level_changes(time, chop, 0.6, 20, 298)
+
+
+WINDOWS = (20, 20, 41, 256)
+
+
+def chopped_record(product, offset, chop_first=41):
+    """Ideal loop with an offset that the chopper leaves alone in the plain
+    window and alternates with chop after it, and the chop wave."""
+    clocks = WINDOWS[2] + WINDOWS[3] + 2
+    high = [clock >= chop_first and (clock - chop_first) // 128 % 2 == 0 for clock in range(clocks)]
+    u = [product + (-offset if chopped else offset) for chopped in high]
+    bits, _, v1 = ideal_loop(u, STEPS)
+    time = bitstream.FIRST_EDGE + bitstream.PERIOD / STEPS * np.arange(1, v1.size + 1)
+    # chop follows the edge by a few ns, as the decimator's register does
+    chop = DVDD * np.repeat(high, STEPS).astype(float)
+    return time, DVDD * np.repeat(bits, STEPS), v1, chop
+
+
+# x = 0.5 V and y = 0.25 V give 0.35 of I_DAC, +0.5 FS of the 0.70 mapping
+POINT = (0.5, 0.25)
+
+
+def test_chopped_figures_known_answer():
+    # an offset of 0.007 of I_DAC is 1% FS
+    time, bit, v1, chop = chopped_record(0.35, 0.007)
+    figures = bitstream.chopped_figures(time, bit, v1, chop, WINDOWS, POINT, GAIN, I_DAC, C1, DVDD)
+    assert figures["fs_mean"] == pytest.approx(0.7)
+    assert figures["predicted"] == pytest.approx(0.35)
+    assert figures["plain_error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["chopped_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["chopped_difference_pct"] == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_chopped_figures_catch_a_halved_dac_and_a_swapped_sign():
+    time, bit, v1, chop = chopped_record(0.35, 0.007)
+    halved = bitstream.chopped_figures(time, bit, v1, chop, WINDOWS, POINT, GAIN, I_DAC / 2, C1, DVDD)
+    assert halved["chopped_error_pct"] < -20
+    swapped = bitstream.chopped_figures(time, bit, v1, chop, WINDOWS, (0.5, -0.25), GAIN, I_DAC, C1, DVDD)
+    assert swapped["chopped_error_pct"] == pytest.approx(100.0, abs=1e-6)
+    # an offset of the other sign turns the difference round
+    time, bit, v1, chop = chopped_record(0.35, -0.007)
+    figures = bitstream.chopped_figures(time, bit, v1, chop, WINDOWS, POINT, GAIN, I_DAC, C1, DVDD)
+    assert figures["chopped_difference_pct"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_chopped_figures_refuse_chop_a_clock_late():
+    time, bit, v1, chop = chopped_record(0.35, 0.007, chop_first=42)
+    with pytest.raises(measure.MeasureError):
+        bitstream.chopped_figures(time, bit, v1, chop, WINDOWS, POINT, GAIN, I_DAC, C1, DVDD)
