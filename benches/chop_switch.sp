@@ -33,10 +33,8 @@ Xout   outp outn vgp vgn ga gb avdd chop_out
 
 .control
 set num_threads=1
-* loop counters and maxima live in the const plot, which every analysis sees
+* loop counters live in the const plot, which every analysis sees
 setplot const
-let ron_in_max  = 0
-let ron_out_max = 0
 let supply      = 0
 let phase       = 0
 let step        = 0
@@ -48,13 +46,16 @@ let vgin        = 0
 op
 let const.supply = v(avdd)
 set plotname = "$curplot"
+echo "phase r_cyp r_cyn r_outp r_outn" > chop_switch.dat
 
 * ---------------------------------------------------------------------------
 * Sweep of both states
 * ---------------------------------------------------------------------------
 * Each y pin crosses 2.00 to 2.60 V, the y range with 50 mV of common-mode
 * tolerance at both ends, while the other pin runs the opposite way. The
-* virtual grounds step from 1.90 to 2.10 V alongside.
+* virtual grounds step from 1.90 to 2.10 V alongside. Each point writes the
+* resistance of the closed switch on every core-side node, and
+* dapwatt/chopper.py takes the largest.
 let const.phase = 0
 while const.phase < 2
   if const.phase = 0
@@ -80,39 +81,14 @@ while const.phase < 2
       quit 1
     end
     set plotname = "$curplot"
-
-    * closed switch on each core-side node
     let r_cyp  = mag(v(cyp))
     let r_cyn  = mag(v(cyn))
     let r_outp = mag(v(outp))
     let r_outn = mag(v(outn))
-    if r_cyp > const.ron_in_max
-      let const.ron_in_max = r_cyp
-    end
-    if r_cyn > const.ron_in_max
-      let const.ron_in_max = r_cyn
-    end
-    if r_outp > const.ron_out_max
-      let const.ron_out_max = r_outp
-    end
-    if r_outn > const.ron_out_max
-      let const.ron_out_max = r_outn
-    end
+    echo "$&const.phase $&r_cyp $&r_cyn $&r_outp $&r_outn" >> chop_switch.dat
     let const.step = const.step + 1
   end
   let const.phase = const.phase + 1
 end
-
-* ---------------------------------------------------------------------------
-* Figures
-* ---------------------------------------------------------------------------
-setplot const
-let ron_max = ron_in_max
-if ron_out_max > ron_max
-  let ron_max = ron_out_max
-end
-echo "ron_in_max_ohm = $&ron_in_max"
-echo "ron_out_max_ohm = $&ron_out_max"
-echo "ron_max_ohm = $&ron_max"
 .endc
 .end
