@@ -153,7 +153,7 @@ rows from `chop_edge`, with the drive a schematic.
 | Chopped gain against plain, DC, nominal | +-0.5 | 0.0000 | 0.0000 | 0.0000 | % |
 | Chopped mean less the plain mean, whole loop, +0.5 FS | +-0.5 | -0.084 | | | % FS |
 | Overlap of both switch pairs at a chop edge | >= 0.5 | 1.21 | 1.19 | 1.40 | ns |
-| Differential charge of a chop edge | 90 | 0.067 | 0.062 | 0.074 | fC |
+| Differential charge of a chop edge (single runs of commit cabbacf) | 90 | 0.068 | 0.061 | 0.074 | fC |
 | Chop to the gate of the pair that opens | 20 | 4.46 | 5.24 | 4.59 | ns |
 | Model SNDR in chopped mode | >= 40 | 53.70 | 52.12 | 54.78 | dB |
 | Largest chopper switch resistance (chop.toml, extracted) | 300 | 212 | 202 | 228 | Ohm |

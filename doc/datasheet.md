@@ -401,7 +401,7 @@ The table gives the chopped-mode figures.
 | On-resistance of a chopper switch, largest | both states, y 2.0 to 2.6 V, virtual grounds 1.9 to 2.1 V | 201.8 | 211.8 | 228.5 | at most 300 | Ohm | extracted | CI eb06341 |
 | Overlap of both switch pairs at a chop edge | both gates under 1.0 V | 1.19 | 1.21 | 1.40 | at least 0.5 | ns | choppers extracted, drive schematic | CI eb06341 |
 | Chop to the gate of the pair that opens | | 4.46 | 4.46 | 5.24 | at most 20 | ns | choppers extracted, drive schematic | CI eb06341 |
-| Differential charge of a chop edge into the virtual grounds | | 0.062 | 0.067 | 0.074 | at most 90 | fC | choppers extracted, drive schematic | CI eb06341 |
+| Differential charge of a chop edge into the virtual grounds | | 0.061 | 0.068 | 0.074 | at most 90 | fC | choppers extracted, drive schematic | sim cabbacf |
 | Model SNDR in chopped mode | as the SNDR row of section 5.2 | 52.12 | 53.70 | 54.78 | at least 40 | dB | model | CI eb06341 |
 | Chopped gain loss from the y settling | 10 kOhm, 14.93 pF | 0.233 | 0.233 | 0.233 | none | % | model | CI eb06341 |
 
