@@ -148,7 +148,7 @@ full-scale: setup extracted
 # run nothing, so its row reads as not measured and signoff exits 1; the
 # table then fails unless each chosen sample gave its figures.
 chop-residual: setup extracted
-	signoff sim benches/chop_residual.toml mult_dc mult_sat --corner tt --out build/chop-residual/plain
+	signoff sim benches/chop_residual.toml mult_dc mult_chop --corner tt --out build/chop-residual/plain
 	$(PYTHON) benches/chop_residual.py --choose build/chop-residual/plain
 	-signoff sim benches/chop_residual.toml residual --corner tt -j 5 --out build/chop-residual/chopped
 	$(PYTHON) benches/chop_residual.py --table build/chop-residual

@@ -94,10 +94,10 @@ def figures():
 
 def table(root):
     """The record's table from the runs under root: plain, the mult_dc and
-    mult_sat samples, and chopped, the residual runs of the chosen ones."""
+    mult_chop samples, and chopped, the residual runs of the chosen ones."""
     root = pathlib.Path(root)
     chosen = read_chosen()
-    static = sample_figures(root / "plain", "mult_sat")
+    static = sample_figures(root / "plain", "mult_chop")
     runs = sample_figures(root / "chopped", "residual")
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Sample", "     - Multiplier offset, plain", "     - Loop offset, plain window",

@@ -5,6 +5,7 @@ mult_dc
 
 .include $ROOT/levels/int1.spice
 .include $ROOT/benches/mult_dc.spice
+.include $ROOT/benches/chop_rest.spice
 
 .control
 set num_threads=1

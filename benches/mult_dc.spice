@@ -19,15 +19,6 @@ Xtail vs ntail 0 mult_tail
 Xint1 vgp vgn v1p v1n vcmi vcmo vcmc nbias avdd 0 int1
 
 * -----------------------------------------------------------------------------
-* Chopper state
-* -----------------------------------------------------------------------------
-* The gates sit at the rails, as chop_drive holds them between edges. Vchop
-* selects the state: 0 is phase A (straight, plain mode), 1 is phase B.
-Vchop chopc 0 0
-Ega   ga 0 vol='vdd*v(chopc)'
-Egb   gb 0 vol='vdd*(1 - v(chopc))'
-
-* -----------------------------------------------------------------------------
 * Inputs
 * -----------------------------------------------------------------------------
 * Vx and Vy carry the differential inputs x and y. The sensors outside the IP
@@ -110,5 +101,8 @@ XMcomp cd cg cs cb sg13_hv_pmos w=1200u l=5u ng=24
 * -----------------------------------------------------------------------------
 * The kit draws mismatch instance by instance in netlist order. Placed last,
 * the choppers leave every other block with the draw it had before them.
+* Their gates ga and gb are the including deck's: benches/chop_rest.spice
+* ties them to phase A, and benches/mult_chop.sp drives them from the real
+* chopper drive.
 Xcin  yp yn cyp cyn ga gb avdd chop_in
 Xcout outp outn vgp vgn ga gb avdd chop_out

@@ -1,10 +1,11 @@
 mult_sat
 * =============================================================================
-* mult_sat.sp : M_A margins and both chopper states in the loaded core
+* mult_sat.sp : overdrive and saturation margin of M_A in the loaded core
 * =============================================================================
 
 .include $ROOT/levels/int1.spice
 .include $ROOT/benches/mult_dc.spice
+.include $ROOT/benches/chop_rest.spice
 
 .control
 set num_threads=1
@@ -60,42 +61,5 @@ let vsat2 = @n.xst2.xm.nsg13_hv_nmos[vsat]
 let vsat3 = @n.xst3.xm.nsg13_hv_nmos[vsat]
 let vsat4 = @n.xst4.xm.nsg13_hv_nmos[vsat]
 wrdata mult_dc_sat.dat xin yin vsat1 vsat2 vsat3 vsat4
-
-* ---------------------------------------------------------------------------
-* Both chopper states on 100 kOhm
-* ---------------------------------------------------------------------------
-* The zero point, then the +0.5 FS test point x = 0.5 V, y = 0.25 V, each in
-* phase A and phase B. A chopper that swaps the wrong way or not at all
-* passes at zero inputs, so the test point carries y. Each sweep costs about
-* 2 s, too much for the 30 samples of mult_dc, so the nominal run takes them.
-alter Vx dc = 0
-alter Vy dc = 0
-dc Vchop 0 1 1
-strcmp stale "$curplot" "$plotname"
-if $stale = 0
-  echo "mult_sat: chopper sweep at zero failed"
-  quit 1
-end
-set plotname = "$curplot"
-let xin    = v(xdiff)
-let yin    = v(ydiff)
-let chopin = v(chopc)
-let idiff  = i(vfp) - i(vfn)
-wrdata mult_dc_chop_zero.dat xin yin chopin idiff
-
-alter Vx dc = 0.5
-alter Vy dc = 0.25
-dc Vchop 0 1 1
-strcmp stale "$curplot" "$plotname"
-if $stale = 0
-  echo "mult_sat: chopper sweep at the test point failed"
-  quit 1
-end
-set plotname = "$curplot"
-let xin    = v(xdiff)
-let yin    = v(ydiff)
-let chopin = v(chopc)
-let idiff  = i(vfp) - i(vfn)
-wrdata mult_dc_chop_point.dat xin yin chopin idiff
 .endc
 .end

@@ -36,11 +36,12 @@ FILES = {
     "chop_point": ("mult_dc_chop_point.dat", CHOP_COLUMNS, 2),
 }
 # sweeps of mult_dc.sp and of the offset deck mult_offset.sp; the nominal
-# device deck mult_sat.sp writes overdrive and sat (device_figures)
+# device deck mult_sat.sp writes overdrive and sat (device_figures), and
+# mult_chop.sp the two chopper sweeps (chop_sweep_figures)
 FULL = ("grid", "xline", "yline", "dac")
 OFFSET = ("zero", "grid")
 
-# chopper states of mult_sat.sp, and the +0.5 FS test point that they hold
+# chopper states of mult_chop.sp, and the +0.5 FS test point that they hold
 CHOP_STATES = (0.0, 1.0)
 CHOP_POINT = (0.5, 0.25)
 
@@ -272,15 +273,18 @@ def reference_figures(folder):
 
 
 def device_figures(folder):
-    """Least M_A overdrive and saturation margin, and the chopper figures,
-    from the sweeps of mult_sat.sp."""
+    """Least M_A overdrive and saturation margin from the sweeps of mult_sat.sp."""
     folder = pathlib.Path(folder)
-    result = {
+    return finite({
         "ma_overdrive_v":  least_at(load(folder, "overdrive"), VGT_COLUMNS, OVERDRIVE_POINTS),
         "ma_sat_margin_v": least_at(load(folder, "sat"), VSAT_COLUMNS, SATURATION_POINTS),
-    }
-    result.update(chop_figures(load(folder, "chop_zero"), load(folder, "chop_point")))
-    return finite(result)
+    })
+
+
+def chop_sweep_figures(folder):
+    """Chopper figures from the two sweeps of mult_chop.sp."""
+    folder = pathlib.Path(folder)
+    return finite(chop_figures(load(folder, "chop_zero"), load(folder, "chop_point")))
 
 
 def load(folder, key):

@@ -143,7 +143,7 @@ def test_chopping_removes_offset_and_x_feedthrough(tmp_path):
     # at x = 0.5 V the x feedthrough adds 1% FS to the plain step of 50% FS,
     # and chopping takes it out together with the offset and the square term
     write_run(tmp_path, offset=0.005 * FS, square=0.01 * FS, feedthrough=(0.02 * FS, 0.0))
-    figures = grid.device_figures(tmp_path)
+    figures = grid.chop_sweep_figures(tmp_path)
     plain = 0.125 * GAIN + 0.01 * FS + 0.0025 * FS
     assert figures["chopped_gain_pct"] == pytest.approx((0.125 * GAIN / plain - 1) * 100, rel=1e-9)
     assert figures["chopped_offset_pct"] == pytest.approx(0.0, abs=1e-9)
@@ -153,7 +153,7 @@ def test_chopping_removes_offset_and_x_feedthrough(tmp_path):
 
 def test_chopping_keeps_y_feedthrough(tmp_path):
     write_run(tmp_path, feedthrough=(0.0, 0.04 * FS))
-    figures = grid.device_figures(tmp_path)
+    figures = grid.chop_sweep_figures(tmp_path)
     assert figures["chopped_gain_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
@@ -162,13 +162,13 @@ def test_chopper_offset_is_read_against_full_scale(tmp_path):
     write_run(tmp_path)
     write_sweep(tmp_path / "mult_dc_chop_zero.dat", grid.CHOP_COLUMNS,
                 [(0.0, 0.0, 0.0, 0.0), (0.0, 0.0, 1.0, 0.002 * FS)])
-    figures = grid.device_figures(tmp_path)
+    figures = grid.chop_sweep_figures(tmp_path)
     assert figures["chopped_offset_pct"] == pytest.approx(0.1, rel=1e-9)
 
 
 def test_chopper_that_does_not_swap_its_outputs_loses_the_product(tmp_path):
     write_run(tmp_path, offset=0.005 * FS, swap_output=False)
-    figures = grid.device_figures(tmp_path)
+    figures = grid.chop_sweep_figures(tmp_path)
     assert figures["chopped_gain_pct"] == pytest.approx(-100.0, rel=1e-9)
     assert figures["chopped_offset_pct"] == pytest.approx(0.5, rel=1e-9)
 
@@ -178,14 +178,14 @@ def test_chopper_sweep_off_its_point_raises(tmp_path):
     write_sweep(tmp_path / "mult_dc_chop_point.dat", grid.CHOP_COLUMNS,
                 [(0.25, 0.5, 0.0, 1e-6), (0.25, 0.5, 1.0, 1e-6)])
     with pytest.raises(measure.MeasureError):
-        grid.device_figures(tmp_path)
+        grid.chop_sweep_figures(tmp_path)
 
 
 def test_chopper_sweep_missing_raises(tmp_path):
     write_run(tmp_path)
     (tmp_path / "mult_dc_chop_zero.dat").unlink()
     with pytest.raises(measure.MeasureError):
-        grid.device_figures(tmp_path)
+        grid.chop_sweep_figures(tmp_path)
 
 
 def test_dac_current_from_deck_output():
