@@ -364,16 +364,19 @@ mode, which is not built.
      - Every chopped check of the plan ran at zero inputs, where a chopper
        that swaps the wrong way or not at all changes nothing, since
        swapping y = 0 does nothing.
-     - ``mult_sat``, the nominal bench on the circuit of ``mult_dc``, takes
-       the zero point and the +0.5 FS test point (x = 0.5 V, y = 0.25 V) in
+     - ``mult_chop``, the nominal bench on the circuit of ``mult_dc`` with
+       the real chopper drive, takes the zero point and the +0.5 FS test point (x = 0.5 V, y = 0.25 V) in
        both chopper states, and the own row
        ``chopped_gain`` holds the chopped step to within 0.5% of the plain
        one. The chopped transient of the whole modulator (bench
        ``chopped``, row ``chopped_loop``) runs at the +0.5 FS test point.
        The planted fault ``chop_out_straight`` wires the output chopper's
        crossed pair straight in its layout and schematic alike.
-     - ``.ci/run`` on commit eb06341: ``chopped_gain`` met at the three
-       corners (at most 0.00004%), ``chopped_loop`` -0.084% FS at tt, and the
+     - ``.ci/run`` on commit eb06341, which took the states in ``mult_sat``
+       with the gates held by ideal sources: ``chopped_gain`` met at the
+       three corners (at most 0.00004%); ``mult_chop`` at commit 0db0901: met at
+       the three corners (at most 0.0000004%), and the fault caught in a copy
+       (-100% at tt); ``chopped_loop`` -0.084% FS at tt, and the
        fault ``chop_out_straight`` caught, its chopped gain reading -100% at the
        three corners. The
        residual at zero inputs runs outside CI (``make chop-residual``,

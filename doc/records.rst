@@ -354,7 +354,7 @@ multiplier's static offset alternates in sign and the sinc3 removes it.
 What stays is the residual: the switches' own mismatch, the charge of each
 chop edge and any offset that does not follow the chop. ``make
 chop-residual`` measures it on the whole modulator. It runs ``mult_dc`` and
-``mult_sat`` on 30 fixed-seed mismatch samples at tt, chooses the five
+``mult_chop`` on 30 fixed-seed mismatch samples at tt, chooses the five
 samples with the largest plain multiplier offset, and runs the bench
 ``residual`` (benches/chop_residual.py with benches/chop_residual_tran.sp)
 on those five. Each run holds x = y = 0 with inputs through 10 kOhm, reads
@@ -362,7 +362,7 @@ a plain window of clocks 20 to 59 with chop low, and then drives chop as the
 decimator does from clock 61 for two periods of 256 clocks. The residual is
 the mean of d over those 512 clocks, corrected by the charge of C1, in % of
 the full scale k*0.25 V^2/I_DAC of the same sample. The static chopped
-offset is the mean of the two chopper states at zero inputs in ``mult_sat``
+offset is the mean of the two chopper states at zero inputs in ``mult_chop``
 (DC), in % of twice the plain step to the +0.5 FS test point.
 
 The five samples are those of the mult_dc run of the same circuits: the
@@ -373,9 +373,12 @@ multiplier offsets, show that each run holds the multiplier of its sample.
 The residual runs were made on the circuits of commit c8ccf7d with its
 bench, leaves extracted, the comparator and the chopper drive as
 schematics, and took 44 to 45 CPU min a sample, five side by side. The
-mult_dc and mult_sat samples come from ``signoff sim
+mult_dc samples and the static chopped offsets come from ``signoff sim
 benches/chop_residual.toml mult_dc mult_sat --corner tt`` on commit
-e26447d, whose circuits are the same.
+e26447d, whose circuits are the same. At that commit the chopper states
+were taken in ``mult_sat`` with the gates held at the rails by ideal
+sources, before they moved to ``mult_chop`` with the real drive; the
+static column was not run again.
 
 .. list-table::
    :header-rows: 1

@@ -115,6 +115,16 @@ each (span of its bench folder's files in the run of 524b0dc). The
 modulator configuration's spec check took 1965 s and its fault check, now
 with four faults, 136 s. Every row reads as in the run of 524b0dc.
 
+After that run the chopper states moved from ``mult_sat``, where ideal
+sources held the gates, to a nominal bench of their own, ``mult_chop``,
+with the real chopper drive, and the figures of ``chop_switch`` and
+``chop_edge`` moved from the decks' control blocks to dapwatt/chopper.py.
+No whole ``.ci/run`` was made on those commits. In single runs at tt with
+other simulations beside them, ``mult_sat`` took 6 s without the chopper
+sweeps against 14 s with them, and ``mult_chop`` 13 s, so the three corners
+and the fault that runs ``mult_chop`` add well under one CPU minute to the
+188.1 of eb06341.
+
 The ``.ci/run`` before it, on a fresh clone of commit 524b0dc, took 38.3 min
 and 179.5 CPU min but ended with exit code 2: the two planted faults that
 rebuild the layouts ran side by side, and the kit's PCell library, which

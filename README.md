@@ -143,14 +143,15 @@ transistor corner and are run once.
 | Routing and DRC violations of the routed decimator | 0 | 0 | | | |
 
 Chopped mode gives the rows below in the same run (datasheet, section 5.7).
-The chopped gain is taken in the nominal bench `mult_sat` at DC, the loop
+The chopped gain is taken in the nominal bench `mult_chop` at DC, with the
+chopper drive a schematic, the loop
 row from the bench `chopped`, one transient of the whole modulator at tt
 with a plain window of 20 clocks and then one chop period, and the drive's
 rows from `chop_edge`, with the drive a schematic.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Chopped gain against plain, DC, nominal | +-0.5 | 0.0000 | 0.0000 | 0.0000 | % |
+| Chopped gain against plain, DC, nominal (single runs of commit 0db0901) | +-0.5 | 0.0000 | 0.0000 | 0.0000 | % |
 | Chopped mean less the plain mean, whole loop, +0.5 FS | +-0.5 | -0.084 | | | % FS |
 | Overlap of both switch pairs at a chop edge | >= 0.5 | 1.21 | 1.19 | 1.40 | ns |
 | Differential charge of a chop edge (single runs of commit cabbacf) | 90 | 0.068 | 0.061 | 0.074 | fC |
@@ -239,7 +240,7 @@ eight simulations shared the cores.
 | `make swing` | int_swing at four corners of 3.0 V | 31 to 58 s a corner (commit a1a0689) |
 | `make ref-span` | the mapping at reference spans of 1.188 and 1.212 V, three corners | about 3 min (commit a567dce) |
 | `make full-scale` | grid, DAC and C1 blocks, the 400-clock transient, three corners side by side | about 34 min a corner (commit e97963c) |
-| `make chop-residual` | mult_dc and mult_sat over 30 samples, then the 574.5 us chopped transient on five of them side by side | 44 to 45 min a sample (commit c8ccf7d) |
+| `make chop-residual` | mult_dc and mult_chop over 30 samples, then the 574.5 us chopped transient on five of them side by side | 44 to 45 min a sample (commit c8ccf7d) |
 | `make test` | the whole `.ci/run` | 188.1 min, 39.6 min of wall time on 8 cores (commit eb06341) |
 
 ## 5 Layout

@@ -392,9 +392,9 @@ The table gives the chopped-mode figures.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 |-----------|------------|-----|-----|-----|-------|------|--------|-----|
-| Chopped gain against plain mode, DC | zero and +0.5 FS test point in both states, nominal | 0.00001 | 0.00004 | 0.00004 | +-0.5 | % | extracted | CI eb06341 |
-| Chopped gain against plain mode, DC | same, 30 mismatch samples at tt | -0.268 | | +0.357 | none | % | extracted | make chop-residual e26447d |
-| Static chopped offset, \|mean\| + 3 sigma | zero inputs, both states, 30 samples at tt | | 0.0029 | | none | % FS | extracted | make chop-residual e26447d |
+| Chopped gain against plain mode, DC | zero and +0.5 FS test point in both states, nominal | -0.0000 | 0.0000 | 0.0000 | +-0.5 | % | choppers extracted, drive schematic | sim 0db0901 |
+| Chopped gain against plain mode, DC | same, 30 mismatch samples at tt, gates held at the rails by ideal sources | -0.268 | | +0.357 | none | % | extracted | make chop-residual e26447d |
+| Static chopped offset, \|mean\| + 3 sigma | zero inputs, both states, 30 samples at tt, gates held at the rails by ideal sources | | 0.0029 | | none | % FS | extracted | make chop-residual e26447d |
 | Chopped mean less the plain mean, whole loop | +0.5 FS test point, one chop period against a 20-clock plain window, both corrected by the charge of C1, tt | | -0.084 | | +-0.5 | % FS | leaves extracted, comparator and drive schematics | CI eb06341 |
 | Chopped mean against the prediction k*x*y/I_DAC | same, tt | | +0.094 | | none | % FS | leaves extracted, comparator and drive schematics | CI eb06341 |
 | Residual offset, whole loop | zero inputs, two chop periods, the five of 30 samples with the largest plain offset, tt | -0.0007 | | +0.0100 | none (design 0.05) | % FS | leaves extracted, comparator and drive schematics | make chop-residual c8ccf7d |
