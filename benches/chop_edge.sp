@@ -16,7 +16,10 @@ Xdrive chop ga gb avdd dvdd 0 chop_drive
 * Input chopper
 * ---------------------------------------------------------------------------
 * y at +0.5 V through the 10 kOhm sensor sources, each core-side node loaded
-* with the 7 pF of the core's y gates.
+* with the 7 pF of the core's y gates. These capacitors, and the sinks and
+* 2.0 V sources below, stand in for mult_core and int1, so that the edge
+* charge is the switches' own; the whole-loop bench chopped holds the real
+* blocks on both sides of the choppers.
 Vsyp   syp  0 2.55
 Vsyn   syn  0 2.05
 Rsyp   syp  yp  10k
