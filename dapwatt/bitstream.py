@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from dapwatt import measure
+from dapwatt import measure, model
 
 PERIOD = 1e-6
 FIRST_EDGE = 0.5e-6
@@ -20,8 +20,6 @@ NEW_RAMP = (0.15, 0.9)
 # The DAC must switch within this part of a clock for the ramps to hold.
 MAX_SWITCH_DELAY = 0.1
 DESIGN_FS_MEAN = 0.70
-# chop changes every 128 clocks, one period a decimator frame
-CHOP_HALF_CLOCKS = 128
 
 
 def last_read(first, count):
@@ -173,7 +171,7 @@ def chopped_figures(time, bit, vc, chop, windows, point, gain, i_dac, c1, dvdd):
     fs_mean = gain * measure.FULL_SCALE_V2 / i_dac
     predicted = gain * point[0] * point[1] / i_dac
     plain_first, plain_clocks, chop_first, chop_clocks = windows
-    expected = list(range(chop_first, chop_first + chop_clocks + 1, CHOP_HALF_CLOCKS))
+    expected = list(range(chop_first, chop_first + chop_clocks + 1, model.CHOP_HALF_CLOCKS))
     found = level_changes(time, chop, dvdd / 2, plain_first, chop_first + chop_clocks - plain_first + 1)
     if found != expected:
         raise measure.MeasureError(f"chop changes at clocks {found}, not {expected}")

@@ -27,8 +27,10 @@ HELD_Y_V = 0.5
 MEAN_CLOCKS = 2 ** 16
 
 # Chopped mode swaps y and the multiplier outputs every 128 clocks, so one
-# chop period fills one decimator frame of 256 clocks. Phase A, the rest
-# state of plain mode, holds for the first half of every frame.
+# chop period fills one decimator frame of 256 clocks. The model starts in
+# phase A, the rest state of plain mode, at its first clock. The decimator
+# starts each chopped frame in phase B instead; the frame's boxcar nulls the
+# chop in either phase, so the model does not follow the frame edges.
 CHOP_HALF_CLOCKS = 128
 
 
