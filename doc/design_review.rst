@@ -372,13 +372,11 @@ mode, which is not built.
        ``chopped``, row ``chopped_loop``) runs at the +0.5 FS test point.
        The planted fault ``chop_out_straight`` wires the output chopper's
        crossed pair straight in its layout and schematic alike.
-     - ``.ci/run`` on commit eb06341, which took the states in ``mult_sat``
-       with the gates held by ideal sources: ``chopped_gain`` met at the
-       three corners (at most 0.00004%); ``mult_chop`` at commit 0db0901: met at
-       the three corners (at most 0.0000004%), and the fault caught in a copy
-       (-100% at tt); ``chopped_loop`` -0.084% FS at tt, and the
+     - ``.ci/run`` on commit c7cd277: ``chopped_gain`` met at the three
+       corners in ``mult_chop`` with the real drive (at most 0.0000004%), ``chopped_loop`` -0.084% FS at tt, and the
        fault ``chop_out_straight`` caught, its chopped gain reading -100% at the
-       three corners. The
+       three corners (run of eb06341, where ``mult_sat`` took the states with
+       the gates held by ideal sources, and a copy at tt on ``mult_chop``). The
        residual at zero inputs runs outside CI (``make chop-residual``,
        Dapwatt mismatch records, section 7).
    * - P4

@@ -100,7 +100,23 @@ adds this record.
 2 Whole sign-off
 ================
 
-The latest ``.ci/run``, on a fresh clone of commit eb06341 with HOME empty,
+The latest ``.ci/run``, on a fresh clone of commit c7cd277 with HOME empty,
+ended with exit code 0 in 41.4 min of wall time and 197.2 min of CPU time
+(user 195.6 min, system 1.6 min, read with ``/usr/bin/time`` around
+``bash .ci/run``), on the 8 cores of the development machine with nothing
+else running. Against the run of eb06341 below it takes the chopper states
+in ``mult_chop`` with the real drive, and computes the figures of
+``chop_switch``, ``chop_edge`` and the chopped windows in tested Python.
+Every verdict is as in that run. The figures of ``chop_edge`` and
+``chopped_gain`` come from the new code; the plain rows read the same to
+the digits printed, apart from the model's SNDR, which moves by up to
+0.007 dB with the grid's last digits now that the DC decks tie the chopper
+gates instead of driving them from ideal sources. The 9 CPU minutes above
+the run of eb06341 are more than the single runs below account for (well
+under one minute); the cause was not examined, and the budget is judged on
+this larger figure, 2.8 minutes under 200.
+
+The ``.ci/run`` before it, on a fresh clone of commit eb06341 with HOME empty,
 ended with exit code 0 in 39.6 min of wall time and 188.1 min of CPU time
 (user 186.7 min, system 1.5 min, read with ``/usr/bin/time`` around
 ``bash .ci/run``), on the 8 cores of the development machine with nothing
@@ -123,7 +139,7 @@ No whole ``.ci/run`` was made on those commits. In single runs at tt with
 other simulations beside them, ``mult_sat`` took 6 s without the chopper
 sweeps against 14 s with them, and ``mult_chop`` 13 s, so the three corners
 and the fault that runs ``mult_chop`` add well under one CPU minute to the
-188.1 of eb06341.
+188.1 of eb06341; the run of c7cd277 above measured the whole.
 
 The ``.ci/run`` before it, on a fresh clone of commit 524b0dc, took 38.3 min
 and 179.5 CPU min but ended with exit code 2: the two planted faults that

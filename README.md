@@ -80,7 +80,7 @@ Xpm avdd avss dvdd xp xn yp yn refp refn clk chop bit dapwatt
 ## 3 Results
 
 Every figure below comes from one `signoff run signoff/dapwatt.toml` as
-`make test` calls it in `.ci/run` on a fresh clone of commit eb06341, at the
+`make test` calls it in `.ci/run` on a fresh clone of commit c7cd277, at the
 corners of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and
 fast (ff, 3.6 V, 125 C). Every bench there simulates the drawn leaves
 (mult_core, mult_replica, mult_tail, bias, dac, ota, icmfb, int1_cap, chop_in
@@ -134,7 +134,7 @@ transistor corner and are run once.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Model SNDR in a 2 kHz band, x a 500 Hz sine at 0.7 FS, y at FS (stretch 50) | >= 40 | 53.70 | 52.13 | 54.78 | dB |
+| Model SNDR in a 2 kHz band, x a 500 Hz sine at 0.7 FS, y at FS (stretch 50) | >= 40 | 53.70 | 52.12 | 54.78 | dB |
 | Largest difference of model and corrected transistor means | 2.0 | 0.24 | 0.22 | 0.26 | % FS |
 | Failed checks of the decimator's cocotb bench | 0 | 0 | | | |
 | Unknown output bits after reset in Icarus | 0 | 0 | | | |
@@ -151,12 +151,12 @@ rows from `chop_edge`, with the drive a schematic.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Chopped gain against plain, DC, nominal (single runs of commit 0db0901) | +-0.5 | 0.0000 | 0.0000 | 0.0000 | % |
+| Chopped gain against plain, DC, nominal, drive schematic | +-0.5 | 0.0000 | -0.0000 | 0.0000 | % |
 | Chopped mean less the plain mean, whole loop, +0.5 FS | +-0.5 | -0.084 | | | % FS |
 | Overlap of both switch pairs at a chop edge | >= 0.5 | 1.21 | 1.19 | 1.40 | ns |
-| Differential charge of a chop edge (single runs of commit cabbacf) | 90 | 0.068 | 0.061 | 0.074 | fC |
+| Differential charge of a chop edge | 90 | 0.068 | 0.061 | 0.074 | fC |
 | Chop to the gate of the pair that opens | 20 | 4.46 | 5.24 | 4.59 | ns |
-| Model SNDR in chopped mode | >= 40 | 53.70 | 52.12 | 54.78 | dB |
+| Model SNDR in chopped mode | >= 40 | 53.70 | 52.13 | 54.78 | dB |
 | Largest chopper switch resistance (chop.toml, extracted) | 300 | 212 | 202 | 228 | Ohm |
 
 The residual offset in chopped mode, at zero inputs over two chop periods
@@ -241,7 +241,7 @@ eight simulations shared the cores.
 | `make ref-span` | the mapping at reference spans of 1.188 and 1.212 V, three corners | about 3 min (commit a567dce) |
 | `make full-scale` | grid, DAC and C1 blocks, the 400-clock transient, three corners side by side | about 34 min a corner (commit e97963c) |
 | `make chop-residual` | mult_dc and mult_chop over 30 samples, then the 574.5 us chopped transient on five of them side by side | 44 to 45 min a sample (commit c8ccf7d) |
-| `make test` | the whole `.ci/run` | 188.1 min, 39.6 min of wall time on 8 cores (commit eb06341) |
+| `make test` | the whole `.ci/run` | 197.2 min, 41.4 min of wall time on 8 cores (commit c7cd277) |
 
 ## 5 Layout
 

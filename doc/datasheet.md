@@ -144,7 +144,7 @@ and over the 30 fixed-seed mismatch samples of each corner where the
 conditions say so. Typ is the figure at tt. The Limit column gives the bound
 of the sign-off row that judges the figure. The choppers chop_in and
 chop_out (drawn, extracted) and their drive (schematic) joined the path
-after CI 4451b2b. The CI run of commit eb06341 repeats every row with them
+after CI 4451b2b. The CI run of commit c7cd277 repeats every row with them
 at rest, and section 5.7 gives its chopped-mode figures and the plain
 figures that moved.
 
@@ -198,7 +198,7 @@ first integrator's capacitor C1 over the window.
 | Bitstream-mean error against k*x*y/I_DAC | worse of +0.5 FS and -0.5 FS | 1.19 | 1.25 | 1.36 | at most 3.0 | % FS | leaves extracted, comparator schematic | CI 4451b2b |
 | Bitstream-mean error, corrected by the charge of C1 | worse of the two, sign kept | +0.21 | +0.24 | +0.29 | -1.0 to +1.0 | % FS | leaves extracted, comparator schematic | CI 4451b2b |
 | Loop offset at zero inputs, corrected | 80 clocks after 20, nominal devices | -0.0005 | -0.0005 | +0.0024 | -0.1 to +0.1 | % FS | leaves extracted, comparator schematic | CI 0fc3138 |
-| Start-up time, supplies at 90% to settled | 10 us supply ramp, clock from 20 us after it, +0.5 FS | 50.4 | 50.4 | 61.4 | at most 100 | us | leaves extracted, comparator and chopper drive schematics | CI eb06341 |
+| Start-up time, supplies at 90% to settled | 10 us supply ramp, clock from 20 us after it, +0.5 FS | 50.4 | 50.4 | 61.4 | at most 100 | us | leaves extracted, comparator and chopper drive schematics | CI c7cd277 |
 | Supply power | last 20 clocks of the start-up record, +0.5 FS | 0.98 | 1.32 | 1.61 | at most 3.0 at tt | mW | leaves extracted, comparator schematic | CI 4451b2b |
 | avdd current | same window | 272 | 400 | 537 | none | uA | leaves extracted, comparator schematic | CI 4451b2b |
 | dvdd current | same window, bit on 10 fF, clock driven from its own source | 55.0 | 65.5 | 103.1 | none | nA | leaves extracted, comparator schematic | sim 86ef18d |
@@ -227,9 +227,9 @@ therefore larger than the corrected one. Settled means that every
 common-mode loop, both integrator outputs, the unit bias current and the
 bitstream have reached their operating values and stay there, with both
 integrator outputs within the 2.05 V of their OTAs' linear range (section
-5.5). The start-up row comes from CI eb06341, with the choppers in the path
+5.5). The start-up row comes from CI c7cd277, with the choppers in the path
 (section 5.7); the other figures of this table come from CI 4451b2b, before
-the choppers, and read the same in CI eb06341 to the digits printed except
+the choppers, and read the same in CI c7cd277 to the digits printed except
 where section 5.7 says otherwise. The power
 limit applies at tt alone. On dvdd sit only the clock's input inverters and
 the two output shifters, so its current is the charge that they and the
@@ -392,18 +392,18 @@ The table gives the chopped-mode figures.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 |-----------|------------|-----|-----|-----|-------|------|--------|-----|
-| Chopped gain against plain mode, DC | zero and +0.5 FS test point in both states, nominal | -0.0000 | 0.0000 | 0.0000 | +-0.5 | % | choppers extracted, drive schematic | sim 0db0901 |
+| Chopped gain against plain mode, DC | zero and +0.5 FS test point in both states, nominal | -0.0000 | 0.0000 | 0.0000 | +-0.5 | % | choppers extracted, drive schematic | CI c7cd277 |
 | Chopped gain against plain mode, DC | same, 30 mismatch samples at tt, gates held at the rails by ideal sources | -0.268 | | +0.357 | none | % | extracted | make chop-residual e26447d |
 | Static chopped offset, \|mean\| + 3 sigma | zero inputs, both states, 30 samples at tt, gates held at the rails by ideal sources | | 0.0029 | | none | % FS | extracted | make chop-residual e26447d |
-| Chopped mean less the plain mean, whole loop | +0.5 FS test point, one chop period against a 20-clock plain window, both corrected by the charge of C1, tt | | -0.084 | | +-0.5 | % FS | leaves extracted, comparator and drive schematics | CI eb06341 |
-| Chopped mean against the prediction k*x*y/I_DAC | same, tt | | +0.094 | | none | % FS | leaves extracted, comparator and drive schematics | CI eb06341 |
+| Chopped mean less the plain mean, whole loop | +0.5 FS test point, one chop period against a 20-clock plain window, both corrected by the charge of C1, tt | | -0.084 | | +-0.5 | % FS | leaves extracted, comparator and drive schematics | CI c7cd277 |
+| Chopped mean against the prediction k*x*y/I_DAC | same, tt | | +0.094 | | none | % FS | leaves extracted, comparator and drive schematics | CI c7cd277 |
 | Residual offset, whole loop | zero inputs, two chop periods, the five of 30 samples with the largest plain offset, tt | -0.0007 | | +0.0100 | none (design 0.05) | % FS | leaves extracted, comparator and drive schematics | make chop-residual c8ccf7d |
-| On-resistance of a chopper switch, largest | both states, y 2.0 to 2.6 V, virtual grounds 1.9 to 2.1 V | 201.8 | 211.8 | 228.5 | at most 300 | Ohm | extracted | CI eb06341 |
-| Overlap of both switch pairs at a chop edge | both gates under 1.0 V | 1.19 | 1.21 | 1.40 | at least 0.5 | ns | choppers extracted, drive schematic | CI eb06341 |
-| Chop to the gate of the pair that opens | | 4.46 | 4.46 | 5.24 | at most 20 | ns | choppers extracted, drive schematic | CI eb06341 |
-| Differential charge of a chop edge into the virtual grounds | | 0.061 | 0.068 | 0.074 | at most 90 | fC | choppers extracted, drive schematic | sim cabbacf |
-| Model SNDR in chopped mode | as the SNDR row of section 5.2 | 52.12 | 53.70 | 54.78 | at least 40 | dB | model | CI eb06341 |
-| Chopped gain loss from the y settling | 10 kOhm, 14.93 pF | 0.233 | 0.233 | 0.233 | none | % | model | CI eb06341 |
+| On-resistance of a chopper switch, largest | both states, y 2.0 to 2.6 V, virtual grounds 1.9 to 2.1 V | 201.8 | 211.8 | 228.5 | at most 300 | Ohm | extracted | CI c7cd277 |
+| Overlap of both switch pairs at a chop edge | both gates under 1.0 V | 1.19 | 1.21 | 1.40 | at least 0.5 | ns | choppers extracted, drive schematic | CI c7cd277 |
+| Chop to the gate of the pair that opens | | 4.46 | 4.46 | 5.24 | at most 20 | ns | choppers extracted, drive schematic | CI c7cd277 |
+| Differential charge of a chop edge into the virtual grounds | | 0.061 | 0.068 | 0.074 | at most 90 | fC | choppers extracted, drive schematic | CI c7cd277 |
+| Model SNDR in chopped mode | as the SNDR row of section 5.2 | 52.13 | 53.70 | 54.78 | at least 40 | dB | model | CI c7cd277 |
+| Chopped gain loss from the y settling | 10 kOhm, 14.93 pF | 0.233 | 0.233 | 0.233 | none | % | model | CI c7cd277 |
 
 At DC the nominal chopped gain equals the plain one to 0.0001%, since the
 nominal multiplier has no x feedthrough. Over mismatch the two differ by up
@@ -416,7 +416,7 @@ most 0.010% FS (Dapwatt mismatch records, section 7). Five samples give no
 sigma, so that figure is the largest of five and not a 3-sigma bound.
 
 The choppers sit in the path in plain mode too. The CI run of commit
-eb06341 gives every plain row with them at rest (README, section 3). The
+c7cd277 gives every plain row with them at rest (README, section 3). The
 start-up at fast reads 61.4 us against 44.4 us before the choppers joined
 the path. The same start-up deck with the gates held by ideal sources reads
 61.44 us, and without the choppers 44.45 us in either order of the
@@ -426,8 +426,9 @@ margins fall by up to 0.5 deg with the output chopper on the virtual
 grounds, the loss of the product response at 100 kHz rises by up to 0.02%,
 and the uncorrected window errors of the bitstream row move with the bit
 patterns of the test points (1.60, 1.19 and 0.07% FS against 1.25, 1.19 and
-1.36% FS). The offset, feedthrough, linearity, corrected errors and power
-read as before to the digits printed.
+1.36% FS). The model's SNDR reads 53.70, 52.12 and 54.78 dB against 53.69,
+52.12 and 54.77 dB. The offset, feedthrough, linearity, corrected errors and
+power read as before to the digits printed.
 
 ### 5.6 Not characterised
 
