@@ -334,6 +334,12 @@ the drawn leaves extracted, with the comparator as a schematic.
        798.77 ns, hold 0.117 ns. cocotb ``words_after_reset`` in
        ``decimator_bench``. ``startup`` on commit 86ef18d: dvdd 55 to
        103 nA.
+   * - G9
+     - The datasheet gave start-up for a prompt clock alone and named a
+       cold start-up miss the crossing record withdrew.
+     - Sections 3, 4 and 5.2 state the clock's start and crossing
+       figures.
+     - No run; the held clock has no figure.
 
 4 Review of the plan for the drawn blocks
 ========================================

@@ -100,10 +100,12 @@ The shortest testbench of each block and the start-up and zero-input
 testbenches of the whole loop were also run at fifteen crossings of these
 ranges, among them the skewed processes sf and fs and the two supplies at
 opposite ends (drawn leaves extracted, nominal devices, commits ff380aa and
-140ed48 with the same circuits, see the crossing record). Every block testbench met its rows there. The start-up
-time exceeds 100 us at the four crossings at -40 C with bcs passives (117 to
-141 us), because the integrator outputs leave the start-up testbench's swing
-bounds. With avdd at 3.6 V and dvdd at 1.32 V, the whole-loop testbenches
+140ed48 with the same circuits, see the crossing record). Every block testbench met its rows there. At
+the four crossings at -40 C with bcs passives, the start-up time reads 42.4
+to 51.4 us against the limit of 100 us, with the 2.05 V swing bounds of
+section 5.5 (crossing record, section 3). These runs predate the choppers in
+the path (section 5.7) and were not run again with them. With avdd at 3.6 V
+and dvdd at 1.32 V, the whole-loop testbenches
 stop in the simulator at a clock edge at -40 C with every process, and the
 start-up testbench also at sf, 125 C with typical passives, so the loop is
 not shown working there.
@@ -124,8 +126,14 @@ ones than zeros. For example, x = -0.5 V and y = -0.25 V give a product of
 % FS is referred to k*0.25 V^2 with k the measured best-fit gain of the same
 run.
 
-In the start-up testbench the block settles within 59.4 us of the supplies
-reaching 90% (section 5.2). Bits before that point must be discarded.
+In the start-up testbench the block settles within 61.4 us of the supplies
+reaching 90% (section 5.2, CI c7cd277), and bits before that point must be
+discarded. That time holds for a 10 us supply ramp with the clock running
+within 20 us of its end, as in the testbench. A clock held longer,
+whether it starts later or the supplies ramp more slowly, leaves both
+integrators at their rails, so the loop takes longer to settle after its
+first clock edge than in the testbench, and bits must be discarded until it
+has settled. No figure is given for that case.
 
 ## 5 Electrical characteristics
 
@@ -198,7 +206,7 @@ first integrator's capacitor C1 over the window.
 | Bitstream-mean error against k*x*y/I_DAC | worse of +0.5 FS and -0.5 FS | 1.19 | 1.25 | 1.36 | at most 3.0 | % FS | leaves extracted, comparator schematic | CI 4451b2b |
 | Bitstream-mean error, corrected by the charge of C1 | worse of the two, sign kept | +0.21 | +0.24 | +0.29 | -1.0 to +1.0 | % FS | leaves extracted, comparator schematic | CI 4451b2b |
 | Loop offset at zero inputs, corrected | 80 clocks after 20, nominal devices | -0.0005 | -0.0005 | +0.0024 | -0.1 to +0.1 | % FS | leaves extracted, comparator schematic | CI 0fc3138 |
-| Start-up time, supplies at 90% to settled | 10 us supply ramp, clock from 20 us after it, +0.5 FS | 50.4 | 50.4 | 61.4 | at most 100 | us | leaves extracted, comparator and chopper drive schematics | CI c7cd277 |
+| Start-up time, supplies at 90% to settled | 10 us supply ramp, clock from 20 us after it, +0.5 FS; holds with the clock running within 20 us of the ramp, and a clock held longer settles later (section 4) | 50.4 | 50.4 | 61.4 | at most 100 | us | leaves extracted, comparator and chopper drive schematics | CI c7cd277 |
 | Supply power | last 20 clocks of the start-up record, +0.5 FS | 0.98 | 1.32 | 1.61 | at most 3.0 at tt | mW | leaves extracted, comparator schematic | CI 4451b2b |
 | avdd current | same window | 272 | 400 | 537 | none | uA | leaves extracted, comparator schematic | CI 4451b2b |
 | dvdd current | same window, bit on 10 fF, clock driven from its own source | 55.0 | 65.5 | 103.1 | none | nA | leaves extracted, comparator schematic | sim 86ef18d |
