@@ -100,7 +100,16 @@ adds this record.
 2 Whole sign-off
 ================
 
-The latest ``.ci/run``, on a fresh clone of commit c7cd277 with HOME empty,
+The latest ``.ci/run``, on a fresh clone of commit ba51e1e with HOME empty,
+ended with exit code 0 in 31.1 min of wall time and 142.5 min of CPU time
+(user 140.7 min, system 1.8 min, read with ``/usr/bin/time`` around
+``.ci/run``), on the 8 cores of the development machine with nothing else
+running. Its circuits, benches and configurations are those of c7cd277,
+which it changes in documents alone, and every verdict is as in the run
+below. It took 54.7 CPU minutes less than that run; the cause was not
+examined, so the budget is still judged on the larger figure of c7cd277.
+
+The ``.ci/run`` before it, on a fresh clone of commit c7cd277 with HOME empty,
 ended with exit code 0 in 41.4 min of wall time and 197.2 min of CPU time
 (user 195.6 min, system 1.6 min, read with ``/usr/bin/time`` around
 ``bash .ci/run``), on the 8 cores of the development machine with nothing
@@ -116,7 +125,7 @@ the run of eb06341 are more than the single runs below account for (well
 under one minute); the cause was not examined, and the budget is judged on
 this larger figure, 2.8 minutes under 200.
 
-The ``.ci/run`` before it, on a fresh clone of commit eb06341 with HOME empty,
+The ``.ci/run`` before that, on a fresh clone of commit eb06341 with HOME empty,
 ended with exit code 0 in 39.6 min of wall time and 188.1 min of CPU time
 (user 186.7 min, system 1.5 min, read with ``/usr/bin/time`` around
 ``bash .ci/run``), on the 8 cores of the development machine with nothing
