@@ -335,8 +335,8 @@ the drawn leaves extracted, with the comparator as a schematic.
        ``decimator_bench``. ``startup`` on commit 86ef18d: dvdd 55 to
        103 nA.
    * - G9
-     - The datasheet gave start-up for a prompt clock alone and named a
-       cold start-up miss the crossing record withdrew.
+     - The datasheet gave start-up for a prompt clock alone, and a cold
+       start-up miss gone with the measured bounds.
      - Sections 3, 4 and 5.2 state the clock's start and crossing
        figures.
      - No run; the held clock has no figure.
